@@ -104,10 +104,10 @@ def build(sizes=None):
             add(f"MOU{path}{side}", nmos, {"D": f"EOU{path}{side}", "G": "IBA", "S": "VSS", "B": "VSS"},
                 w=sizes.tail_w, l=sizes.tail_l, ng=1)
 
-            # cross-coupling pair reads the other path; the Q path's collectors cross
-            collector = z if path == "I" else z_node(path, flip(side))
+            # cross-coupling pair reads the other path; the Q path's bases cross
+            base = z_node(other(path), side if path == "I" else flip(side))
             add(f"QKB{path}{side}", "npn13G2",
-                {"C": collector, "B": z_node(other(path), side), "E": f"EKB{path}{side}", "S": "VSS"}, Nx=sizes.nx)
+                {"C": z, "B": base, "E": f"EKB{path}{side}", "S": "VSS"}, Nx=sizes.nx)
             add(f"RKB{path}{side}", "rppd", {"P": f"EKB{path}{side}", "M": f"MKB{path}"},
                 w=sizes.re_kb_w, l=sizes.re_kb_l, body="VSS")
             add(f"MKB{path}{side}", nmos, {"D": f"EKB{path}{side}", "G": "IBB", "S": "VSS", "B": "VSS"},
