@@ -117,9 +117,10 @@ def build(sizes=None):
             add(f"MPL{path}{side}", pmos, {"D": z, "G": f"PG{path}", "S": "VDD", "B": "VDD"},
                 w=sizes.load_w, l=sizes.load_l, ng=sizes.load_ng)
 
-            # integrating capacitor units, top plate on the Z node
+            # integrating capacitor units, Metal5 bottom plate on the Z node
+            # so that the grounded top plate shields it
             for unit in range(1, sizes.cap_units + 1):
-                add(f"C{path}{side}{unit}", "cap_cmim", {"c0": z, "c1": "VSS"},
+                add(f"C{path}{side}{unit}", "cap_cmim", {"c0": "VSS", "c1": z},
                     w=sizes.cap_side, l=sizes.cap_side)
 
         # common-mode loop: sense at the loss pair's RE midpoint
