@@ -123,13 +123,31 @@ def build(sizes=None):
                 add(f"C{path}{side}{unit}", "cap_cmim", {"c0": "VSS", "c1": z},
                     w=sizes.cap_side, l=sizes.cap_side)
 
-        # common-mode loop: sense at the loss pair's RE midpoint
-        half = 2
-        for part in ("A", "B"):
-            add(f"MPT{path}{part}", pmos, {"D": f"CS{path}", "G": "VBP", "S": "VDD", "B": "VDD"},
-                w=sizes.cm_tail_w / half, l=sizes.cm_tail_l, ng=sizes.cm_tail_ng // half)
-            add(f"MP0{path}{part}", pmos, {"D": f"PG{path}", "G": f"PG{path}", "S": "VDD", "B": "VDD"},
-                w=sizes.load_w / half, l=sizes.load_l, ng=sizes.load_ng // half)
+            # common-mode tail and load master, one half on each side
+            add(f"MPT{path}{side}", pmos, {"D": f"CS{path}", "G": "VBP", "S": "VDD", "B": "VDD"},
+                w=sizes.cm_tail_w / 2, l=sizes.cm_tail_l, ng=sizes.cm_tail_ng // 2)
+            add(f"MP0{path}{side}", pmos, {"D": f"PG{path}", "G": f"PG{path}", "S": "VDD", "B": "VDD"},
+                w=sizes.load_w / 2, l=sizes.load_l, ng=sizes.load_ng // 2)
+
+            # shared bias, one quarter on each side of each path
+            quarter = f"{path}{side}"
+            kb_ng = sizes.tail_kb_ng // 2
+            add(f"MNA{quarter}", nmos, {"D": "IBA", "G": "IBA", "S": "VSS", "B": "VSS"},
+                w=sizes.tail_w, l=sizes.tail_l, ng=1)
+            add(f"MNB{quarter}", nmos, {"D": "IBB", "G": "IBB", "S": "VSS", "B": "VSS"},
+                w=kb_ng * sizes.tail_w, l=sizes.tail_l, ng=kb_ng)
+            add(f"MNR{quarter}", nmos, {"D": "NREF", "G": "NREF", "S": "VSS", "B": "VSS"},
+                w=sizes.ref_w / 4, l=sizes.ref_l, ng=1)
+            add(f"MTA{quarter}", nmos, {"D": "VBP", "G": "IBA", "S": "VSS", "B": "VSS"},
+                w=sizes.tail_w / 2, l=sizes.tail_l, ng=1)
+            add(f"MTB{quarter}", nmos, {"D": "VBP", "G": "IBB", "S": "VSS", "B": "VSS"},
+                w=kb_ng * sizes.tail_w, l=sizes.tail_l, ng=kb_ng)
+            add(f"MTR{quarter}", nmos, {"D": "VBP", "G": "NREF", "S": "VSS", "B": "VSS"},
+                w=sizes.ref_w / 2, l=sizes.ref_l, ng=1)
+            add(f"MPC{quarter}", pmos, {"D": "VBP", "G": "VBP", "S": "VDD", "B": "VDD"},
+                w=sizes.cm_tail_w / 4, l=sizes.cm_tail_l, ng=1)
+
+        # common-mode amplifier: sense at the loss pair's RE midpoint
         add(f"MPE{path}1", pmos, {"D": f"NE{path}", "G": f"MKA{path}", "S": f"CS{path}", "B": "VDD"},
             w=sizes.cm_pair_w, l=sizes.cm_pair_l, ng=sizes.cm_pair_ng)
         add(f"MPE{path}2", pmos, {"D": "VSS", "G": "IREF", "S": f"CS{path}", "B": "VDD"},
@@ -139,23 +157,7 @@ def build(sizes=None):
         add(f"MNE{path}2", nmos, {"D": f"PG{path}", "G": f"NE{path}", "S": "VSS", "B": "VSS"},
             w=sizes.cm_mirror_w, l=sizes.cm_mirror_l, ng=1)
 
-    # shared bias, split in halves A (I side) and B (Q side)
-    kb_ng = sizes.tail_kb_ng
-    for part in ("A", "B"):
-        add(f"MNA{part}", nmos, {"D": "IBA", "G": "IBA", "S": "VSS", "B": "VSS"},
-            w=2 * sizes.tail_w, l=sizes.tail_l, ng=2)
-        add(f"MNB{part}", nmos, {"D": "IBB", "G": "IBB", "S": "VSS", "B": "VSS"},
-            w=kb_ng * sizes.tail_w, l=sizes.tail_l, ng=kb_ng)
-        add(f"MNR{part}", nmos, {"D": "NREF", "G": "NREF", "S": "VSS", "B": "VSS"},
-            w=sizes.ref_w / 2, l=sizes.ref_l, ng=sizes.ref_ng // 2)
-        add(f"MPC{part}", pmos, {"D": "VBP", "G": "VBP", "S": "VDD", "B": "VDD"},
-            w=sizes.cm_tail_w / 2, l=sizes.cm_tail_l, ng=sizes.cm_tail_ng // 2)
-        add(f"MTA{part}", nmos, {"D": "VBP", "G": "IBA", "S": "VSS", "B": "VSS"},
-            w=sizes.tail_w, l=sizes.tail_l, ng=1)
-        add(f"MTB{part}", nmos, {"D": "VBP", "G": "IBB", "S": "VSS", "B": "VSS"},
-            w=kb_ng * sizes.tail_w, l=sizes.tail_l, ng=kb_ng)
-        add(f"MTR{part}", nmos, {"D": "VBP", "G": "NREF", "S": "VSS", "B": "VSS"},
-            w=sizes.ref_w, l=sizes.ref_l, ng=sizes.ref_ng)
+    # IREF reference resistor on the block axis
     add("RREFA", "rppd", {"P": "IREF", "M": "RMID"}, w=sizes.rref_w, l=sizes.rref_l, body="VSS")
     add("RREFB", "rppd", {"P": "RMID", "M": "NREF"}, w=sizes.rref_w, l=sizes.rref_l, body="VSS")
     return circuit
