@@ -31,12 +31,13 @@ def spice_number(value):
     """Engineering notation as xschem writes it, 2e-06 -> 2u."""
     if isinstance(value, str):
         return value
-    for scale, suffix in ((1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"),
-                          (1e-3, "m"), (1.0, ""), (1e3, "k")):
+    if value == 0:
+        return "0"
+    for scale, suffix in ((1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"),
+                          (1e-9, "n"), (1e-12, "p"), (1e-15, "f")):
         scaled = round(value / scale, 6)
-        if 1 <= abs(scaled) < 1000 or suffix == "k":
-            text = f"{scaled:.6g}"
-            return text + suffix
+        if abs(scaled) >= 1:
+            return f"{scaled:.6g}{suffix}"
     return f"{value:g}"
 
 

@@ -99,4 +99,13 @@ def netlist(schematic_path, out_dir, lvs=True):
     spice = out_dir / (schematic_path.stem + ".spice")
     if result.returncode != 0 or not spice.is_file():
         raise RuntimeError(f"xschem failed on {schematic_path.name}: {result.stderr.strip()[-400:]}")
+
+    # xschem writes an empty or broken subcircuit for a schematic it cannot read
+    text = spice.read_text()
+    if "IS MISSING" in text:
+        raise RuntimeError(f"xschem found missing symbols in {schematic_path.name}")
+    devices = [line for line in text.splitlines()
+               if line[:1] in "XxMmQqRrCc" and len(line.split()) >= 3 and "{" not in line]
+    if not devices:
+        raise RuntimeError(f"xschem wrote no device for {schematic_path.name}")
     return spice
