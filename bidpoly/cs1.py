@@ -45,9 +45,9 @@ class Sizes:
     cm_pair_w:   float = 40e-6
     cm_pair_l:   float = 1e-6
     cm_pair_ng:  int   = 8
-    cm_tail_w:   float = 8e-6
+    cm_tail_w:   float = 32e-6
     cm_tail_l:   float = 2e-6
-    cm_tail_ng:  int   = 2
+    cm_tail_ng:  int   = 4
     cm_mirror_w: float = 4e-6
     cm_mirror_l: float = 2e-6
 
@@ -175,7 +175,7 @@ class Bias:
     ibb_nom:       float = 22e-6
     iref:          float = 10e-6
     iba_min:       float = 3e-6
-    iba_max:       float = 40e-6
+    iba_max:       float = 50e-6
     ibb_min:       float = 5e-6
     ibb_max:       float = 80e-6
     idc_max:       float = 10e-6

@@ -62,7 +62,7 @@ VDD_RAIL = 109.3
 CM_LINE = 4.6          # NE and PG lines of the common-mode amplifier
 MKA_JOG = 114.3
 TOP = 124.5
-OUT_X = 33.5
+OUT_X = 35.0
 
 VSS_X = 36.8             # outer VSS straps
 VBP_X = 35.6             # outer VBP straps
@@ -100,8 +100,8 @@ class Half:
         self.mirror = prim.nmos_hv(layout, 4.0, 2.0, 1)
         self.load = prim.pmos_hv(layout, 8.0, 2.0, 2)
         self.master = prim.pmos_hv(layout, 8.0, 2.0, 1)
-        self.cm_tail = prim.pmos_hv(layout, 4.0, 2.0, 1)
-        self.cm_bias = prim.pmos_hv(layout, 2.0, 2.0, 1)
+        self.cm_tail = prim.pmos_hv(layout, 8.0, 2.0, 2)
+        self.cm_bias = prim.pmos_hv(layout, 8.0, 2.0, 1)
         self.cm_pair = prim.pmos_hv(layout, 5.0, 1.0, 8)
         self.unit = prim.cmim(layout, UNIT, UNIT)
         self.dummy_side = prim.cmim(layout, DUMMY, 39.7)
@@ -353,21 +353,21 @@ class Half:
         def drain(width):
             return ROW_P + width + 0.89
 
-        self.put(self.cm_tail, s, 16.5, ROW_P, {"D": "CS", "G": "VBP", "S": "VDD", "B": "VDD"})
-        self.put(self.master, s, 20.0, ROW_P, {"D": "PG", "G": "PG", "S": "VDD", "B": "VDD"})
-        self.put(self.cm_bias, s, 23.5, ROW_P, {"D": "VBP", "G": "VBP", "S": "VDD", "B": "VDD"})
-        self.put(self.load, s, 27.5, ROW_P, {"D": z, "G": "PG", "S": "VDD", "B": "VDD"})
+        self.put(self.cm_tail, s, 16.2, ROW_P, {"D": "CS", "G": "VBP", "S": "VDD", "B": "VDD"})
+        self.put(self.master, s, 22.1, ROW_P, {"D": "PG", "G": "PG", "S": "VDD", "B": "VDD"})
+        self.put(self.cm_bias, s, 25.6, ROW_P, {"D": "VBP", "G": "VBP", "S": "VDD", "B": "VDD"})
+        self.put(self.load, s, 29.1, ROW_P, {"D": z, "G": "PG", "S": "VDD", "B": "VDD"})
 
         # gates and drains to the tracks above and below the row
-        self.jog(s * 17.3, gate(4.0), "Metal1", TRACK_VBP, "VBP", flat=True)
-        self.jog(s * 18.4, drain(4.0), "Metal2", TRACK_CS, "CS")
-        self.jog(s * 20.9, gate(8.0), "Metal1", TRACK_PG, "PG", flat=True)
-        self.jog(s * 21.6, drain(8.0), "Metal2", TRACK_PG, "PG")
-        self.jog(s * 24.2, gate(2.0), "Metal1", TRACK_VBP, "VBP", flat=True)
-        self.jog(s * 25.0, drain(2.0), "Metal2", TRACK_VBP, "VBP")
-        self.jog(s * 28.6, gate(8.0), "Metal1", TRACK_PG, "PG", flat=True)
-        self.jog(s * 30.0, drain(8.0), "Metal2", TRACK_Z, z)
-        canvas.hwire("Metal3", TRACK_Z, s * ZTRUNK, s * 30.0, z)
+        self.jog(s * 17.5, gate(8.0), "Metal1", TRACK_VBP, "VBP", flat=True)
+        self.jog(s * 19.6, drain(8.0), "Metal2", TRACK_CS, "CS")
+        self.jog(s * 22.9, gate(8.0), "Metal1", TRACK_PG, "PG", flat=True)
+        self.jog(s * 23.7, drain(8.0), "Metal2", TRACK_PG, "PG")
+        self.jog(s * 26.3, gate(8.0), "Metal1", TRACK_VBP, "VBP", flat=True)
+        self.jog(s * 27.2, drain(8.0), "Metal2", TRACK_VBP, "VBP")
+        self.jog(s * 30.0, gate(8.0), "Metal1", TRACK_PG, "PG", flat=True)
+        self.jog(s * 31.7, drain(8.0), "Metal2", TRACK_Z, z)
+        canvas.hwire("Metal3", TRACK_Z, s * ZTRUNK, s * 31.7, z)
 
         # Z trunk from the capacitor bus to the load
         canvas.vwire("Metal4", s * ZTRUNK, BUS_ZP, TRACK_Z, z)
@@ -375,7 +375,7 @@ class Half:
         canvas.via(s * ZTRUNK, TRACK_Z, "Metal3", "Metal4", z)
 
         # VDD: rail to the ntap rows, and to the sources of the VDD devices
-        for x0, length in ((16.5, 2.68), (20.0, 2.68), (23.5, 2.68), (27.5, 5.06)):
+        for x0, length in ((16.2, 5.06), (22.1, 2.68), (25.6, 2.68), (29.1, 5.06)):
             for x in (x0 + 0.3, x0 + length - 0.3):
                 canvas.vwire("Metal1", s * x, VDD_RAIL, ROW_P - 0.41, "VDD")
 
@@ -437,9 +437,9 @@ class Half:
         self.track(TRACK_VBP, "VBP", EDGE)
         self.track(TRACK_VSS, "VSS", EDGE)
         # PMOS row: one NWell, one pSD and one thick-oxide area for all devices
-        canvas.box("NWell", -33.3, ROW_P - 1.3, 33.3, ROW_P + 8.62)
-        canvas.box("pSD", -33.0, ROW_P - 0.4, 33.0, ROW_P + 8.4)
-        canvas.box("ThickGateOx", -33.0, ROW_P - 0.34, 33.0, ROW_P + 8.34)
+        canvas.box("NWell", -34.8, ROW_P - 1.3, 34.8, ROW_P + 8.62)
+        canvas.box("pSD", -34.56, ROW_P - 0.4, 34.56, ROW_P + 8.4)
+        canvas.box("ThickGateOx", -34.5, ROW_P - 0.34, 34.5, ROW_P + 8.34)
 
         # IBA and IBB tracks of different rows joined at both edges
         for sign in (-1, 1):

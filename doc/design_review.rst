@@ -1,0 +1,136 @@
+Design review table
+===================
+
+1. Findings of the plan review
+------------------------------
+
+The plan was reviewed once before design work, and its findings R1 to R8
+are kept here with the test or run that now covers each. A finding whose
+covering test does not exist yet says so, and its part is listed in
+signoff/pending. Severity is the review's.
+
+The table below gives each finding, its failing case, its fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 25 35
+
+   * - Item
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The IRR figure took the average path's response at -f, so an I/Q
+       mismatch that moves the image into the wanted band was invisible
+       (69.8 dB read against a true 27.9 dB).
+     - IRR(f) is the lesser of abs(Y_I,A) / abs(Y_I,B) and
+       abs(Y_Q,A) / abs(Y_Q,B), and leak_db reports the image moved to +f
+       (bidpoly/measure.py).
+     - tests/test_measure.py: a mismatch leak lowers the figure, unequal I
+       and Q ratios are taken in both orders, a response mirrored to -f
+       gives a negative IRR. tests/test_g_section.py: on the ideal section
+       with one Kb 10 % high, leak_db is 32.5 dB against 32.0 dB from the
+       hand estimate 4 / d. The planted Q-path Kb fault (both tails 1.2
+       times wide) is not built yet.
+   * - R2
+     - high
+     - With RE I = 2 VT no current reaches 70 MHz at the slow corner, since
+       G never exceeds 2 / RE.
+     - cs1 starts from RE I0 = 0.7 VT at fc = 50 MHz: the Kb halves are
+       825 ohm at 11 uA and the Ka and output halves 3.75 kOhm at 2.5 uA.
+       IBB runs from 5 to 80 uA.
+     - The range bench at every corner in the cs1 sign-off (rows
+       fc_tune_low and fc_tune_high), and the op bench at both ends of
+       both ranges. The sizing test that rejects a low G ceiling is not
+       written yet, because the size command is not built.
+   * - R3
+     - high
+     - Each collector drives its own grounded capacitor, so a node
+       integrates at 2 i_c / (v_d C), twice the plan's first value.
+     - G = 2 i_c / v_d = 1 / (VT / I + RE / 2) everywhere, and the currents
+       of cs1 were set with it.
+     - tests/test_g_section.py holds a fully differential G-element section
+       (a capacitor from each side to ground) against sqrt(1 + 4 (fc /
+       fm0)^2) within 0.1 dB, fc within 0.5 % and bw within 1 %. The
+       transistor-level section is held against the same closed form by the
+       rows irr_closed_form and irr_closed_form_mc after extraction.
+   * - R4
+     - high
+     - One tail k times too wide moves a split-tail pair's G by at most
+       4/3, which cannot take the bandwidth below 20 MHz.
+     - The Ka fault is planted in the IBA master mirror.
+     - Not built yet: the cs1 fault list is the next issue's work.
+   * - R5
+     - medium
+     - With Kb inverted there are no passband edges, the search measures
+       fail and the run is void instead of failing irr50.
+     - The tuning search in the testbenches ends after a fixed 9 bisection
+       steps and always writes its runs. bidpoly.measure falls back to the
+       requested fc +/- bw / 2 when no -3 dB edges are found, prints every
+       figure with edges_found = 0, and the decks write their
+       single-frequency runs only when both edges were found.
+     - tests/test_measure.py (fallback window used and flagged, edges at the
+       sweep ends). The Kb-sign fault entry itself is not built yet.
+   * - R6
+     - medium
+     - The tune command accepted requests with no tuning solution.
+     - Requests past the slow-corner reach of G(I) or below --irr at the
+       lower band edge are refused.
+     - Not built yet: the size and tune commands do not exist.
+   * - R7
+     - low
+     - R_Z left out the base current G / beta of the pairs that read a
+       node, worth a Q of 30 at the slow corner.
+     - Beta goes into the device tables and 1/R_Z.
+     - Not built yet: the device tables and the non-ideal model do not
+       exist. The cs1 rows are measured at the slow corner on the
+       extracted transistor-level netlist, which holds every base current.
+   * - R8
+     - low
+     - A 150 mV swing switches the pairs off.
+     - Full scale is 30 mV peak per Z node.
+     - Not built yet: the twotone bench belongs to lf4.
+
+2. Cases from the second review
+-------------------------------
+
+A second reading of the plan raised three cases. Each was checked on cs1,
+and each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Case
+     - Finding
+     - Resolution in cs1
+   * - 1
+     - No gating row came from a transient, so an unstable common-mode loop
+       would pass every .op and .ac row.
+     - The tran bench starts cs1 from a 0.5 us supply ramp, then steps the
+       DC current of every input by 10 uA and the I input differentially by
+       1 uA, at both ends of the IBB range and at every corner. Own rows
+       in signoff/cs1.toml require the common-mode drift before the first
+       step to stay under 1 mV and the ringing left 0.8 us after each step
+       to stay under a tenth of its peak. Estimated from the device sizes,
+       the common-mode loop of cs1 has its second pole at the PMOS load
+       gates near 300 MHz and crosses unity near 8 MHz.
+   * - 2
+     - The inputs had no defined DC current, while the planned mixer sinks
+       one.
+     - Each input pin of cs1 sinks 0 to 10 uA DC, which the section's own
+       PMOS loads supply. The common-mode amplifier's tail carries a fixed
+       part from IREF for that range. The op bench runs both ends, and own
+       rows hold fc = 50 MHz and the IRR closed form at 10 uA. For lf4 the
+       rule is on the pending list.
+   * - 3
+     - A layout whose I half is the exact mirror of its Q half gives both
+       cross-couplings the same sign, so the correct circuit can never pass
+       the planned symmetry check.
+     - The two halves of cs1 are one cell placed twice, the second mirrored.
+       The Q path's Kb bases are crossed in one crossover on the block axis,
+       whose two sides differ only in their straps. The symmetry check that
+       exempts that cell, and the comparison of its extracted capacitances,
+       are not built yet.
