@@ -5,15 +5,15 @@
 # One cell, cs1_half, holds a whole path. The I half is placed left of the
 # block axis and the Q half is the same cell mirrored to the right, so the
 # two halves are mirror images by construction. Inside a half the + side
-# (u < 0) is the mirror image of the - side (u > 0). Nets that cross an axis
-# do so on buses drawn across the whole half, and the vias that pick a bus
-# are the only shapes that differ between mirrored places. The crossover on
-# the block axis (cs1_xover) swaps the Q path's Kb bases.
+# (u < 0) is the mirror image of the - side (u > 0), except for the vias
+# that pick one of two buses drawn across the whole half and for the
+# single-ended common-mode amplifier on the path axis. The crossover cell
+# on the block axis, cs1_xover, swaps the Q path's Kb bases.
 
 import klayout.db as db
 
 from . import primitives as prim
-from .draw import Canvas, snap
+from .draw import Canvas
 
 # ----------------------------------------------------------------------------
 # Floorplan of a half, u across (0 on the path axis), y up, in um
@@ -68,10 +68,6 @@ VSS_X = 36.8             # outer VSS straps
 VBP_X = 35.6             # outer VBP straps
 IBA_X = 34.4
 IBB_X = 33.2
-
-
-def mirrored(sign, x):
-    return sign * x
 
 
 class Half:
@@ -505,7 +501,9 @@ def block(layout):
             name = SCHEMATIC_NETS.get(f"{path}.{net}", f"{path}.{net}" if net in PATH_NETS else net)
             top.tagged.append((layer, shape.transformed(transform), name))
 
-    crossover(top)
+    xover = crossover(layout)
+    top.cell.insert(db.CellInstArray(xover.cell.cell_index(), db.Trans()))
+    top.tagged += xover.tagged
     reference(top)
     for port, layer, x, y in PORT_LABELS:
         box = db.Box(round((x - 0.1) * 1000), round((y - 0.1) * 1000),
@@ -523,8 +521,9 @@ PATH_NETS = {"ZP", "ZN", "FP", "FN", "OP", "ON", "EKBP", "EKBN", "EKAP", "EKAN",
              "EOUN", "MKB", "MKA", "MOU", "PG", "CS", "NE"}
 
 
-def crossover(top):
-    canvas = top
+def crossover(layout):
+    """cs1_xover, the one cell whose two sides differ in their straps."""
+    canvas = Canvas(layout, "cs1_xover")
     for left_y, left_net, right_y, right_net, x, left_layer, right_layer in XOVER:
         end = 3.0
         # left jog on Metal3 from the I half's line end
@@ -546,6 +545,7 @@ def crossover(top):
             canvas.via(x, left_y, "Metal3", "Metal4", link)
             canvas.via(x, right_y, "Metal3", "Metal4", link)
             canvas.vwire("Metal4", x, low, high, link)
+    return canvas
 
 
 def reference(top):

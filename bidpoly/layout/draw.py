@@ -5,14 +5,13 @@
 import klayout.db as db
 
 from . import primitives as prim
-from .tech import LAYERS, METALS, RULES
+from .tech import METALS, RULES
 
 # ----------------------------------------------------------------------------
 # Routing dimensions in um
 # ----------------------------------------------------------------------------
 
 WIRE = 0.30          # Metal2 to Metal4 wires
-WIRE_M1 = 0.30
 PAD = 0.40           # via landing pad on Metal1 to Metal5
 CUT = RULES["Vn.a"]
 TV_CUT = RULES["TV1.a"]
@@ -117,14 +116,6 @@ class Canvas:
             pins[name] = moved
         return Pins(pins)
 
-    def instance(self, other, x, y, mirror=False):
-        transform = db.Trans(dbu(snap(x)), dbu(snap(y)))
-        if mirror:
-            transform = transform * db.Trans(db.Trans.M90)
-        self.cell.insert(db.CellInstArray(other.cell.cell_index(), transform))
-        for layer, box, net in other.tagged:
-            self.tagged.append((layer, box.transformed(transform), net))
-
     # ------------------------------------------------------------------------
     # Short check
     # ------------------------------------------------------------------------
@@ -146,22 +137,12 @@ class Canvas:
 
 
 class Pins:
-    """Pins of a placed device, boxes in dbu with helpers that return um."""
+    """Pins of a placed device, boxes in dbu."""
 
     def __init__(self, pins):
         self.pins = pins
 
-    def box(self, name):
-        layer, box = self.pins[name][0]
-        return layer, box
-
-    def layer(self, name):
-        return self.pins[name][0][0]
-
     def centre(self, name):
+        """Centre of a pin's first box, in um."""
         box = self.pins[name][0][1]
         return box.center().x / 1000, box.center().y / 1000
-
-    def span(self, name):
-        box = self.pins[name][0][1]
-        return box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000

@@ -12,10 +12,11 @@ and LVS and is simulated after extraction.
 
 The two commands below are run from the repository root. The first builds
 cs1 (schematic, netlist, testbenches and layout) and runs its sign-off. The
-second installs the package with its test extra and runs the tests.
+second installs what the package and its tests import and runs the tests.
+Both run the package from the repository root.
 
     make cs1
-    python3 -m pip install --no-build-isolation ".[test]" && make test
+    python3 -m pip install numpy sympy jinja2 pytest && make test
 
 CI runs `bash .ci/run`, which installs what it uses, runs the tests, builds
 every view and layout from source, runs the whole sign-off of cs1 and prints
