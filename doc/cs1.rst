@@ -152,3 +152,99 @@ bidpoly.measure (doc/measure.rst).
    * - tran
      - start-up, then common-mode and differential input steps at both ends
        of the IBB range
+
+6. Performance
+--------------
+
+The figures below come from `signoff run signoff/cs1.toml` at commit 5d083c5
+on 2026-12-23, which ended SIGNOFF PASS. Every figure is simulated on the
+netlist extracted from the layout, with capacitance only. The row
+irr_closed_form_mc ran 40 mismatch samples at typ; the others ran at the
+nominal corner values.
+
+The table gives each row of signoff/cs1.limits.toml at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typ
+     - slow
+     - fast
+   * - fc_tune_low (MHz), IBB = 5 uA
+     - at most 30
+     - 12.28
+     - 9.38
+     - 17.37
+   * - fc_tune_high (MHz), IBB = 80 uA
+     - at least 70
+     - 92.58
+     - 73.62
+     - 121.39
+   * - bw_tune_low (MHz), IBA = 3 uA
+     - at most 16
+     - 7.48
+     - 6.04
+     - 10.31
+   * - bw_tune_high (MHz), IBA = 50 uA
+     - at least 36
+     - 48.39
+     - 39.14
+     - 62.43
+   * - fc50_centre (MHz)
+     - 49.5 to 50.5
+     - 50.04
+     - 49.88
+     - 49.86
+   * - irr_closed_form (dB)
+     - at most 0.5
+     - 0.045
+     - 0.051
+     - 0.041
+   * - irr_closed_form_mc (dB), worst of 40 samples
+     - at most 1.0
+     - 0.140
+     -
+     -
+   * - irr_leak (dB), stretch
+     - none
+     - 68.6
+     - 69.4
+     - 67.8
+   * - idd50 (mA) at 3.3 V
+     - at most 1.5
+     - 0.255
+     - 0.327
+     - 0.197
+   * - hbt_vce (V)
+     - at most 1.5
+     - 0.768
+     - 0.751
+     - 0.828
+   * - area (um2)
+     - at most 25,000
+     - 21,041
+     -
+     -
+   * - area_stretch (um2)
+     - at most 15,000
+     - 21,041, missed
+     -
+     -
+
+At fc = 50 MHz with IBA at its nominal 10 uA, the same runs found IBB at
+27.2, 39.2 and 17.5 uA and a bandwidth of 19.9, 15.8 and 27.1 MHz at typ,
+slow and fast. The extracted bandwidth at typ lies 2 MHz below the
+schematic's, because the Kb pairs' parasitic phase lag takes damping from
+the pole. IBA sets the bandwidth back over its range. The leak of the
+nominal extracted section, 68.6 dB at typ, comes from the few shapes that
+differ between mirrored places.
+
+The own rows of signoff/cs1.toml held at every corner as well. The
+common-mode drift before the first step and the ringing left after the
+common-mode and differential steps read 0 within the simulator's precision
+at both ends of the IBB range. With 10 uA drawn from every input, fc
+closed at 50.00, 50.09 and 50.10 MHz and the IRR closed-form error was
+0.046, 0.046 and 0.040 dB at typ, slow and fast. The whole run took
+2 minutes 7 seconds on 8 cores (13.4 core-minutes).
