@@ -235,11 +235,12 @@ The table gives each row of signoff/cs1.limits.toml at the three corners.
 
 At fc = 50 MHz with IBA at its nominal 10 uA, the same runs found IBB at
 27.2, 39.2 and 17.5 uA and a bandwidth of 19.9, 15.8 and 27.1 MHz at typ,
-slow and fast. The extracted bandwidth at typ lies 2 MHz below the
-schematic's, because the Kb pairs' parasitic phase lag takes damping from
-the pole. IBA sets the bandwidth back over its range. The leak of the
-nominal extracted section, 68.6 dB at typ, comes from the few shapes that
-differ between mirrored places.
+slow and fast. On the schematic the same search found 23.5 uA and
+21.9 MHz at typ. The 16 % more IBB and the 9 % less bandwidth agree with
+about a tenth more capacitance on the Z nodes from wiring and device
+parasitics, and IBA sets the bandwidth back over its range. The schematic's
+leak is unbounded, so the 68.6 dB of the nominal extracted section at typ
+comes from parasitics that differ between mirrored places.
 
 The own rows of signoff/cs1.toml held at every corner as well. The
 common-mode drift before the first step and the ringing left after the
