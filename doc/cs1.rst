@@ -235,8 +235,8 @@ The table gives each row of signoff/cs1.limits.toml at the three corners.
 
 At fc = 50 MHz with IBA at its nominal 10 uA, the same runs found IBB at
 27.2, 39.2 and 17.5 uA and a bandwidth of 19.9, 15.8 and 27.1 MHz at typ,
-slow and fast. On the schematic the same search found 23.5 uA and
-21.9 MHz at typ. The 16 % more IBB and the 9 % less bandwidth agree with
+slow and fast. On the schematic, `signoff sim signoff/cs1.toml ac50
+--schematic --corner typ` at the same commit found 23.5 uA and 21.9 MHz. The 16 % more IBB and the 9 % less bandwidth agree with
 about a tenth more capacitance on the Z nodes from wiring and device
 parasitics, and IBA sets the bandwidth back over its range. The schematic's
 leak is unbounded, so the 68.6 dB of the nominal extracted section at typ
