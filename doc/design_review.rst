@@ -4,10 +4,10 @@ Design review table
 1. Findings of the plan review
 ------------------------------
 
-The plan was reviewed once before design work, and its findings R1 to R8
-are kept here with the test or run that now covers each. A finding whose
-covering test does not exist yet says so, and its part is listed in
-signoff/pending. Severity is the review's.
+The design review of the plan raised the findings R1 to R8 before any
+design work. They are kept here with the test or run that now covers each.
+A finding whose covering test does not exist yet says so, and its part is
+listed in signoff/pending. Severity is the review's.
 
 The table below gives each finding, its failing case, its fix and its cover.
 
