@@ -114,7 +114,11 @@ and each held for the plan as written.
        1 uA, at both ends of the IBB range and at every corner. Own rows
        in signoff/cs1.toml require the common-mode drift before the first
        step to stay under 1 mV and the ringing left 0.8 us after each step
-       to stay under a tenth of its peak. Estimated from the device sizes,
+       to stay under a tenth of its peak. tests/test_tran_bench.py runs
+       the same bench on stand-ins for cs1: RLC tanks that decay with
+       tau = 2 R C give the ringing figure within 15 % of exp(-0.8 us /
+       tau), tanks of 0.30 and 0.39 us fall on either side of the limit,
+       and a slow start fails the drift row. Estimated from the device sizes,
        the common-mode loop of cs1 has its second pole at the PMOS load
        gates near 300 MHz and crosses unity near 8 MHz.
    * - 2
