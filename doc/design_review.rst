@@ -72,7 +72,12 @@ The table below gives each finding, its failing case, its fix and its cover.
        figure with edges_found = 0, and the decks write their
        single-frequency runs only when both edges were found.
      - tests/test_measure.py (fallback window used and flagged, edges at the
-       sweep ends). The Kb-sign fault entry itself is not built yet.
+       sweep ends). tests/test_ac50_bench.py runs the committed ac50 bench on
+       an ideal stand-in for cs1 with the cross-coupling inverted: the
+       search ends after its steps and bidpoly.measure prints every figure
+       with edges_found = 0, an irr_min of -4.6 dB and fc far from 50 MHz,
+       so the rows fail rather than the run. The Kb-sign [[fault]] entry on
+       cs1 itself is not built yet.
    * - R6
      - medium
      - The tune command accepted requests with no tuning solution.
