@@ -12,11 +12,11 @@ cs1 is the first-order complex section of bidpoly. It holds two cdta paths
 built from npn13G2 pairs with split sg13_hv_nmos tails, sg13_hv_pmos loads and
 a common-mode loop. Its sign-off (signoff/cs1.toml) holds every row at the
 typ, slow and fast corners of signoff/cs1.limits.toml. Before those corners
-count as closed, the shortest benches of cs1 were run once at corners that
-cross the ranges of the three. They pair a slow process with cold, a fast
-process with heat at low supply, and passives of one extreme with transistors
-of the other. The configuration is signoff/cs1_crossings.toml. It holds the
-same benches and copies of the same rows, and it does not include the locked
+count as closed, the shortest benches of cs1 are run at corners that cross
+the ranges of the three. They pair a slow process with cold, a fast process
+with heat at low supply, and passives of one extreme with transistors of the
+other. The configuration is signoff/cs1_crossings.toml. It holds the same
+benches and copies of the same rows, and it does not include the locked
 limits.
 
 The corners below were run. The model sections are those that signoff wrote
@@ -105,13 +105,21 @@ The diode section follows the MOS process in every deck.
 2. Runs
 -------
 
-Every run simulated the schematic netlist views/cs1/cs1.spice at commit
-0ff7093, with --schematic. The layout of cs1 at that commit was not used, and
-no extracted netlist was simulated. The runs were made on 2026-12-23
-from the repository root with PDK=ihp-sg13g2, one bench at a time, in the
-order of the table below. The option -j 2 holds each command to two cores.
-Every run is the nominal circuit with seed 1, and its deck and log are kept
-under build/signoff/cs1_crossings.sim.BENCH/spec.
+Every run simulated the netlist extracted from the layout build/gds/cs1.gds
+at commit 5d083c5. The layout and the views were built first with
+``make views layout``, which left the GDS in place because it was newer than
+its sources. A fresh build of the layout at the same commit compared equal to
+it in a KLayout layout diff. Each command below extracted the layout again
+with Magic, and netgen reported that the extracted circuit and the schematic
+match uniquely. The five extracted netlists are identical. They carry the
+wiring capacitance (430 capacitors) and no wiring resistance.
+
+The runs were made on 2026-12-23 from the repository root with
+PDK=ihp-sg13g2, one bench at a time, in the order of the table below. The
+option -j 2 holds each command to two cores. Every run is the nominal circuit
+with seed 1, and its deck and log are kept under
+build/signoff/cs1_crossings.sim.BENCH/spec. Every command ended with its own
+note that it is not a sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -120,28 +128,34 @@ under build/signoff/cs1_crossings.sim.BENCH/spec.
      - Command
      - Wall time (s)
    * - ac50
-     - ``signoff sim signoff/cs1_crossings.toml ac50 --schematic --samples 0 -j 2``
-     - 100
+     - ``signoff sim signoff/cs1_crossings.toml ac50 --samples 0 -j 2``
+     - 186
    * - range
-     - ``signoff sim signoff/cs1_crossings.toml range --schematic --samples 0 -j 2``
-     - 14
+     - ``signoff sim signoff/cs1_crossings.toml range --samples 0 -j 2``
+     - 22
    * - bwrange
-     - ``signoff sim signoff/cs1_crossings.toml bwrange --schematic --samples 0 -j 2``
-     - 67
+     - ``signoff sim signoff/cs1_crossings.toml bwrange --samples 0 -j 2``
+     - 110
    * - op
-     - ``signoff sim signoff/cs1_crossings.toml op --schematic --samples 0 -j 2``
-     - 8
+     - ``signoff sim signoff/cs1_crossings.toml op --samples 0 -j 2``
+     - 18
    * - tran
-     - ``signoff sim signoff/cs1_crossings.toml tran --schematic --samples 0 -j 2``
-     - 70
+     - ``signoff sim signoff/cs1_crossings.toml tran --samples 0 -j 2``
+     - 116
 
-The following were not run. No extracted netlist was simulated, and no DRC,
-LVS or fault was run. The area rows (area and area_stretch) are judged on the
-layout and were not part of these runs. No mismatch sample was drawn. The copy of irr_closed_form_mc
+The following were not run. The DRC, LVS and fault checks of the sign-off were
+not run, and the schematic was not simulated in this set. The netgen
+comparison above is the one that signoff makes as part of the extraction. The
+area rows (area and area_stretch) are judged on the layout and were not part
+of these runs. No mismatch sample was drawn. The copy of irr_closed_form_mc
 carries no samples, so it judges the nominal figure of irr_closed_form against
 its own bound of 1.0 dB. The slow and fast corners of the locked limits were
-not part of this set. Earlier runs of the same benches on the same day are
-superseded and not reported. None of these runs was made in CI.
+not part of this set. None of these runs was made in CI.
+
+A first set of the same commands with --schematic simulated the schematic
+netlist at commit 0ff7093. That was before the top of the IBA range went from
+40 to 50 uA and the common-mode tail and VBP master became four times wider.
+Those runs found no miss. They are superseded by the runs reported here.
 
 The rows judged by these benches are listed below with their bounds, which are
 those of signoff/cs1.limits.toml and signoff/cs1.toml.
@@ -193,22 +207,22 @@ those of signoff/cs1.limits.toml and signoff/cs1.toml.
      - range.fc_low_mhz
      - at most 30
      - MHz
-     -
+     - IBB = 5 uA
    * - fc_tune_high
      - range.fc_high_mhz
      - at least 70
      - MHz
-     -
+     - IBB = 80 uA
    * - bw_tune_low
      - bwrange.bw_low_mhz
      - at most 16
      - MHz
-     -
+     - IBA = 3 uA
    * - bw_tune_high
      - bwrange.bw_high_mhz
      - at least 36
      - MHz
-     -
+     - IBA = 50 uA
    * - hbt_vce
      - op.vce_max_v
      - at most 1.5
@@ -235,7 +249,10 @@ those of signoff/cs1.limits.toml and signoff/cs1.toml.
 
 Every bounded row that these benches judge was met at every corner, so
 nothing is listed as missed. Each table gives the figure as signoff printed
-it, in the unit of its row, and whether its row was met.
+it, in the unit of its row, and whether its row was met. Of the tuning rows,
+fc_tune_high at slow_hot_high lies closest to its bound, at 73.639 MHz against
+70 MHz. The typ figures agree with the typ column of doc/cs1.rst to the
+digits given there.
 
 3.1 Tuned to 50 MHz (ac50)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -256,87 +273,89 @@ which is tighter than the 1.0 dB of irr_closed_form_mc on the same figure.
      - fc50_centre_dc
      - irr_closed_form_dc
    * - typ
-     - 49.961 met
-     - 0.017112 met
-     - no value
-     - 0.22977 met
-     - 49.92 met
-     - 0.017361 met
+     - 50.04 met
+     - 0.045397 met
+     - 68.602
+     - 0.25538 met
+     - 50.004 met
+     - 0.046196 met
    * - slow_cold
-     - 49.927 met
-     - 0.016958 met
-     - no value
-     - 0.21592 met
-     - 49.892 met
-     - 0.017025 met
+     - 50.025 met
+     - 0.04111 met
+     - 69.327
+     - 0.23985 met
+     - 49.995 met
+     - 0.041605 met
    * - fast_hot_low
-     - 49.931 met
-     - 0.017665 met
-     - no value
-     - 0.2331 met
-     - 49.879 met
-     - 0.017713 met
+     - 49.861 met
+     - 0.051094 met
+     - 67.797
+     - 0.25877 met
+     - 50.101 met
+     - 0.047873 met
    * - slow_hot_high
-     - 50.072 met
-     - 0.013653 met
-     - 245.71
-     - 0.29307 met
-     - 50.038 met
-     - 0.01484 met
+     - 49.89 met
+     - 0.051322 met
+     - 69.369
+     - 0.32739 met
+     - 50.102 met
+     - 0.045885 met
    * - fast_cold_low
-     - 49.897 met
-     - 0.017406 met
-     - no value
-     - 0.17925 met
-     - 50.14 met
-     - 0.01535 met
+     - 50.138 met
+     - 0.03888 met
+     - 67.777
+     - 0.19687 met
+     - 50.091 met
+     - 0.039899 met
    * - tt_passives_wcs
-     - 49.879 met
-     - 0.016984 met
-     - 265.89
-     - 0.25521 met
-     - 50.1 met
-     - 0.013467 met
+     - 49.991 met
+     - 0.046502 met
+     - 69.324
+     - 0.28517 met
+     - 49.96 met
+     - 0.04701 met
    * - tt_passives_bcs
-     - 49.967 met
-     - 0.017417 met
-     - no value
-     - 0.20825 met
-     - 49.919 met
-     - 0.01767 met
+     - 49.896 met
+     - 0.046573 met
+     - 67.814
+     - 0.2302 met
+     - 50.14 met
+     - 0.042915 met
    * - ss_passives_bcs
-     - 50.001 met
-     - 0.017009 met
-     - no value
-     - 0.2344 met
-     - 49.957 met
-     - 0.017528 met
+     - 49.904 met
+     - 0.050812 met
+     - 67.853
+     - 0.26043 met
+     - 49.865 met
+     - 0.050751 met
    * - ff_passives_wcs
-     - 49.915 met
-     - 0.016949 met
-     - no value
-     - 0.21495 met
-     - 49.874 met
-     - 0.016937 met
+     - 50.058 met
+     - 0.040489 met
+     - 69.287
+     - 0.23869 met
+     - 50.024 met
+     - 0.041232 met
 
-The search closed at every corner and setting. IBB settled between 15.1 and
-34.2 uA, inside its bisection range of 3 to 150 uA, and both -3 dB edges were
-found in every run (edges_found = 1). The idd50 row sets VDD to 3.3 V, so its
-column gives the current at 3.3 V at each corner. At the corner's own supply
-the largest current printed was 0.29409 mA (slow_hot_high, 3.6 V).
+The search closed at every corner and setting, including the runs at 3.3 V,
+whose fc no row judges (49.857 to 50.054 MHz). IBB settled between 17.458 and
+39.541 uA, inside its bisection range of 3 to 150 uA, and both -3 dB edges
+were found in every run (edges_found = 1). The idd50 row sets VDD to 3.3 V,
+so its column gives the current at 3.3 V at each corner. At the corner's own
+supply the largest current printed was 0.32816 mA (slow_hot_high, 3.6 V), and
+0.3898 mA with 10 uA drawn from every input.
 
-leak_db is infinite for a matched section, and signoff printed no value for it
-at seven corners and marked irr_leak as not measured. The finite values at
-slow_hot_high (245.71 dB) and tt_passives_wcs (265.89 dB) are numerical
-residue. The row is a stretch row without a bound and gates nothing.
+leak_db is infinite for an exactly matched section. The extracted section is
+not exactly matched, so leak_db was finite at every corner, from 67.777 to
+69.369 dB. The row is a stretch row without a bound and gates nothing.
 
 3.2 Centre-frequency range (range)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The range testbench measures fc at IBB = 5 uA and 80 uA with IBA at 10 uA. The
 results of the range command are given in the table below, in MHz. The least
-margins are fc_tune_high at slow_hot_high (80.792 MHz against 70 MHz) and
-fc_tune_low at fast_cold_low (19.424 MHz against 30 MHz).
+margins are fc_tune_high at slow_hot_high (73.639 MHz against 70 MHz) and
+fc_tune_low at fast_cold_low (17.363 MHz against 30 MHz). Both -3 dB edges
+were found at both ends in every run.
 
 .. list-table::
    :header-rows: 1
@@ -345,42 +364,42 @@ fc_tune_low at fast_cold_low (19.424 MHz against 30 MHz).
      - fc_tune_low
      - fc_tune_high
    * - typ
-     - 13.588 met
-     - 102.46 met
+     - 12.275 met
+     - 92.578 met
    * - slow_cold
-     - 15.602 met
-     - 98.051 met
+     - 14.216 met
+     - 89.358 met
    * - fast_hot_low
-     - 12.756 met
-     - 109.42 met
+     - 11.404 met
+     - 97.86 met
    * - slow_hot_high
-     - 10.299 met
-     - 80.792 met
+     - 9.3851 met
+     - 73.639 met
    * - fast_cold_low
-     - 19.424 met
-     - 135.74 met
+     - 17.363 met
+     - 121.37 met
    * - tt_passives_wcs
-     - 12.3 met
-     - 88.823 met
+     - 11.207 met
+     - 80.949 met
    * - tt_passives_bcs
-     - 15.156 met
-     - 119.63 met
+     - 13.55 met
+     - 106.98 met
    * - ss_passives_bcs
-     - 12.655 met
-     - 107.82 met
+     - 11.317 met
+     - 96.455 met
    * - ff_passives_wcs
-     - 15.704 met
-     - 99.597 met
+     - 14.307 met
+     - 90.753 met
 
 3.3 Bandwidth range (bwrange)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bwrange testbench sets IBA to 3 uA and 40 uA, retunes fc to 50 MHz by IBB
+The bwrange testbench sets IBA to 3 uA and 50 uA, retunes fc to 50 MHz by IBB
 at each end, and measures the -3 dB bandwidth. The retuned fc lay between
-49.875 and 50.14 MHz in every run. The results of the bwrange command are
-given in the table below, in MHz. The least margins are bw_tune_high at
-slow_hot_high (39.134 MHz against 36 MHz) and bw_tune_low at fast_cold_low
-(11.482 MHz against 16 MHz).
+49.866 and 50.124 MHz, and both edges were found, in every run. The results of
+the bwrange command are given in the table below, in MHz. The least margins
+are bw_tune_high at slow_hot_high (39.135 MHz against 36 MHz) and bw_tune_low
+at fast_cold_low (10.314 MHz against 16 MHz).
 
 .. list-table::
    :header-rows: 1
@@ -389,32 +408,32 @@ slow_hot_high (39.134 MHz against 36 MHz) and bw_tune_low at fast_cold_low
      - bw_tune_low
      - bw_tune_high
    * - typ
-     - 8.1889 met
-     - 49.06 met
+     - 7.4768 met
+     - 48.386 met
    * - slow_cold
-     - 9.3301 met
-     - 46.751 met
+     - 8.5777 met
+     - 45.711 met
    * - fast_hot_low
-     - 7.6928 met
-     - 52.587 met
+     - 6.9587 met
+     - 52.091 met
    * - slow_hot_high
-     - 6.4944 met
-     - 39.134 met
+     - 6.0418 met
+     - 39.135 met
    * - fast_cold_low
-     - 11.482 met
-     - 64.517 met
+     - 10.314 met
+     - 62.43 met
    * - tt_passives_wcs
-     - 7.4582 met
-     - 42.369 met
+     - 6.8722 met
+     - 41.969 met
    * - tt_passives_bcs
-     - 9.1101 met
-     - 57.551 met
+     - 8.2308 met
+     - 56.456 met
    * - ss_passives_bcs
-     - 7.869 met
-     - 52.618 met
+     - 7.1455 met
+     - 52.13 met
    * - ff_passives_wcs
-     - 9.3013 met
-     - 46.896 met
+     - 8.5461 met
+     - 45.85 met
 
 3.4 Device stress (op)
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -429,21 +448,21 @@ The results of the op command are given in the table below, in volts.
    * - Corner
      - hbt_vce
    * - typ
-     - 0.77957 met
+     - 0.76755 met
    * - slow_cold
      - 0.83946 met
    * - fast_hot_low
-     - 0.86571 met
+     - 0.84935 met
    * - slow_hot_high
-     - 0.75683 met
+     - 0.74502 met
    * - fast_cold_low
-     - 0.82795 met
+     - 0.82796 met
    * - tt_passives_wcs
-     - 0.77856 met
+     - 0.76652 met
    * - tt_passives_bcs
-     - 0.78058 met
+     - 0.76857 met
    * - ss_passives_bcs
-     - 0.78522 met
+     - 0.75265 met
    * - ff_passives_wcs
      - 0.82796 met
 
@@ -531,16 +550,35 @@ is in mV, and the decay figures are ratios.
 
 Every figure is exactly 0. The Z common-mode and differential voltages were
 flat to the simulator's precision in each measuring window, so the rows show
-that the section settled at every corner but give no measure of margin.
+that the section settled at every corner but give no measure of margin. The
+steps themselves did move the Z nodes. At typ the common-mode step pulled the
+mean Z voltage from 1.6643 V to 1.5284 V at the low end of the IBB range.
 
 4. Simulator messages
 ---------------------
 
-Runs at seven of the nine corners logged singular-matrix warnings at node
-iref and inside the reference resistor XRREFB while finding the first
-operating point, and dynamic gmin stepping then converged. None were logged at
-fast_hot_low, and one run logged them at slow_hot_high. Runs at
-slow_hot_high, ss_passives_bcs and fast_cold_low also logged OSDI warnings
-that rppd terminal voltages exceeded the model's vmax. In the ac50 log at
-slow_hot_high they appear before gmin stepping, while each operating point is
-being found. signoff voided none of the runs.
+signoff voided none of the runs, and no run logged an error or a
+non-converged analysis. Three messages recur in the logs.
+
+At typ, slow_cold, slow_hot_high, fast_cold_low and tt_passives_wcs, every run
+of every bench logged singular-matrix warnings at xdut.net_n0_5_98 while
+finding an operating point. That node joins the two rppd halves of the
+reference resistor (XRREFA and XRREFB in the schematic). None were logged at
+the other four corners. Dynamic gmin stepping was started for every operating
+point of every run, with or without the warning, and it completed every time.
+
+OSDI warnings that rppd terminal voltages exceeded the model's vmax were
+logged for all fourteen rppd instances, most often for the two halves of the
+reference resistor. They appear in every run at typ, slow_hot_high,
+tt_passives_wcs, tt_passives_bcs, ss_passives_bcs and ff_passives_wcs.
+At slow_cold they appear only in its ac50 run at 3.3 V, and at fast_cold_low
+only in its ac50 run with 10 uA DC and its bwrange run. None were logged at
+fast_hot_low. Every one was logged before or during gmin stepping, while an
+operating point was being found, and none after it completed.
+
+ngspice printed its self-heating message "The temperature limiting function
+received NaN" in every run of ac50, range, bwrange and op, while an operating
+point was being found. In tran it was printed at fast_hot_low, slow_hot_high,
+ss_passives_bcs, tt_passives_bcs and ff_passives_wcs and not at the other
+corners. ngspice shows this message at most once per run, so the logs do not
+tell how often the limit was reached.

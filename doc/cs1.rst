@@ -1,3 +1,7 @@
+.. ============================================================================
+.. cs1.rst  Datasheet of the first-order complex section
+.. ============================================================================
+
 cs1 first-order complex section
 ===============================
 
@@ -156,7 +160,7 @@ bidpoly.measure (doc/measure.rst).
 6. Performance
 --------------
 
-The figures below come from `signoff run signoff/cs1.toml` at commit 5d083c5
+The figures below come from ``signoff run signoff/cs1.toml`` at commit 5d083c5
 on 2026-12-23, which ended SIGNOFF PASS. Every figure is simulated on the
 netlist extracted from the layout, with capacitance only. The row
 irr_closed_form_mc ran 40 mismatch samples at typ; the others ran at the
@@ -235,8 +239,9 @@ The table gives each row of signoff/cs1.limits.toml at the three corners.
 
 At fc = 50 MHz with IBA at its nominal 10 uA, the same runs found IBB at
 27.2, 39.2 and 17.5 uA and a bandwidth of 19.9, 15.8 and 27.1 MHz at typ,
-slow and fast. On the schematic, `signoff sim signoff/cs1.toml ac50
---schematic --corner typ` at the same commit found 23.5 uA and 21.9 MHz. The 16 % more IBB and the 9 % less bandwidth agree with
+slow and fast. On the schematic,
+``signoff sim signoff/cs1.toml ac50 --schematic --corner typ`` at the same
+commit found 23.5 uA and 21.9 MHz. The 16 % more IBB and the 9 % less bandwidth agree with
 about a tenth more capacitance on the Z nodes from wiring and device
 parasitics, and IBA sets the bandwidth back over its range. The schematic's
 leak is unbounded, so the 68.6 dB of the nominal extracted section at typ

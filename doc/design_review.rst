@@ -1,3 +1,7 @@
+.. ============================================================================
+.. design_review.rst  Findings of the design review and their cover
+.. ============================================================================
+
 Design review table
 ===================
 
