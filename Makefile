@@ -11,7 +11,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 BUILD := build
 
-.PHONY: all views layout cs1 check-views test signoff clean
+.PHONY: all views layout cs1 test clean
 
 all: views layout
 
