@@ -70,6 +70,19 @@ IBA_X = 34.4
 IBB_X = 33.2
 
 
+PATH_REACH = EDGE - 3.0   # per-path lines stop short of the block axis
+
+
+def gate_y(row, width):
+    """Centre of a MOS primitive's gate strap."""
+    return row + width + 0.33
+
+
+def drain_y(row, width):
+    """Centre of a MOS primitive's drain bus."""
+    return row + width + 0.89
+
+
 class Half:
     """Draws cs1_half: one path with its capacitors, pairs, loads and bias quarters."""
 
@@ -187,25 +200,19 @@ class Half:
                 canvas.via(sign * VSS_X, y, "Metal4", "Metal5", "VSS")
 
         # Z buses over the array, crossing the path axis
-        reach = EDGE - 3.0
-        self.track(BUS_ZP, "ZP", reach)
-        self.track(BUS_ZN, "ZN", reach)
+        self.track(BUS_ZP, "ZP", PATH_REACH)
+        self.track(BUS_ZN, "ZN", PATH_REACH)
 
     # ------------------------------------------------------------------------
     # NMOS rows: tails and bias quarters
     # ------------------------------------------------------------------------
-    # Each row sits on a ptap strip that its source buses overlap. Gates and
-    # drains climb on Metal4 to two Metal3 tracks above the row.
+    # Each row sits above a ptap strip, joined to its source buses by Metal1.
+    # Gates and drains climb on Metal4 to two Metal3 tracks above the row.
 
     def tails(self, sign, side):
         canvas = self.canvas
         s = sign
-
-        def gate(row, width):
-            return row + width + 0.33
-
-        def drain(row, width):
-            return row + width + 0.89
+        gate, drain = gate_y, drain_y
 
         def tracks(row):
             return row + 5.74, row + 6.74
@@ -274,8 +281,8 @@ class Half:
         canvas = self.canvas
         s = sign
         z = f"Z{side}"
-        tail_drain = {"KB": ROW_KB + FINGER + 0.89, "KA": ROW_KA + FINGER + 0.89,
-                      "OU": ROW_KA + FINGER + 0.89}
+        tail_drain = {"KB": drain_y(ROW_KB, FINGER), "KA": drain_y(ROW_KA, FINGER),
+                      "OU": drain_y(ROW_KA, FINGER)}
         for name, (xn, yn), resistor, width, length, collector, base in (
                 ("KB", NPN_KB, self.re_kb, 2.0, 6.0, z, f"F{side}"),
                 ("KA", NPN_KA, self.re_ka, 1.0, 14.0, z, z),
@@ -330,9 +337,8 @@ class Half:
                 canvas.vwire("Metal4", s * OUT_X, yn + 2.0, TOP, collector)
 
         if sign > 0:
-            reach = EDGE - 3.0
-            self.track(FEED_P, "FP", reach)
-            self.track(FEED_N, "FN", reach)
+            self.track(FEED_P, "FP", PATH_REACH)
+            self.track(FEED_N, "FN", PATH_REACH)
 
     # ------------------------------------------------------------------------
     # PMOS row: loads, load masters, common-mode tails and VBP master
@@ -344,10 +350,10 @@ class Half:
         z = f"Z{side}"
 
         def gate(width):
-            return ROW_P + width + 0.33
+            return gate_y(ROW_P, width)
 
         def drain(width):
-            return ROW_P + width + 0.89
+            return drain_y(ROW_P, width)
 
         self.put(self.cm_tail, s, 16.2, ROW_P, {"D": "CS", "G": "VBP", "S": "VDD", "B": "VDD"})
         self.put(self.master, s, 22.1, ROW_P, {"D": "PG", "G": "PG", "S": "VDD", "B": "VDD"})
@@ -383,16 +389,16 @@ class Half:
 
     def core(self):
         canvas = self.canvas
-        ne_gate = ROW_KA + 4.0 + 0.33
-        ne_drain = ROW_KA + 4.0 + 0.89
+        ne_gate = gate_y(ROW_KA, 4.0)
+        ne_drain = drain_y(ROW_KA, 4.0)
         self.put(self.mirror, -1, 4.0, ROW_KA, {"D": "NE", "G": "NE", "S": "VSS"})
         self.put(self.mirror, 1, 4.0, ROW_KA, {"D": "PG", "G": "NE", "S": "VSS"})
         canvas.hwire("Metal1", ne_gate, -4.6, 4.6, "NE", width=0.26)
         canvas.via(-5.6, ne_gate, "Metal1", "Metal2", "NE", flat=True)
         canvas.vwire("Metal2", -5.6, ne_gate, ne_drain, "NE")
 
-        pair_gate = ROW_P + 5.0 + 0.33
-        pair_drain = ROW_P + 5.0 + 0.89
+        pair_gate = gate_y(ROW_P, 5.0)
+        pair_drain = drain_y(ROW_P, 5.0)
         source = ROW_P - 0.41
         self.put(self.cm_pair, -1, 4.0, ROW_P, {"D": "NE", "G": "MKA", "S": "CS", "B": "VDD"})
         self.put(self.cm_pair, 1, 4.0, ROW_P, {"D": "VSS", "G": "IREF", "S": "CS", "B": "VDD"})
@@ -425,11 +431,10 @@ class Half:
 
     def rails(self):
         canvas = self.canvas
-        reach = EDGE - 3.0
         canvas.hwire("Metal1", VDD_RAIL, -EDGE, EDGE, "VDD", width=0.6)
         self.track(TRACK_IREF, "IREF", EDGE)
-        self.track(TRACK_CS, "CS", reach)
-        self.track(TRACK_PG, "PG", reach)
+        self.track(TRACK_CS, "CS", PATH_REACH)
+        self.track(TRACK_PG, "PG", PATH_REACH)
         self.track(TRACK_VBP, "VBP", EDGE)
         self.track(TRACK_VSS, "VSS", EDGE)
         # PMOS row: one NWell, one pSD and one thick-oxide area for all devices
@@ -525,7 +530,7 @@ def crossover(layout):
     """cs1_xover, the one cell whose two sides differ in their straps."""
     canvas = Canvas(layout, "cs1_xover")
     for left_y, left_net, right_y, right_net, x, left_layer, right_layer in XOVER:
-        end = 3.0
+        end = EDGE - PATH_REACH
         # left jog on Metal3 from the I half's line end
         left_net = SCHEMATIC_NETS[left_net]
         right_net = SCHEMATIC_NETS[right_net]
