@@ -11,7 +11,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 BUILD := build
 
-.PHONY: all views layout cs1 test clean
+.PHONY: all views views-update layout symmetry cs1 test clean
 
 all: views layout
 
@@ -22,6 +22,11 @@ all: views layout
 views:
 	$(PYTHON) -m bidpoly.views $(BUILD)/views/cs1
 
+# committed views renewed from the generators, after a change to the circuit
+views-update: views
+	cp $(BUILD)/views/cs1/cs1.sch $(BUILD)/views/cs1/cs1.spice views/cs1/
+	cp $(BUILD)/views/cs1/benches/*.sp benches/cs1/
+
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
@@ -31,6 +36,10 @@ layout: $(BUILD)/gds/cs1.gds
 $(BUILD)/gds/cs1.gds: $(wildcard bidpoly/layout/*.py) bidpoly/cs1.py
 	mkdir -p $(BUILD)/gds
 	PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -r bidpoly/layout/cs1_top.py -rd out=$@
+
+symmetry: $(BUILD)/gds/cs1.gds
+	$(PYTHON) -m bidpoly.layout.symmetry $< --top cs1 --axis 0 --path-axis -42 --path-axis 42 \
+	  --exempt-cell cs1_xover --exempt-table bidpoly.layout.cs1:SIDE_EXEMPT
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -36,8 +36,12 @@ The table below gives each finding, its failing case, its fix and its cover.
        and Q ratios are taken in both orders, a response mirrored to -f
        gives a negative IRR. tests/test_g_section.py: on the ideal section
        with one Kb 10 % high, leak_db is 32.5 dB against 32.0 dB from the
-       hand estimate 4 / d. The planted Q-path Kb fault (both tails 1.2
-       times wide) is not built yet.
+       hand estimate 4 / d. The [[fault]] q_kb_strong of signoff/cs1.toml
+       makes both Kb tails of the Q path 1.2 times wide, in the circuit and
+       in a Q half of its own in the layout, and the own row leak_floor
+       (ac50.leak_db at least 40 dB at every corner) fails on it with 28.9
+       to 30.5 dB. The clean cs1 meets leak_floor and leak_floor_mc (the
+       same bound over 40 mismatch samples).
    * - R2
      - high
      - With RE I = 2 VT no current reaches 70 MHz at the slow corner, since
@@ -65,7 +69,11 @@ The table below gives each finding, its failing case, its fix and its cover.
      - One tail k times too wide moves a split-tail pair's G by at most
        4/3, which cannot take the bandwidth below 20 MHz.
      - The Ka fault is planted in the IBA master mirror.
-     - Not built yet: the cs1 fault list is the next issue's work.
+     - The [[fault]] iba_master_wide of signoff/cs1.toml draws every quarter
+       of the IBA master 1.3 times wide (5.2 um instead of 4 um) in the
+       circuit and the layout, so every IBA tail carries 0.77 times its
+       design current. It fails the row bw_tune_high with 34.99 MHz at the
+       slow corner against at least 36 MHz.
    * - R5
      - medium
      - With Kb inverted there are no passband edges, the search measures
@@ -80,8 +88,14 @@ The table below gives each finding, its failing case, its fix and its cover.
        an ideal stand-in for cs1 with the cross-coupling inverted: the
        search ends after its steps and bidpoly.measure prints every figure
        with edges_found = 0, an irr_min of -4.6 dB and fc far from 50 MHz,
-       so the rows fail rather than the run. The Kb-sign [[fault]] entry on
-       cs1 itself is not built yet.
+       so the rows fail rather than the run. The [[fault]]
+       kb_sign_inverted of signoff/cs1.toml crosses the I path's Kb bases
+       instead of the Q path's, in the circuit and in the crossover alike,
+       so LVS still matches. The search then finds no passband at +50 MHz,
+       ac50 prints fc_mhz = 1 and irr_min_db = -10.0 dB at typ, and the row
+       fc50_centre fails by its figure at every corner. The row
+       irr_closed_form has no value on that circuit, because the bandwidth
+       has no edges, so it is not the row that the fault names.
    * - R6
      - medium
      - The tune command accepted requests with no tuning solution.
@@ -144,6 +158,12 @@ and each held for the plan as written.
        the planned symmetry check.
      - The two halves of cs1 are one cell placed twice, the second mirrored.
        The Q path's Kb bases are crossed in one crossover on the block axis,
-       whose two sides differ only in their straps. The symmetry check that
-       exempts that cell, and the comparison of its extracted capacitances,
-       are not built yet.
+       whose two sides differ only in their straps. The symmetry check
+       (bidpoly/layout/symmetry.py, doc/symmetry.rst) removes that cell,
+       holds the whole layout against its mirror image about the block
+       axis, and holds the + and - sides of each half against each other
+       outside the regions of one table, SIDE_EXEMPT, each with its
+       reason. CI runs it with make symmetry, and the faults
+       q_cap_shorted_symmetry and q_shape_moved must fail it. The
+       crossover's effect on the Z nodes is held after extraction by the
+       balance rows of signoff/cs1.toml (doc/balance.rst).

@@ -83,6 +83,55 @@ def drain_y(row, width):
     return row + width + 0.89
 
 
+# ----------------------------------------------------------------------------
+# Side symmetry exemptions, u and y in um
+# ----------------------------------------------------------------------------
+# Where the + and - sides of a half may differ. Every box also exempts its
+# mirror image about the path axis, in both halves. Via pads are 0.4 um, so
+# a box reaches 0.2 um past the via centres it holds.
+
+SIDE_EXEMPT = (
+    # (name, u0, y0, u1, y1, reason)
+    ("z_line_1",    COLUMNS[0] - 3.2, BUS_ZP - 0.2, COLUMNS[0] - 2.8, BUS_ZN + 0.2,
+     "capacitor line via lands on the ZP or the ZN bus"),
+    ("z_line_2",    COLUMNS[0] + 2.8, BUS_ZP - 0.2, COLUMNS[0] + 3.2, BUS_ZN + 0.2,
+     "capacitor line via lands on the ZP or the ZN bus"),
+    ("z_line_3",    COLUMNS[1] - 3.2, BUS_ZP - 0.2, COLUMNS[1] - 2.8, BUS_ZN + 0.2,
+     "capacitor line via lands on the ZP or the ZN bus"),
+    ("z_line_4",    COLUMNS[1] + 2.8, BUS_ZP - 0.2, COLUMNS[1] + 3.2, BUS_ZN + 0.2,
+     "capacitor line via lands on the ZP or the ZN bus"),
+    ("z_trunk",     ZTRUNK - 0.2, BUS_ZP - 0.2, ZTRUNK + 0.2, BUS_ZN + 0.2,
+     "Z trunk via lands on its own side's Z bus"),
+    ("kb_feed",     NPN_KB[0] + 0.5, FEED_P - 0.2, NPN_KB[0] + 0.9, FEED_N + 0.2,
+     "Kb base via lands on the FP or the FN feed"),
+    ("ne_strap",    5.35, gate_y(ROW_KA, 4.0) - 0.15, 5.85, drain_y(ROW_KA, 4.0) + 0.15,
+     "gate-drain strap on the NE diode of the mirror only"),
+    ("ne_drop",     CM_LINE - 0.2, drain_y(ROW_P, 5.0) - 0.2, CM_LINE + 0.2, drain_y(ROW_P, 5.0) + 0.2,
+     "NE line meets the error pair drain, PG line does not"),
+    ("pg_tap",      CM_LINE - 0.2, TRACK_PG - 0.2, CM_LINE + 0.2, TRACK_PG + 0.2,
+     "PG line meets the PG track, NE line does not"),
+    ("pair_drain",  6.6, drain_y(ROW_P, 5.0) - 0.2, 7.0, TRACK_VSS + 0.2,
+     "error pair device on IREF drains to VSS"),
+    ("pair_gates",  7.4, TRACK_IREF - 0.2, 7.8, MKA_JOG + 0.2,
+     "error pair gates, IREF on one side and MKA on the other"),
+    ("mka_jog",     0.4, MKA_JOG - 0.2, 7.8, MKA_JOG + 0.2,
+     "MKA jog from the pair gate to the path axis"),
+    ("mka_drop",    0.4, NPN_KA[1] - 0.2, 0.8, MKA_JOG + 0.2,
+     "MKA drop to the Ka RE midpoint"),
+    # reference(): two rppd 1 x 2 at y = 96 and 100, each 0.61 um longer at its heads
+    ("rref",        EDGE - 0.7, 95.39, EDGE, 102.61,
+     "IREF resistor on the block axis"),
+    ("rref_wiring", EDGE - 0.2, ROW_NA + 6.54, EDGE, TRACK_IREF + 0.2,
+     "NREF and IREF drops and the VDD and IREF pins on the block axis"),
+    ("pin_ibb",     EDGE - 0.1, ROW_KB + 5.64, EDGE, ROW_KB + 5.84,
+     "IBB pin on the block axis"),
+    ("pin_iba",     EDGE - 0.1, ROW_KA + 5.64, EDGE, ROW_KA + 5.84,
+     "IBA pin on the block axis"),
+    ("pin_vss",     EDGE - 0.1, TRACK_VSS - 0.1, EDGE, TRACK_VSS + 0.1,
+     "VSS pin on the block axis"),
+)
+
+
 class Half:
     """Draws cs1_half: one path with its capacitors, pairs, loads and bias quarters."""
 

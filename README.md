@@ -16,7 +16,7 @@ second installs what the package and its tests import and runs the tests.
 Both run the package from the repository root.
 
     make cs1
-    python3 -m pip install numpy sympy jinja2 pytest && make test
+    python3 -m pip install numpy sympy jinja2 klayout pytest && make test
 
 CI runs `bash .ci/run`, which installs what it uses, runs the tests, builds
 every view and layout from source, runs the whole sign-off of cs1 and prints
@@ -33,7 +33,7 @@ $PDK_ROOT. PDK must be ihp-sg13g2, which the Makefile sets.
 | ngspice 45 | testbenches and tests |
 | xschem 3.4 | schematic and the netlist that LVS compares |
 | KLayout 0.30 | layout generators (klayout.db with the kit's SG13_dev PCells) |
-| Python 3.11 | the bidpoly package (numpy, sympy, jinja2; pytest for the tests) |
+| Python 3.11 | the bidpoly package (numpy, sympy, jinja2, klayout; pytest for the tests) |
 
 signoff is the project's sign-off. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
