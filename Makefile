@@ -33,9 +33,14 @@ views-update: views
 
 layout: $(BUILD)/gds/cs1.gds
 
+# The kit's PCell library writes its preprocessed modules to one fixed name in
+# TMPDIR and deletes them, so two layouts drawn at once (fault copies) each get
+# a TMPDIR of their own.
 $(BUILD)/gds/cs1.gds: $(wildcard bidpoly/layout/*.py) bidpoly/cs1.py
 	mkdir -p $(BUILD)/gds
-	PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -r bidpoly/layout/cs1_top.py -rd out=$@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch PYTHONPATH=$(CURDIR) \
+	  $(KLAYOUT) -zz -r bidpoly/layout/cs1_top.py -rd out=$@; \
+	  status=$$?; rm -rf $$scratch; exit $$status
 
 symmetry: $(BUILD)/gds/cs1.gds
 	$(PYTHON) -m bidpoly.layout.symmetry $< --top cs1 --axis 0 --path-axis -42 --path-axis 42 \

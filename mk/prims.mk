@@ -17,8 +17,9 @@ PRIMS_VIEWS  := views/prims
 # SG13_dev PCell library, which only KLayout's own Python loads.
 
 prims:
-	KLAYOUT_PATH="$$PDK_ROOT/$(PRIMS_KIT)/libs.tech/klayout" \
-	  $(KLAYOUT) -zz -r bidpoly/layout/prims.py -rd out=$(PRIMS_BUILD)
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH="$$PDK_ROOT/$(PRIMS_KIT)/libs.tech/klayout" \
+	  $(KLAYOUT) -zz -r bidpoly/layout/prims.py -rd out=$(PRIMS_BUILD); \
+	  status=$$?; rm -rf $$scratch; exit $$status
 
 prims-views: prims
 	rm -f $(PRIMS_VIEWS)/*.spice

@@ -97,7 +97,9 @@ def clean(tmp_path_factory):
     """cs1 drawn by its generator, as make layout draws it."""
     folder = tmp_path_factory.mktemp("symmetry")
     gds = folder / "cs1.gds"
-    environment = dict(os.environ, PDK="ihp-sg13g2", PYTHONPATH=str(ROOT),
+    scratch = folder / "tmp"
+    scratch.mkdir()
+    environment = dict(os.environ, PDK="ihp-sg13g2", PYTHONPATH=str(ROOT), TMPDIR=str(scratch),
                        KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"))
     result = subprocess.run(["klayout", "-zz", "-r", "bidpoly/layout/cs1_top.py", "-rd", f"out={gds}"],
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
