@@ -153,9 +153,9 @@ def test_op_bench_reads_every_npn_once(run):
     npns = Counter((node(device.pins["C"], circuit.ports), node(device.pins["E"], circuit.ports))
                    for device in circuit.devices if device.model == "npn13G2")
 
-    # four range ends, each without and with the DC input current
+    # nominal and four range ends, each without and with the DC input current
     points = (folder / "benches" / "op.sp").read_text().split("\n  op\n")[1:]
-    assert len(points) == 8
+    assert len(points) == 10
     for point in points:
         read = Counter(match.groups() for match in map(VCE.match, point.splitlines()) if match)
         assert read == npns
