@@ -11,7 +11,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 BUILD := build
 
-.PHONY: all views views-update layout symmetry cs1 test clean
+.PHONY: all views views-update layout symmetry cs1 datasheet test clean
 
 all: views layout
 
@@ -55,6 +55,11 @@ test:
 
 cs1: views layout
 	$(SIGNOFF) run signoff/cs1.toml
+
+# result table of the datasheet from the last sign-off run, COMMIT naming its commit
+datasheet:
+	$(PYTHON) -m bidpoly.datasheet signoff/cs1.toml $(BUILD)/signoff/cs1 doc/cs1_results.rst \
+	  $(if $(COMMIT),--commit $(COMMIT))
 
 clean:
 	rm -rf $(BUILD)

@@ -167,3 +167,56 @@ and each held for the plan as written.
        q_cap_shorted_symmetry and q_shape_moved must fail it. The
        crossover's effect on the Z nodes is held after extraction by the
        balance rows of signoff/cs1.toml (doc/balance.rst).
+
+3. Findings of the review of cs1 as built
+-----------------------------------------
+
+A review of cs1 as built, composed into a schematic lf4, raised R9 to R11.
+The table below gives each with its present cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 25 35
+
+   * - Item
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R9
+     - medium
+     - The common-mode loop of one PMOS pair with 1:1 mirrors, about
+       16 kOhm of common-mode resistance, lets the Z nodes sag by 0.16 V
+       at the slow corner with 10 uA of input DC, and the inner sections
+       of lf4 into the Kb tails' triode edge.
+     - bidpoly/section.py draws the loop anew. The loads' master gets a
+       feedforward of the DC that each Z node carries, through NMOS copies
+       of the IBA and IBB tails and of the middle of the input DC range,
+       and the error pair's two drains drive the master through NMOS and
+       PMOS mirrors of gain 1.25, so only the residual is corrected. The
+       error pair's tail scales with IBA and IBB as before.
+     - The op bench prints z_cm_error_mv (the sensed RE midpoint less the
+       reference, which is the Z common mode less its target one Vbe above
+       the reference), tail_margin_mv (least Vds - Vdsat of any pair tail,
+       from replicas of each tail in the bench) and vbc_max_v at the
+       nominal point and both ends of both ranges, each without and with
+       10 uA of input DC. Own rows z_cm_error (50 mV), tail_margin (100 mV)
+       and hbt_vbc (0.3 V) hold them at every corner, and z_cm_shift
+       records the shift against the nominal point. tests/test_op_bench.py
+       holds tail_margin_mv, vbc_max_v and z_cm_error_mv against the
+       devices' own operating points in a second ngspice run. The drawn
+       cs1 still has the old loop and misses z_cm_error with 163 mV at
+       slow, which is listed in signoff/pending. The new loop reads 25 to
+       32 mV on the schematic at typ, slow, fast and fast_hot_low.
+   * - R10
+     - high
+     - lf4 drawn the cs1 way is at the binding area limit.
+     - The section layout becomes a function of the sizes record, with
+       the levers of architecture 4.2.
+     - Not covered yet: the generator and the area model are being built.
+   * - R11
+     - low
+     - cs1's IBA to IBB ratio leaves lf4's bandwidth under 20 MHz after
+       extraction.
+     - The tune command solves IBA and IBB from the model.
+     - Not covered yet: the tune command and lf4 do not exist.
