@@ -36,15 +36,17 @@ layout: $(BUILD)/gds/cs1.gds
 # The kit's PCell library writes its preprocessed modules to one fixed name in
 # TMPDIR and deletes them, so two layouts drawn at once (fault copies) each get
 # a TMPDIR of their own.
-$(BUILD)/gds/cs1.gds: $(wildcard bidpoly/layout/*.py) bidpoly/cs1.py
+$(BUILD)/gds/cs1.gds: $(wildcard bidpoly/layout/*.py) bidpoly/cs1.py bidpoly/section.py
 	mkdir -p $(BUILD)/gds
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch PYTHONPATH=$(CURDIR) \
 	  $(KLAYOUT) -zz -r bidpoly/layout/cs1_top.py -rd out=$@; \
 	  status=$$?; rm -rf $$scratch; exit $$status
 
+# the axes and exempt cells and regions come from the generator's plan of cs1
 symmetry: $(BUILD)/gds/cs1.gds
-	$(PYTHON) -m bidpoly.layout.symmetry $< --top cs1 --axis 0 --path-axis -42 --path-axis 42 \
-	  --exempt-cell cs1_xover --exempt-table bidpoly.layout.cs1:SIDE_EXEMPT
+	options=$$($(PYTHON) -c 'from bidpoly import section; from bidpoly.layout import section as drawn; \
+	  print(" ".join(drawn.symmetry_args(section.CS1)))') && \
+	  $(PYTHON) -m bidpoly.layout.symmetry $< $$options
 
 # ----------------------------------------------------------------------------
 # Checks

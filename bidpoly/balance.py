@@ -31,6 +31,17 @@ SIGN = {"P": 1, "N": -1}
 
 FIGURES = ("z_side_pct", "z_path_pct", "kb_feed_pct")
 
+# bounds of --hold, %
+LIMITS = {
+    "z_side_pct":  1.0,
+    "z_path_pct":  1.0,
+    "kb_feed_pct": 0.5,
+}
+
+# Z nets in the order I+, I-, Q+, Q-
+NODES = tuple((path, side) for path in PATHS for side in SIDES)
+Z_NETS = tuple(z_node(path, side) for path, side in NODES)
+
 
 class BalanceError(Exception):
     pass
@@ -298,12 +309,13 @@ def instance(extraction, line, kit):
 
 @dataclass
 class Balance:
-    total:  dict        # Z net: F
-    mutual: dict        # path: C(Z+, Z-), F
-    side:   dict        # path: %
-    cdm:    dict        # path: F
-    cross:  dict        # (I net, Q net): F
-    cx:     float       # F
+    nets:    tuple      # I+, I-, Q+, Q-
+    total:   dict       # Z net: F
+    mutual:  dict       # path: C(Z+, Z-), F
+    side:    dict       # path: %
+    cdm:     dict       # path: F
+    cross:   dict       # (I net, Q net): F
+    cx:      float      # F
     figures: dict
 
 
@@ -311,22 +323,37 @@ def mismatch(first, second):
     return 100.0 * abs(first - second) / ((first + second) / 2.0)
 
 
-def z_nets():
-    return [z_node(path, side) for path in PATHS for side in SIDES]
+def z_net_list(text):
+    """The four Z nets of --z-nets, 'I+,I-,Q+,Q-'."""
+    names = [name.strip() for name in text.split(",")]
+    if len(names) != len(NODES) or not all(names):
+        raise BalanceError(f"--z-nets takes four nets I+,I-,Q+,Q- separated by commas, not '{text}'")
+    for name in names:
+        if re.search(r"[\s=()]", name):
+            raise BalanceError(f"--z-nets: '{name}' is not a net name")
+    lowered = [name.lower() for name in names]
+    for name in names:
+        if lowered.count(name.lower()) > 1:
+            raise BalanceError(f"--z-nets names {name} twice")
+    return tuple(names)
 
 
-def balance(extraction):
+def balance(extraction, nets=Z_NETS):
+    nets = tuple(nets)
+    if len(nets) != len(NODES):
+        raise BalanceError(f"four Z nets are needed, not {len(nets)}")
+    node = dict(zip(NODES, nets))
     present = extraction.nets()
-    for net in z_nets():
+    for net in nets:
         if net.lower() not in present:
             raise BalanceError(f"net {net} is absent")
         if not extraction.units.get(net.lower()):
             raise BalanceError(f"net {net} has no cap_cmim")
 
-    total = {net: extraction.total(net) for net in z_nets()}
+    total = {net: extraction.total(net) for net in nets}
     mutual, side, cdm = {}, {}, {}
     for path in PATHS:
-        plus, minus = z_node(path, "P"), z_node(path, "N")
+        plus, minus = node[path, "P"], node[path, "N"]
         mutual[path] = extraction.pair(plus, minus)
         side[path] = mismatch(total[plus], total[minus])
         cdm[path] = (total[plus] + total[minus]) / 2.0 + mutual[path]
@@ -337,9 +364,9 @@ def balance(extraction):
     cx = 0.0
     for side_a in SIDES:
         for side_b in SIDES:
-            nets = (z_node(first, side_a), z_node(second, side_b))
-            cross[nets] = extraction.pair(*nets)
-            cx += SIGN[side_a] * SIGN[side_b] * cross[nets] / 2.0
+            pair = (node[first, side_a], node[second, side_b])
+            cross[pair] = extraction.pair(*pair)
+            cx += SIGN[side_a] * SIGN[side_b] * cross[pair] / 2.0
     mean = sum(total.values()) / len(total)
 
     figures = {
@@ -347,14 +374,19 @@ def balance(extraction):
         "z_path_pct":  mismatch(cdm[first], cdm[second]),
         "kb_feed_pct": 100.0 * abs(cx) / mean,
     }
-    return Balance(total, mutual, side, cdm, cross, cx, figures)
+    return Balance(nets, total, mutual, side, cdm, cross, cx, figures)
+
+
+def exceeded(figures):
+    """Figures above their --hold bounds, in the order of FIGURES."""
+    return [name for name in FIGURES if figures[name] > LIMITS[name]]
 
 
 def report_lines(result, extraction, kit):
     femto = 1e15
     lines = [f"balance: cap_cmim from the kit, CJ {kit.area:g} ({kit.source}), "
              f"CJSW {kit.perimeter:g}, sf {kit.unit:g}"]
-    for net in z_nets():
+    for net in result.nets:
         plates = extraction.plates[net.lower()]
         lines.append(f"balance: C({net}) {result.total[net] * femto:.3f} fF, cap_cmim "
                      f"{plates * femto:.3f} fF in {extraction.units[net.lower()]} units, "
@@ -382,18 +414,29 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("--cell", default="cs1")
     parser.add_argument("--models", help="kit ngspice model folder, default from PDK_ROOT")
+    parser.add_argument("--z-nets", default=",".join(Z_NETS), help="Z nets I+,I-,Q+,Q-")
+    parser.add_argument("--hold", action="store_true", help="exit 1 when a figure is above its bound")
     try:
         arguments = parser.parse_args(argv)
+        nets = z_net_list(arguments.z_nets)
         kit = read_kit(arguments.models)
         extraction = read_netlist(arguments.netlist, arguments.cell, kit)
         try:
-            result = balance(extraction)
+            result = balance(extraction, nets)
         except BalanceError as error:
             raise BalanceError(f"{arguments.netlist}: {error}") from None
     except BalanceError as error:
         print(f"balance: {error}", file=sys.stderr)
         return 1
     print("\n".join(report_lines(result, extraction, kit)), flush=True)
+
+    if arguments.hold:
+        over = exceeded(result.figures)
+        if over:
+            items = ", ".join(f"{name} {result.figures[name]:.4f} % is above {LIMITS[name]:g} %"
+                              for name in over)
+            print(f"balance: {items}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -25,7 +25,12 @@ class DatasheetError(Exception):
 
 def read_rows(config, root):
     """Spec rows of a configuration and of the files it includes, in order."""
-    rows = []
+    return read_config(config, root)[0]
+
+
+def read_config(config, root):
+    """Spec rows and corner names of a configuration and the files it includes."""
+    rows, corners = [], []
     seen = set()
 
     def load(path):
@@ -41,12 +46,13 @@ def read_rows(config, root):
         for item in [included] if isinstance(included, str) else included:
             load(root / item)
         rows.extend(data.get("spec", []))
+        corners.extend(corner["name"] for corner in data.get("corner", []) if "name" in corner)
 
     load(config)
     for row in rows:
         if "name" not in row or "figure" not in row:
             raise DatasheetError(f"{config}: a spec row without name or figure")
-    return rows
+    return rows, tuple(corners) or CORNERS
 
 
 def read_values(run):
@@ -103,9 +109,9 @@ def worst(row, values):
     return min(numbers)
 
 
-def corner_of(where):
+def corner_of(where, corners=CORNERS):
     first = where.split()[0] if where.split() else ""
-    for corner in CORNERS:
+    for corner in corners:
         if first == corner or first.startswith(f"{corner}_sample"):
             return corner
     return None
@@ -136,17 +142,17 @@ def number(value):
     return f"{value:.{digits}g}"
 
 
-def table(rows, values):
+def table(rows, values, corners=CORNERS):
     lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Row", "     - Limit", "     - Unit", "     - typ", "     - slow", "     - fast"]
+             "   * - Row", "     - Limit", "     - Unit"] + [f"     - {corner}" for corner in corners]
     for row in rows:
         name = row["name"]
         if name not in values:
             raise DatasheetError(f"row {name} has no value in the run")
         found = values[name]
         columns = []
-        for corner in CORNERS:
-            here = [(where, value) for where, value in found if corner_of(where) == corner]
+        for corner in corners:
+            here = [(where, value) for where, value in found if corner_of(where, corners) == corner]
             columns.append(number(worst(row, here)) if here else "")
         if not any(columns):
             columns[0] = number(worst(row, found))
@@ -173,7 +179,7 @@ def commit_of(root):
 
 
 def write(config, run, out, commit=None, root=Path(".")):
-    rows = read_rows(Path(config), Path(root))
+    rows, corners = read_config(Path(config), Path(root))
     values = read_values(run)
     verdict = read_verdict(run)
     commit = commit or commit_of(root)
@@ -181,7 +187,7 @@ def write(config, run, out, commit=None, root=Path(".")):
             f"The table below was generated from ``signoff run {config}`` at commit",
             f"{commit}, whose verdict was {verdict}. Each corner column gives the value",
             "nearest the row's bound over the runs at that corner.", ""]
-    text += table(rows, values)
+    text += table(rows, values, corners)
     Path(out).write_text("\n".join(text) + "\n")
 
 

@@ -358,7 +358,7 @@ def build_block(sizes, bias=None):
 # slow-corner 70 MHz point for the Kb pair.
 
 KA_PAIR = Pair(re_w=1e-6, re_l=14e-6, tail_w=4e-6)
-KB_PAIR = Pair(re_w=2e-6, re_l=6e-6, tail_w=16e-6, tail_ng=4)
+KB_PAIR = Pair(re_w=2e-6, re_l=5e-6, tail_w=16e-6, tail_ng=4)
 
 CS1 = Sizes(name="cs1", place="single",
             pairs=(("loss", KA_PAIR), ("output", KA_PAIR), ("cross", KB_PAIR)))

@@ -137,13 +137,53 @@ temperature coefficients act alike on every unit and are left out.
 4. Command and input
 --------------------
 
-The command reads the netlist of one cell and runs as below. The option
-``--models`` points to another folder of model files, and the default is
-``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models``.
+The command reads the netlist of one cell and runs as below.
 
 ::
 
-   python3 -m bidpoly.balance NETLIST [--cell cs1] [--models DIR]
+   python3 -m bidpoly.balance NETLIST [--cell CELL] [--models DIR]
+                                      [--z-nets I+,I-,Q+,Q-] [--hold]
+
+The options are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``--cell``
+     - cs1
+     - subcircuit that is read
+   * - ``--models``
+     - ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models``
+     - folder of the kit's model files
+   * - ``--z-nets``
+     - IIP,IIN,IQP,IQN
+     - the four Z nets in the order I+, I-, Q+, Q-
+   * - ``--hold``
+     - off
+     - exit with status 1 when a figure is above its bound
+
+The section cells of lf4 name their Z nets ZIP, ZIN, ZQP and ZQN, and are
+read without renaming as below.
+
+::
+
+   python3 -m bidpoly.balance build/extracted/sec_lf4_first.spice \
+       --cell sec_lf4_first --z-nets ZIP,ZIN,ZQP,ZQN
+
+The order of ``--z-nets`` decides which two nets form the I path and which
+net of a path is Z+. The printed lines carry the given names. The list must
+hold exactly four names separated by commas, none of them twice, and a name
+must not contain a blank, "=" or a parenthesis.
+
+With ``--hold`` the figures are printed first. When z_side_pct or z_path_pct
+is above 1 % or kb_feed_pct is above 0.5 % (the bounds of section 2), one
+line on stderr names every such figure with its value, and the exit status is
+1. The unrounded figure is compared, and a figure equal to its bound passes.
+Without ``--hold`` the exit status does not depend on the figures, because
+sign-off judges them by its own rows.
 
 Only the lines between ``.subckt CELL`` and its ``.ends`` are read. Lines
 starting with + continue the previous line, and text after " $" or " ;" is a
@@ -164,6 +204,7 @@ of these inputs:
   subcircuit other than cap_cmim,
 - a negative or non-finite value, or a cap_cmim size that is not positive,
 - a Z net that is absent, or one without cap_cmim units,
+- a ``--z-nets`` list that is not four distinct net names,
 - a cmim_core card without CJ or CJSW, or with a parameter that the formula
   of section 3 leaves out (NARROW, for example),
 - a cap_carea that is not a plain number in cap_typ, or a cap_cmim subcircuit
@@ -175,13 +216,19 @@ with the rows z_side_balance, z_path_balance and kb_feed_balance.
 5. Extraction of cs1
 --------------------
 
-The extraction of ``signoff run signoff/cs1.toml`` at commit 9ea8924 in
-/work/main, 2026-12-23, gives the node capacitances below. The run folder was
-emptied by a later run before the command was complete, so the figures were
-computed on a second extraction of the same layout, made in a scratch folder
-with the run's Magic commands. Its Z-node capacitances match the run's
-netlist in every printed digit. The netlist that the later run
-(``--only faults``) wrote for its clean copy gives the same figures.
+The layout of cs1 is drawn by the section generator
+(``bidpoly/layout/section.py``) from the sizes record CS1 of
+``bidpoly/section.py``. The figures below were computed on 2026-12-23 from
+the GDS that ``make layout`` built from the working tree after commit
+dbe6502, with the generator's files not yet committed and the Kb pair's
+re_l at 5 um. It was extracted with ``signoff extract signoff/cs1.toml cs1``
+and read with the command below.
+
+::
+
+   python3 -m bidpoly.balance build/extracted/cs1.spice --cell cs1
+
+The node capacitances are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -192,26 +239,29 @@ netlist in every printed digit. The netlist that the later run
      - C(net)
    * - IIP
      - 1006.716 fF
-     - 84.858 fF
-     - 1091.574 fF
+     - 154.929 fF
+     - 1161.645 fF
    * - IIN
      - 1006.716 fF
-     - 87.606 fF
-     - 1094.322 fF
+     - 155.951 fF
+     - 1162.667 fF
    * - IQP
      - 1006.716 fF
-     - 86.872 fF
-     - 1093.588 fF
+     - 156.085 fF
+     - 1162.801 fF
    * - IQN
      - 1006.716 fF
-     - 84.319 fF
-     - 1091.035 fF
+     - 154.486 fF
+     - 1161.202 fF
 
-The couplings between the Z nodes are listed below. The largest single
-difference between the sides is the NREF track of row NA, which runs beside
-the FEED_P track of each half and adds 7.75 fF to IIN and to IQP only.
-Couplings to VSS and across the crossover offset most of it, leaving 2.7 fF
-between the sides of the I path and 2.6 fF in the Q path.
+The couplings between the Z nodes are listed below. The Z band of each half
+holds its two Z tracks between the two feed tracks, and every track runs
+across the half. In the I half the feeds IQP and IQN lie beside IIP and IIN,
+and in the Q half the feeds IIN and IIP lie beside IQP and IQN. Each cross
+coupling is therefore about 10 fF. The Q half is the I half mirrored, and
+its neighbours are crossed where those of the I half are of the same side,
+so every coupling inside the halves cancels in Cx. What is left of Cx comes
+from the crossover (section 6) and from shapes next to the block axis.
 
 .. list-table::
    :header-rows: 1
@@ -219,19 +269,19 @@ between the sides of the I path and 2.6 fF in the Q path.
    * - Nets
      - Capacitance
    * - C(IIP, IIN)
-     - 26.024 fF
+     - 34.342 fF
    * - C(IQP, IQN)
-     - 26.097 fF
-   * - C(IIN, IQN)
-     - 3.100 fF
+     - 34.328 fF
    * - C(IIN, IQP)
-     - 1.448 fF
-   * - C(IIP, IQP)
-     - 0.404 fF
+     - 10.044 fF
+   * - C(IIN, IQN)
+     - 10.010 fF
    * - C(IIP, IQN)
-     - 0.329 fF
+     - 9.876 fF
+   * - C(IIP, IQP)
+     - 9.681 fF
    * - Cx
-     - 0.863 fF
+     - -0.114 fF
 
 The figures of this extraction are listed below, with the IRR that each
 alone would allow by the weights of section 2.
@@ -244,86 +294,173 @@ alone would allow by the weights of section 2.
      - Limit
      - IRR
    * - z_side_pct
-     - 0.2514 % (path I, Q 0.2337 %)
+     - 0.1376 % (path Q, I 0.0880 %)
      - 1 %
-     - 70 dB
+     - 75 dB
    * - z_path_pct
-     - 0.0503 %
+     - 0.0141 %
      - 1 %
-     - 78 dB
+     - 89 dB
    * - kb_feed_pct
-     - 0.0790 %
-     - 1 %
-     - 68 dB
-
-The crossover cell alone, extracted with its four nets labelled, gives a Cx
-of 0.858 fF, so the crossover sets nearly all of Cx. Its IIN link has the IQN
-link 0.7 um away and the IQP link 1.7 um away, and this asymmetry is the
-source.
+     - 0.0098 %
+     - 0.5 %
+     - 86 dB
 
 6. Crossover hand estimate
 --------------------------
 
-The crossover links of ``XOVER`` in ``bidpoly/layout/cs1.py`` run between the
-Z buses and the Kb feeds of the two halves. The IIN link (x = 1 um) and the
-IQN link (x = 2 um) are neighbours on Metal4, and their parallel run sets
-most of C(IIN, IQN). For two facing edges on one metal, Magic adds the
-sidewall coupling below, with c the coefficient of ``defaultsidewall``, L the
-common run and s the gap.
+The crossover cell on the block axis (``crossover()`` with the table
+``XOVER_LINKS`` in ``bidpoly/layout/section.py``) joins each path's Z tracks
+to the other path's feed tracks. Each link runs on Metal3 from a track of the
+Z band to another and jogs to the cell's edge at x = 2.5 um on Metal2,
+except the IIP link, whose jog runs on Metal4. The links are listed below,
+with the track heights of ``plan(CS1).bands["z"]``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Link x
+     - Left track
+     - Right track
+     - Jog
+   * - IIP
+     - -1.86 um
+     - I.ZP, 37.72 um
+     - Q.FN, 38.96 um
+     - Metal4
+   * - IQP
+     - -0.62 um
+     - I.FP, 37.10 um
+     - Q.ZP, 37.72 um
+     - Metal2
+   * - IIN
+     - 0.62 um
+     - I.ZN, 38.34 um
+     - Q.FP, 37.10 um
+     - Metal2
+   * - IQN
+     - 1.86 um
+     - I.FN, 38.96 um
+     - Q.ZN, 38.34 um
+     - Metal2
+
+On Metal2 the IQP wire of the Q.ZP track runs from its link at x = -0.62 um
+to the right edge, between the IIN jog on the FP track below and the IIN
+wire on the ZN track above. This makes C(IIN, IQP) the largest cross
+coupling of the crossover. For two facing edges on one metal, Magic adds the
+sidewall coupling below, with c and the offset from ``defaultsidewall`` in
+the PDK's Magic tech file, L the common run and s the gap. An edge couples
+only to the nearest facing edge within the side halo of 8 um.
 
 ::
 
    C = c L / (s + offset)
 
-The tech file gives c = 49.526 aF and an offset of 0.004 um for Metal4. The
-installed Magic (8.3.629) leaves the offset out. Two parallel Metal4 lines
-of the link geometry extract at exactly c L / s (2745.16 aF), so the offset
-is dropped from the estimate. It would change the result by 0.6 % only.
-Magic couples an edge only to the nearest facing edge within the side halo
-of 8 um, so a third line placed between two lines leaves them uncoupled.
+The tech file gives c = 40.981 aF and an offset of -0.033 um for Metal2, and
+c = 37.679 aF and -0.045 um for Metal3. Pairs of parallel lines extracted by
+the installed Magic (8.3.629) show that it cuts the offset to whole 10 nm
+steps toward zero (-0.03 um on Metal2, -0.04 um on Metal3 and 0 on Metal4).
+The estimate keeps the tech file's values, which changes it by about 1 %.
 
-The geometry is taken from the generator's constants and is listed below.
-Wires are 0.3 um wide and reach 0.15 um past their end points.
+Wires are 0.3 um wide and reach 0.15 um past their end points, and via pads
+are 0.4 um square. Tracks are 0.62 um apart, so the gap is 0.32 um between
+wires and 0.27 um between a pad and a wire. The runs between IIN and IQP are
+listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Link
-     - x
-     - From y
-     - To y
-   * - IIN (I.ZN to Q.FP)
-     - 1.0 um
-     - 43.0 um
-     - 81.5 um
-   * - IQN (I.FN to Q.ZN)
-     - 2.0 um
-     - 43.0 um
-     - 82.3 um
+   * - Run
+     - Metal
+     - L
+     - s
+     - C
+   * - IIN jog on FP under IQP on ZP, x = 0.82 to 2.65 um
+     - Metal2
+     - 1.83 um
+     - 0.32 um
+     - 261.3 aF
+   * - IIN wire on ZN over IQP on ZP, x = -0.42 to 0.42 um
+     - Metal2
+     - 0.84 um
+     - 0.32 um
+     - 119.9 aF
+   * - via pads of IIN (x = 0.62 um on FP and ZN) and IQP (x = -0.62 um on ZP)
+     - Metal2
+     - 3 x 0.40 um
+     - 0.27 um
+     - 207.5 aF
+   * - IQP and IIN links with their pads
+     - Metal3
+     - 1.02 um
+     - 0.84 to 0.94 um
+     - 46.1 aF
+   * - total
+     -
+     -
+     -
+     - 634.8 aF
 
-The common run is L = 38.8 um (42.85 to 81.65 um) and the gap is
-s = 1.0 - 0.3 = 0.7 um. The estimate and the extracted values are compared
-below.
+In the whole cs1, C(IIN, IQP) is 10.044 fF and is set by the tracks of the
+Q half, so the crossover cell was extracted alone. The cell cs1_xover was
+copied from the GDS of section 5, flattened, labelled with its four nets on
+Metal3 and extracted in a scratch folder with the Magic commands that
+``signoff extract`` uses. Its couplings are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Crossover alone
+     - Whole cs1
+   * - C(IIN, IQP)
+     - 0.723 fF
+     - 10.044 fF
+   * - C(IIN, IQN)
+     - 0.547 fF
+     - 10.010 fF
+   * - C(IIP, IQN)
+     - 0.313 fF
+     - 9.876 fF
+   * - C(IIP, IQP)
+     - 0.211 fF
+     - 9.681 fF
+   * - Cx
+     - -0.139 fF
+     - -0.114 fF
+
+The crossover alone gives a Cx of -0.139 fF against -0.114 fF for the whole
+cell, so it sets most of Cx. The estimate and the extracted value are
+compared below.
 
 .. list-table::
    :header-rows: 1
 
    * - Value
-     - C(IIN, IQN)
+     - C(IIN, IQP)
      - Estimate over it
-   * - hand estimate, c L / s
-     - 2.745 fF
+   * - hand estimate, sum of c L / (s + offset)
+     - 0.635 fF
      - 1
    * - crossover cell alone, extracted
-     - 2.950 fF
-     - 0.93
-   * - whole cs1, extracted (run of section 5)
-     - 3.100 fF
-     - 0.89
+     - 0.723 fF
+     - 0.88
 
-The rest comes from the 0.4 um via pads at the link ends, which stand up to
-0.1 um closer, from the Metal3 jogs and, for 0.15 fF, from the halves. The
-test ``tests/test_balance.py`` computes the estimate from ``XOVER``, the wire
-width of ``bidpoly/layout/draw.py`` and the coefficient in the PDK's Magic
-tech file, and holds it within 0.75 to 1.33 times the extracted 3.100 fF,
-which a factor of 2 in either direction fails.
+The rest of the extracted value comes from couplings that the estimate leaves
+out. The IIN link crosses over the IQP track (Metal3 over Metal2), the IQP
+wire on FP faces the IIN wire on ZN two tracks up where the ZP track is empty
+(x = -1.66 to -0.82 um), and the FP wires of the two nets face each other end
+to end across the axis. The estimate counts only edges that face across
+neighbouring tracks or links, and it leaves out the area coupling of the
+Metal4 jog over the IQN track, so it reaches 0.44 of the extracted
+C(IIP, IQN).
+
+The test ``tests/test_balance.py`` builds the wires and pads of the crossover
+from ``XOVER_LINKS``, the Z band of ``plan(CS1)``, ``EDGE_RESERVE`` and the
+wire and pad sizes of ``bidpoly/layout/draw.py``, and checks them against the
+shapes that ``crossover()`` draws. It sums c L / (s + offset) with the
+coefficients of the PDK's Magic tech file, requires C(IIN, IQP) to be the
+largest cross coupling in both the estimate and the extraction, and holds the
+estimate within 0.75 to 1.33 times the extracted 0.723 fF, which a factor of
+2 in either direction fails.

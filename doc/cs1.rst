@@ -27,11 +27,15 @@ Q path's adds +Kb G v_I, which places the single pole at +j wc:
     IRR(fc) = sqrt(1 + 4 (fc / fm0)^2)
 
 A common-mode loop per path senses the midpoint of the loss pair's
-degeneration, compares it with a reference made from IREF, an rppd
-resistor and a diode-connected sg13_hv_nmos, and sets the PMOS loads
-through an NMOS mirror and a PMOS master. Its PMOS error pair has a tail
-that tracks IBA and IBB, plus a fixed part from IREF that covers the DC
-input current.
+degeneration and compares it with the IREF pin, whose level is set by IREF
+through an rppd resistor and a diode-connected sg13_hv_nmos. The Z nodes
+therefore settle one Vbe above the reference. The loads' PMOS master is fed
+forward with the DC that each Z node carries, through NMOS copies of the Ka
+and Kb tails and of the middle of the 0 to 10 uA input range, so that the
+error amplifier corrects only the residual. Its PMOS pair drives the master
+from both drains, through an NMOS mirror on one side and an NMOS and a PMOS
+mirror on the other, each of gain 1.25. The pair's tail tracks IBA and IBB
+and carries a fixed part from IREF.
 
 2. Pins
 -------
@@ -56,7 +60,7 @@ The block has the pins below.
      - output pair collectors, held at 1.5 to 2.0 V by the load
    * - IBA
      - current input
-     - bandwidth tuning current, 3 to 50 uA, 10 uA nominal
+     - bandwidth tuning current, 3 to 60 uA, 10 uA nominal
    * - IBB
      - current input
      - centre-frequency tuning current, 5 to 80 uA, 22 uA nominal
@@ -67,9 +71,10 @@ The block has the pins below.
 3. Devices
 ----------
 
-The sizes below are the hand design in bidpoly/cs1.py, from which the
-schematic views/cs1/cs1.sch and its netlist are generated. MOS widths are
-the total of all fingers.
+cs1 is built from the sizes record CS1 in bidpoly/section.py, from which
+the schematic views/cs1/cs1.sch and its netlist are generated and the
+layout is drawn. The sizes are listed below. MOS widths are the total of
+all fingers, and each side of each path holds the devices named once.
 
 .. list-table::
    :header-rows: 1
@@ -82,31 +87,40 @@ the total of all fingers.
      - Nx = 1
    * - Ka and output degeneration, each half
      - rppd
-     - w = 1 um, l = 14 um (3.7 kOhm)
+     - w = 1 um, l = 14 um
    * - Kb degeneration, each half
      - rppd
-     - w = 2 um, l = 6 um (0.81 kOhm)
-   * - Ka and output tails, IBA master quarters
+     - w = 2 um, l = 5 um
+   * - Ka and output tails
      - sg13_hv_nmos
      - w = 4 um, l = 8 um
    * - Kb tails
      - sg13_hv_nmos
      - w = 16 um, l = 8 um, 4 fingers
-   * - IBB master and its VBP copy, quarters
-     - sg13_hv_nmos
-     - w = 8 um, l = 8 um, 2 fingers
    * - PMOS loads
      - sg13_hv_pmos
      - w = 16 um, l = 2 um, 2 fingers
    * - load master, halves
      - sg13_hv_pmos
      - w = 8 um, l = 2 um
+   * - feedforward to the master (IBA, IBB, NREF copies)
+     - sg13_hv_nmos
+     - w = 2, 8 and 2 um, l = 8, 8 and 2 um
    * - common-mode error pair
      - sg13_hv_pmos
      - w = 40 um, l = 1 um, 8 fingers
-   * - common-mode tail, halves; VBP master, quarters
+   * - error pair tail, halves; VBP master quarters
      - sg13_hv_pmos
      - w = 16 um and 8 um, l = 2 um
+   * - NMOS mirrors of the error pair (1 : 1.25)
+     - sg13_hv_nmos
+     - w = 4 and 5 um, l = 2 um
+   * - PMOS mirror of the error pair (1 : 1.25)
+     - sg13_hv_pmos
+     - w = 8 and 10 um, l = 2 um
+   * - IBA, IBB and NREF masters, halves in the bias cell
+     - sg13_hv_nmos
+     - w = 8, 16 and 4 um, l = 8, 8 and 2 um
    * - integrating capacitors
      - cap_cmim
      - 4 units of 12.9 x 12.9 um per Z node (1.0 pF)
@@ -114,22 +128,17 @@ the total of all fingers.
 4. Layout
 ---------
 
-The layout is drawn by bidpoly/layout/cs1.py from the project's own
-primitives, with the npn13G2 placed from the kit's SG13_dev library. One
-cell, cs1_half, holds a whole path, and the Q half is the same cell
-mirrored about the block axis. Inside a half the + side is the mirror image
-of the - side. The exceptions are the vias that pick one of two buses drawn
-across a half, the single-ended common-mode amplifier on the path axis, and
-the crossover cell cs1_xover on the block axis, which joins each path's Z
-buses to the other path's Kb bases and crosses them for the Q path.
-
-Each path's capacitors form a four by two checkerboard of units, so the
-units of Z+ and Z- share one centroid and the mirror image of a Z+ unit is a
-Z- unit. A ring of dummy units tied to VSS surrounds them. The Metal5
-bottom plates carry the Z nodes and the TopMetal1 plates are VSS. From the
-bottom, a half holds the capacitor array, four NMOS rows on ptap strips, the
-three npn pairs with their degeneration running to the path axis, and the
-PMOS row in one NWell.
+The layout is drawn by the section generator bidpoly/layout/section.py
+from the same record, as described in doc/layout.rst. One cell, cs1_half,
+holds a whole path, and the Q half is the same cell mirrored about the
+block axis. The crossover cs1_xover joins each path's Z tracks to the other
+path's Kb feeds, and the bias cell cs1_bias holds the masters once, below
+the halves. Every NMOS row lies under the capacitor array, with a VSS
+Metal4 shield between the rows and the Metal5 Z plates. The block measures
+137.2 x 99.6 um (13,666 um2), under the 15,000 um2 of the stretch row
+area_stretch. The layout is held to its own mirror images by the symmetry
+check of doc/symmetry.rst, and its Z-node capacitances by the balance rows
+of doc/balance.rst.
 
 5. Testbenches
 --------------
@@ -151,8 +160,12 @@ bidpoly.measure (doc/measure.rst).
    * - bwrange
      - bandwidth at fc = 50 MHz at the lowest and highest IBA
    * - op
-     - largest npn13G2 Vce at both ends of both ranges, with and without the
-       DC input current
+     - largest and smallest npn13G2 Vce, largest Vbc, least tail Vds - Vdsat,
+       common-mode loop error and Z shift, at the nominal point and both ends
+       of both ranges, with and without the DC input current
+   * - balance
+     - Z-node capacitance balance read from the extracted netlist
+       (doc/balance.rst)
    * - tran
      - start-up, then common-mode and differential input steps at both ends
        of the IBB range
@@ -160,97 +173,51 @@ bidpoly.measure (doc/measure.rst).
 6. Performance
 --------------
 
-The figures below come from ``signoff run signoff/cs1.toml`` at commit 5d083c5
-on 2026-12-23, which ended SIGNOFF PASS. Every figure is simulated on the
-netlist extracted from the layout, with capacitance only. The row
-irr_closed_form_mc ran 40 mismatch samples at typ; the others ran at the
-nominal corner values.
+The rows of signoff/cs1.limits.toml and the own rows of signoff/cs1.toml
+are given below at the three corners, after extraction, with capacitance
+only. The mismatch rows ran 40 samples at typ. The table is generated from
+the sign-off run by ``make datasheet`` (bidpoly/datasheet.py), and its
+first lines name the run.
 
-The table gives each row of signoff/cs1.limits.toml at the three corners.
+.. include:: cs1_results.rst
+
+The row z_cm_error holds the sensed RE midpoint against the reference, so
+it is the Z common mode against its target one Vbe above the reference. The
+stretch row z_cm_shift records the Z common mode against its value at
+nominal IBA and IBB, which also follows the Ka pair's Vbe over the IBA
+range.
+
+7. Guards
+---------
+
+The faults below are planted by the sign-off, each a patch under
+tests/faults that a copy of the project is built with, and each must fail
+the check named.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - typ
-     - slow
-     - fast
-   * - fc_tune_low (MHz), IBB = 5 uA
-     - at most 30
-     - 12.28
-     - 9.38
-     - 17.37
-   * - fc_tune_high (MHz), IBB = 80 uA
-     - at least 70
-     - 92.58
-     - 73.62
-     - 121.39
-   * - bw_tune_low (MHz), IBA = 3 uA
-     - at most 16
-     - 7.48
-     - 6.04
-     - 10.31
-   * - bw_tune_high (MHz), IBA = 50 uA
-     - at least 36
-     - 48.39
-     - 39.14
-     - 62.43
-   * - fc50_centre (MHz)
-     - 49.5 to 50.5
-     - 50.04
-     - 49.88
-     - 49.86
-   * - irr_closed_form (dB)
-     - at most 0.5
-     - 0.045
-     - 0.051
-     - 0.041
-   * - irr_closed_form_mc (dB), worst of 40 samples
-     - at most 1.0
-     - 0.140
-     -
-     -
-   * - irr_leak (dB), stretch
-     - none
-     - 68.6
-     - 69.4
-     - 67.8
-   * - idd50 (mA) at 3.3 V
-     - at most 1.5
-     - 0.255
-     - 0.327
-     - 0.197
-   * - hbt_vce (V)
-     - at most 1.5
-     - 0.768
-     - 0.751
-     - 0.828
-   * - area (um2)
-     - at most 25,000
-     - 21,041
-     -
-     -
-   * - area_stretch (um2)
-     - at most 15,000
-     - 21,041, missed
-     -
-     -
-
-At fc = 50 MHz with IBA at its nominal 10 uA, the same runs found IBB at
-27.2, 39.2 and 17.5 uA and a bandwidth of 19.9, 15.8 and 27.1 MHz at typ,
-slow and fast. On the schematic,
-``signoff sim signoff/cs1.toml ac50 --schematic --corner typ`` at the same
-commit found 23.5 uA and 21.9 MHz. The 16 % more IBB and the 9 % less bandwidth agree with
-about a tenth more capacitance on the Z nodes from wiring and device
-parasitics, and IBA sets the bandwidth back over its range. The schematic's
-leak is unbounded, so the 68.6 dB of the nominal extracted section at typ
-comes from parasitics that differ between mirrored places.
-
-The own rows of signoff/cs1.toml held at every corner as well. The
-common-mode drift before the first step and the ringing left after the
-common-mode and differential steps read 0 within the simulator's precision
-at both ends of the IBB range. With 10 uA drawn from every input, fc
-closed at 50.00, 50.09 and 50.10 MHz and the IRR closed-form error was
-0.046, 0.046 and 0.040 dB at typ, slow and fast. The whole run took
-2 minutes 7 seconds on 8 cores (13.4 core-minutes).
+   * - Fault
+     - Patch
+     - Must fail
+   * - kb_sign_inverted
+     - the I path's Kb bases crossed instead of the Q path's
+     - fc50_centre
+   * - iba_master_wide
+     - the IBA master 1.3 times wide
+     - bw_tune_high
+   * - q_kb_strong
+     - the Q path's Kb tails 1.2 times wide
+     - leak_floor
+   * - q_cap_shorted
+     - a Via4 from the VSS shield to one Q-path unit's bottom plate
+     - LVS
+   * - q_cap_shorted_symmetry
+     - the same
+     - make symmetry
+   * - mim_spacing_cut
+     - the end dummies 0.3 um from the side dummies (MIM.b)
+     - DRC
+   * - q_shape_moved
+     - one Metal2 track of the Q half 50 nm higher, LVS-clean
+     - make symmetry

@@ -159,11 +159,11 @@ and each held for the plan as written.
      - The two halves of cs1 are one cell placed twice, the second mirrored.
        The Q path's Kb bases are crossed in one crossover on the block axis,
        whose two sides differ only in their straps. The symmetry check
-       (bidpoly/layout/symmetry.py, doc/symmetry.rst) removes that cell,
-       holds the whole layout against its mirror image about the block
-       axis, and holds the + and - sides of each half against each other
-       outside the regions of one table, SIDE_EXEMPT, each with its
-       reason. CI runs it with make symmetry, and the faults
+       (bidpoly/layout/symmetry.py, doc/symmetry.rst) removes that cell
+       and the bias cell, holds the whole layout against its mirror image
+       about the block axis, and holds the + and - sides of each half
+       against each other outside the regions of one table, which the
+       section generator writes from its plan with a reason for each row. CI runs it with make symmetry, and the faults
        q_cap_shorted_symmetry and q_shape_moved must fail it. The
        crossover's effect on the Z nodes is held after extraction by the
        balance rows of signoff/cs1.toml (doc/balance.rst).
@@ -204,16 +204,25 @@ The table below gives each with its present cover.
        and hbt_vbc (0.3 V) hold them at every corner, and z_cm_shift
        records the shift against the nominal point. tests/test_op_bench.py
        holds tail_margin_mv, vbc_max_v and z_cm_error_mv against the
-       devices' own operating points in a second ngspice run. The drawn
-       cs1 still has the old loop and misses z_cm_error with 163 mV at
-       slow, which is listed in signoff/pending. The new loop reads 25 to
-       32 mV on the schematic at typ, slow, fast and fast_hot_low.
+       devices' own operating points in a second ngspice run. The hand
+       layout's loop missed z_cm_error with 163 mV at slow after
+       extraction. cs1 drawn with the new loop meets every R9 row at
+       typ, slow and fast after extraction (doc/cs1.rst, section 6).
    * - R10
      - high
      - lf4 drawn the cs1 way is at the binding area limit.
-     - The section layout becomes a function of the sizes record, with
-       the levers of architecture 4.2.
-     - Not covered yet: the generator and the area model are being built.
+     - The section layout is drawn by bidpoly/layout/section.py from the
+       sizes record that the circuit is built from, rows stacked from what
+       lies below, with every NMOS row under the capacitor array over a VSS
+       Metal4 shield, dummies on the array's outer edge only, packed npn
+       rows and the bias masters in a cell placed once (doc/layout.rst).
+     - cs1 is drawn by the generator in 13,666 um2, under its stretch row
+       of 15,000 um2, and signed off with every row met. make
+       sections-check holds cs1 and an end and an inner section of lf4 at
+       C0 = 0.7 pF (13,348 and 14,044 um2) to DRC, LVS, the symmetry
+       check, the parasitic balance and the area model, which agrees with
+       the drawn box within 0.32 % (tests/test_area.py). The lever of one
+       array per path across the sections waits for the lf4 block.
    * - R11
      - low
      - cs1's IBA to IBB ratio leaves lf4's bandwidth under 20 MHz after

@@ -9,13 +9,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 import pytest
 
 from bidpoly import balance
+from bidpoly import section as sizes
 from bidpoly.balance import BalanceError
-from bidpoly.layout import cs1 as layout
-from bidpoly.layout.draw import WIRE
+from bidpoly.layout import section as layout
+from bidpoly.layout.draw import PAD, WIRE
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "balance"
@@ -23,9 +25,14 @@ STANDIN = CASES / "kit_standin"
 MAGIC_TECH = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic"
               / "ihp-sg13g2-extract.tech")
 
-# C(IIN, IQN) of the extracted cs1, from signoff run signoff/cs1.toml at
-# commit 9ea8924, 2026-12-23
-EXTRACTED_IIN_IQN = 3.09972e-15
+# Cross couplings of the crossover cell cs1_xover alone, extracted by Magic
+# 8.3.629 from build/gds/cs1.gds of the working tree after commit dbe6502
+XOVER_EXTRACTED = {
+    ("IIN", "IQP"): 0.7227e-15,
+    ("IIN", "IQN"): 0.5468e-15,
+    ("IIP", "IQN"): 0.31342e-15,
+    ("IIP", "IQP"): 0.21099e-15,
+}
 
 
 def figures_of(name, models=None):
@@ -121,8 +128,11 @@ def test_side_past_limit(name, worse, other, value):
     assert result.figures["z_side_pct"] > 1.0
 
 
-def test_side_inside_limit():
-    assert figures_of("side_inside").figures["z_side_pct"] == pytest.approx(0.9894, abs=1e-4)
+@pytest.mark.parametrize("name, worse, other", [("side_inside", "I", "Q"), ("side_inside_q", "Q", "I")])
+def test_side_inside_limit(name, worse, other):
+    result = figures_of(name)
+    assert result.side[worse] > result.side[other]
+    assert result.figures["z_side_pct"] == pytest.approx(0.9894, abs=1e-4)
 
 
 @pytest.mark.parametrize("name, heavy, light", [("path_i_heavy", "I", "Q"), ("path_q_heavy", "Q", "I")])
@@ -133,21 +143,33 @@ def test_path_past_limit(name, heavy, light):
     assert result.figures["z_side_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_path_inside_limit():
-    assert figures_of("path_inside").figures["z_path_pct"] == pytest.approx(0.9803, abs=1e-4)
-
-
-@pytest.mark.parametrize("name, sign", [("feed_positive", 1), ("feed_negative", -1)])
-def test_feed_past_limit_either_sign(name, sign):
+@pytest.mark.parametrize("name, heavy, light", [("path_inside", "I", "Q"), ("path_inside_q", "Q", "I")])
+def test_path_inside_limit(name, heavy, light):
     result = figures_of(name)
-    assert result.cx * sign == pytest.approx(10.72e-15, rel=1e-9)
-    assert result.figures["kb_feed_pct"] == pytest.approx(1.0106, abs=1e-4)
+    assert result.cdm[heavy] > result.cdm[light]
+    assert result.figures["z_path_pct"] == pytest.approx(0.9803, abs=1e-4)
+
+
+@pytest.mark.parametrize("name, sign, value", [
+    ("feed_positive", 1, 1.0106),
+    ("feed_negative", -1, 1.0106),
+    ("feed_past_positive", 1, 0.5051),
+    ("feed_past_negative", -1, 0.5051),
+])
+def test_feed_past_limit_either_sign(name, sign, value):
+    result = figures_of(name)
+    assert result.cx * sign > 0
+    assert result.figures["kb_feed_pct"] == pytest.approx(value, abs=1e-4)
+    assert result.figures["kb_feed_pct"] > balance.LIMITS["kb_feed_pct"]
     assert result.figures["z_side_pct"] == pytest.approx(0.0, abs=1e-9)
     assert result.figures["z_path_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_feed_inside_limit():
-    assert figures_of("feed_inside").figures["kb_feed_pct"] == pytest.approx(0.9808, abs=1e-4)
+@pytest.mark.parametrize("name, sign", [("feed_within_positive", 1), ("feed_within_negative", -1)])
+def test_feed_inside_limit(name, sign):
+    result = figures_of(name)
+    assert result.cx * sign == pytest.approx(5.22e-15, rel=1e-9)
+    assert result.figures["kb_feed_pct"] == pytest.approx(0.4947, abs=1e-4)
 
 
 def test_figures_by_hand():
@@ -276,40 +298,229 @@ def test_only_figures_read_as_name_equals_number():
 
 
 # ----------------------------------------------------------------------------
-# Crossover links, hand estimate against the extraction
+# Bounds with --hold
 # ----------------------------------------------------------------------------
-# Magic gives two facing edges on one metal c L / s of sidewall coupling
-# (c from defaultsidewall, L the common run, s the gap). The IIN and IQN
-# links are neighbours on Metal4, so their run sets most of C(IIN, IQN).
 
-def sidewall_coefficient(plane):
+def figure_lines(stdout):
+    return [line for line in stdout.splitlines() if re.fullmatch(r"\w+ = [-+.\deE]+", line)]
+
+
+@pytest.mark.parametrize("name, over", [
+    ("side_plus_i", ["z_side_pct"]),
+    ("side_minus_i", ["z_side_pct"]),
+    ("side_worse_q", ["z_side_pct"]),
+    ("path_i_heavy", ["z_path_pct"]),
+    ("path_q_heavy", ["z_path_pct"]),
+    ("feed_past_positive", ["kb_feed_pct"]),
+    ("feed_past_negative", ["kb_feed_pct"]),
+    ("feed_inside", ["kb_feed_pct"]),
+    ("side_and_feed_past", ["z_side_pct", "kb_feed_pct"]),
+])
+def test_hold_fails_past_a_bound(name, over):
+    result = run(CASES / f"{name}.spice", "--hold")
+    assert result.returncode == 1
+    assert [line.split()[0] for line in figure_lines(result.stdout)] == list(balance.FIGURES)
+    errors = result.stderr.strip().splitlines()
+    assert len(errors) == 1
+    assert [figure for figure in balance.FIGURES if figure in errors[0]] == over
+
+
+@pytest.mark.parametrize("name", [
+    "balanced", "side_inside", "side_inside_q", "path_inside", "path_inside_q",
+    "feed_within_positive", "feed_within_negative",
+])
+def test_hold_passes_inside_the_bounds(name):
+    result = run(CASES / f"{name}.spice", "--hold")
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert len(figure_lines(result.stdout)) == len(balance.FIGURES)
+
+
+def test_figures_past_a_bound_pass_without_hold():
+    result = run(CASES / "side_and_feed_past.spice")
+    assert result.returncode == 0
+    assert result.stderr == ""
+
+
+@pytest.mark.parametrize("figure", balance.FIGURES)
+def test_hold_bound_itself_passes(figure):
+    figures = dict.fromkeys(balance.FIGURES, 0.0)
+    figures[figure] = balance.LIMITS[figure]
+    assert balance.exceeded(figures) == []
+    figures[figure] = balance.LIMITS[figure] * (1 + 1e-9)
+    assert balance.exceeded(figures) == [figure]
+
+
+def test_bounds_match_the_signoff_rows():
+    rows = {"z_side_balance": "z_side_pct", "z_path_balance": "z_path_pct", "kb_feed_balance": "kb_feed_pct"}
+    text = (ROOT / "signoff" / "cs1.toml").read_text()
+    for row, figure in rows.items():
+        found = re.search(rf'name\s*=\s*"{row}"\s*\nfigure\s*=\s*"balance\.{figure}"\s*\nmax\s*=\s*(\S+)', text)
+        assert found, row
+        assert float(found[1]) == balance.LIMITS[figure]
+
+
+# ----------------------------------------------------------------------------
+# Z net names
+# ----------------------------------------------------------------------------
+# section_names is side_plus_i with the Z nets named as in the lf4 sections
+
+SECTION = CASES / "section_names.spice"
+SECTION_NETS = "ZIP,ZIN,ZQP,ZQN"
+
+
+def test_section_nets_are_read_by_name():
+    result = run(SECTION, "--cell", "sec_lf4_first", "--z-nets", SECTION_NETS)
+    assert result.returncode == 0, result.stderr
+    reference = run(CASES / "side_plus_i.spice")
+    assert result.stdout == re.sub(r"\bI([IQ][PN])\b", r"Z\1", reference.stdout)
+
+
+def test_section_nets_without_names_fail():
+    result = run(SECTION, "--cell", "sec_lf4_first")
+    assert result.returncode == 1
+    assert "net IIP is absent" in result.stderr
+
+
+def test_z_net_order_sets_the_paths():
+    kit = balance.read_kit()
+    extraction = balance.read_netlist(SECTION, "sec_lf4_first", kit)
+    given = balance.balance(extraction, ("ZIP", "ZIN", "ZQP", "ZQN"))
+    swapped = balance.balance(extraction, ("ZQP", "ZQN", "ZIP", "ZIN"))
+    assert given.side["I"] > given.side["Q"]
+    assert swapped.side["Q"] > swapped.side["I"]
+    assert swapped.side["Q"] == given.side["I"]
+    assert given.figures["z_side_pct"] == pytest.approx(1.0101, abs=1e-4)
+    assert balance.balance(extraction, ("zip", "zin", "zqp", "zqn")).figures == given.figures
+
+
+@pytest.mark.parametrize("nets, message", [
+    ("ZIP,ZIN,ZQP", "takes four nets"),
+    ("ZIP,ZIN,ZQP,ZQN,VSS", "takes four nets"),
+    ("ZIP,,ZQP,ZQN", "takes four nets"),
+    ("ZIP,ZIN,ZQP,ZQN,", "takes four nets"),
+    ("", "takes four nets"),
+    ("ZIP ZIN ZQP ZQN", "takes four nets"),
+    ("ZIP,ZIN,ZQP,ZQ N", "'ZQ N' is not a net name"),
+    ("ZIP,ZIN,ZQP,Z=N", "'Z=N' is not a net name"),
+    ("ZIP,ZIP,ZQP,ZQN", "names ZIP twice"),
+    ("ZIP,zip,ZQP,ZQN", "names ZIP twice"),
+    ("ZIP,ZIN,ZQP,NQN", "net NQN has no cap_cmim"),
+    ("ZIP,ZIN,ZQP,IQN", "net IQN is absent"),
+])
+def test_bad_z_nets_fail(nets, message):
+    result = run(SECTION, "--cell", "sec_lf4_first", "--z-nets", nets)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    errors = result.stderr.strip().splitlines()
+    assert len(errors) == 1
+    assert message in errors[0]
+
+
+# ----------------------------------------------------------------------------
+# Crossover, hand estimate against its extraction
+# ----------------------------------------------------------------------------
+# Magic couples an edge to the nearest facing edge on its own metal by
+# c L / (s + offset), with c and offset from defaultsidewall, L the common run
+# and s the gap. In the whole cs1 each Z track runs beside a track of the
+# other path across both halves, which sets about 10 fF of every cross
+# coupling, so the crossover is held against its own extraction.
+
+def sidewall(plane):
     for line in MAGIC_TECH.read_text().splitlines():
         words = line.split()
-        if len(words) >= 4 and words[0] == "defaultsidewall" and words[2] == plane:
-            return float(words[3]) * 1e-18
+        if len(words) >= 5 and words[0] == "defaultsidewall" and words[2] == plane:
+            return float(words[3]) * 1e-18, float(words[4])
     pytest.fail(f"{MAGIC_TECH}: no defaultsidewall on {plane}")
 
 
-def crossover_links():
-    links = {}
-    for left_y, left_net, right_y, _, x, _, right_layer in layout.XOVER:
-        metal = "Metal2" if right_layer == "Metal2" else "Metal4"
-        low, high = sorted((left_y, right_y))
-        links[layout.SCHEMATIC_NETS[left_net]] = (metal, x, low - WIRE / 2, high + WIRE / 2)
-    return links
+def crossover_boxes():
+    """(metal, net, x0, y0, x1, y1) of the links, jogs and via pads, in um."""
+    tracks = layout.plan(sizes.CS1).bands["z"].tracks
+    naming = layout.section_naming(sizes.CS1, True)
+    end = layout.EDGE_RESERVE
+    boxes = []
+
+    def wire(metal, net, x0, y0, x1, y1):
+        boxes.append((metal, net, min(x0, x1) - WIRE / 2, min(y0, y1) - WIRE / 2,
+                      max(x0, x1) + WIRE / 2, max(y0, y1) + WIRE / 2))
+
+    def pads(metals, net, x, y):
+        boxes.extend((metal, net, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2) for metal in metals)
+
+    for left, right, x, jog in layout.XOVER_LINKS:
+        net = naming("I", left)
+        left_y, right_y = tracks[left], tracks[right]
+        wire("Metal2", net, -end, left_y, x, left_y)
+        pads(("Metal2", "Metal3"), net, x, left_y)
+        wire("Metal3", net, x, left_y, x, right_y)
+        wire(jog, net, x, right_y, end, right_y)
+        pads(("Metal3", jog), net, x, right_y)
+        if jog != "Metal2":
+            pads(("Metal2", "Metal3", "Metal4"), net, end, right_y)
+    return boxes
+
+
+def facing(boxes, metal, horizontal):
+    """C of each net pair from edges that face across neighbouring lanes."""
+    c, offset = sidewall(metal.lower())
+    along = (lambda box: (box[2], box[4])) if horizontal else (lambda box: (box[3], box[5]))
+    across = (lambda box: (box[3], box[5])) if horizontal else (lambda box: (box[2], box[4]))
+    mine = [box for box in boxes if box[0] == metal]
+    lanes = sorted({round(sum(across(box)) / 2, 3) for box in mine})
+    found = {}
+    for low_lane, high_lane in zip(lanes, lanes[1:]):
+        low = [box for box in mine if across(box)[0] < low_lane < across(box)[1]]
+        high = [box for box in mine if across(box)[0] < high_lane < across(box)[1]]
+        cuts = sorted({value for box in low + high for value in along(box)})
+        for start, stop in zip(cuts, cuts[1:]):
+            middle = (start + stop) / 2
+            below = [box for box in low if along(box)[0] < middle < along(box)[1]]
+            above = [box for box in high if along(box)[0] < middle < along(box)[1]]
+            if not below or not above:
+                continue
+            nets = {box[1] for box in below}, {box[1] for box in above}
+            assert all(len(each) == 1 for each in nets), f"two nets share a lane on {metal}"
+            pair = tuple(sorted(each.pop() for each in nets))
+            if pair[0] == pair[1]:
+                continue
+            gap = min(across(box)[0] for box in above) - max(across(box)[1] for box in below)
+            found[pair] = found.get(pair, 0.0) + c * (stop - start) / (gap + offset)
+    return found
+
+
+def crossover_estimate():
+    total = {}
+    for metal, horizontal in (("Metal2", True), ("Metal3", False), ("Metal4", True)):
+        for pair, value in facing(crossover_boxes(), metal, horizontal).items():
+            total[pair] = total.get(pair, 0.0) + value
+    return total
+
+
+def test_crossover_boxes_are_the_drawn_ones():
+    drawing = db.Layout()
+    drawing.dbu = 0.001
+    naming = layout.section_naming(sizes.CS1, True)
+    canvas = layout.crossover(drawing, layout.plan(sizes.CS1), "xover", naming)
+    drawn, derived = {}, {}
+    for metal, box, net in canvas.tagged:
+        if metal.startswith("Metal"):
+            drawn.setdefault((metal, net), db.Region()).insert(box)
+    for metal, net, x0, y0, x1, y1 in crossover_boxes():
+        box = db.Box(*(round(value * 1000) for value in (x0, y0, x1, y1)))
+        derived.setdefault((metal, net), db.Region()).insert(box)
+    assert drawn.keys() == derived.keys()
+    for key in drawn:
+        assert (drawn[key] ^ derived[key]).is_empty(), key
 
 
 def test_crossover_estimate_holds_against_extraction():
-    links = crossover_links()
-    metal_a, x_a, low_a, high_a = links["IIN"]
-    metal_b, x_b, low_b, high_b = links["IQN"]
-    assert metal_a == metal_b == "Metal4"
-    between = [x for metal, x, _, _ in links.values()
-               if metal == "Metal4" and min(x_a, x_b) < x < max(x_a, x_b)]
-    assert not between
+    i_path = {net.lower() for net in balance.Z_NETS[:2]}
+    estimate = {pair: value for pair, value in crossover_estimate().items()
+                if (pair[0].lower() in i_path) != (pair[1].lower() in i_path)}
+    assert estimate.keys() == XOVER_EXTRACTED.keys()
 
-    gap = abs(x_b - x_a) - WIRE
-    run_length = min(high_a, high_b) - max(low_a, low_b)
-    estimate = sidewall_coefficient("metal4") * run_length / gap
-    assert estimate == pytest.approx(2.745e-15, rel=0.01)
-    assert 0.75 < estimate / EXTRACTED_IIN_IQN < 1.33
+    picked = max(estimate, key=estimate.get)
+    assert picked == max(XOVER_EXTRACTED, key=XOVER_EXTRACTED.get) == ("IIN", "IQP")
+    assert estimate[picked] == pytest.approx(634.8e-18, rel=0.01)
+    assert 0.75 < estimate[picked] / XOVER_EXTRACTED[picked] < 1.33

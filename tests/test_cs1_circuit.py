@@ -7,7 +7,7 @@ from dataclasses import fields
 
 import pytest
 
-from bidpoly import cs1
+from bidpoly import cs1, section
 from bidpoly.netlist import Circuit, Device, spice_number
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -132,8 +132,9 @@ def test_spice_number(value, text):
 
 
 def test_spice_number_round_trips_cs1_sizes():
-    sizes = cs1.Sizes()
+    sizes = section.CS1
     values = [getattr(sizes, field.name) for field in fields(sizes)]
+    values += [getattr(pair, field.name) for _, pair in sizes.pairs for field in fields(pair)]
     values += [value for device in cs1.build().devices for value in device.params.values()]
     floats = [value for value in values if isinstance(value, float)]
     assert floats

@@ -89,3 +89,19 @@ def test_main_reports_one_line(tmp_path, capsys):
                              "--commit", "x"])
     assert status == 1
     assert len(capsys.readouterr().err.strip().splitlines()) == 1
+
+
+def test_corner_columns_follow_the_configuration(tmp_path):
+    config = tmp_path / "crossing.toml"
+    config.write_text('[[corner]]\nname = "typ"\n\n[[corner]]\nname = "slow_cold"\n\n'
+                      '[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 40\nunit = "dB"\n')
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                             "gain,typ,45,dB,layout\ngain,slow_cold,42,dB,layout\n")
+    (run / "report.json").write_text('{"verdict": "PARTIAL"}')
+    out = tmp_path / "table.rst"
+    datasheet.write(config, run, out, commit="x", root=tmp_path)
+    table = rows_of(out.read_text())
+    assert table[0] == ["Row", "Limit", "Unit", "typ", "slow_cold"]
+    assert table[1] == ["gain", "at least 40", "dB", "45", "42"]

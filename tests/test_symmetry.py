@@ -12,14 +12,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from bidpoly.layout import cs1, symmetry
+from bidpoly import section as sec
+from bidpoly.layout import section as generator
+from bidpoly.layout import symmetry
+from bidpoly.layout.draw import PAD
 from bidpoly.layout.symmetry import Exemption, SymmetryError
 from bidpoly.layout.tech import LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
-EDGE = cs1.EDGE
-CS1_OPTIONS = ["--top", "cs1", "--axis", "0", "--path-axis", str(-EDGE), "--path-axis", str(EDGE),
-               "--exempt-cell", "cs1_xover", "--exempt-table", "bidpoly.layout.cs1:SIDE_EXEMPT"]
 
 SECTION = re.compile(r"^(block|side) about x = (\S+): (pass|1 layer differs|\d+ layers differ)$")
 LAYER_LINE = re.compile(r"^  (\S+(?: \(\d+/\d+\))?): \d+ differences?, [\d.]+ um2$")
@@ -28,6 +28,66 @@ BOX_LINE = re.compile(r"^    (extra|missing)\s+\((\S+), (\S+); (\S+), (\S+)\)$")
 
 def dbu(value):
     return int(round(value * 1000))
+
+
+# ----------------------------------------------------------------------------
+# cs1 as the generator plans it
+# ----------------------------------------------------------------------------
+
+PLAN = generator.plan(sec.CS1)
+HALF = PLAN.half
+EXEMPT = generator.exempt_for(sec.CS1)
+CS1_OPTIONS = generator.symmetry_args(sec.CS1)
+
+BLOCK, SIDE_I, SIDE_Q = "block 0", f"side {-HALF:g}", f"side {HALF:g}"
+
+
+def option_values(name):
+    return [CS1_OPTIONS[index + 1] for index in range(0, len(CS1_OPTIONS), 2) if CS1_OPTIONS[index] == name]
+
+
+def without(name, value=None):
+    """CS1_OPTIONS without every option called name, or without the one given value only."""
+    kept = []
+    for index in range(0, len(CS1_OPTIONS), 2):
+        option, argument = CS1_OPTIONS[index:index + 2]
+        if option != name or (value is not None and argument != value):
+            kept += [option, argument]
+    return kept
+
+
+def replaced(name, value):
+    return without(name) + [name, value]
+
+
+EXEMPT_CELLS = option_values("--exempt-cell")
+
+
+def pair(tag):
+    return next(pair for pair in PLAN.pairs if pair.tag == tag)
+
+
+def pair_column(tag, what):
+    """A Metal3 column of a pair, N side, as the generator routes it."""
+    return dict(generator.pair_columns(PLAN.bands, pair(tag), PLAN.height))[what]
+
+
+def exempt_row(u, y):
+    """Name of the first exempt row that holds the point (u, y) of a half."""
+    return next(name for name, u0, y0, u1, y1, _ in EXEMPT if u0 <= abs(u) <= u1 and y0 <= y <= y1)
+
+
+KA, OU = pair("KA"), pair("OU")
+KA_WIRE_ENDS = (KA.re_x + KA.re_w / 2, KA.x)      # via on the RE lower head, emitter column
+KA_EMITTER_WIRE = (sum(KA_WIRE_ENDS) / 2, KA.y)
+OU_EMITTER = pair_column("OU", "emitter")
+
+# one change each: (layer, u on the - side, y) in um
+CHANGES = {
+    "moved":   ("Metal2", *KA_EMITTER_WIRE),                                 # Ka emitter wire, 0.5 um up
+    "added":   ("Metal5", OU.x, OU.y),                                       # 1 um square over the npn
+    "removed": ("Metal3", OU_EMITTER.x, (PLAN.bands["z"].top + OU.y) / 2),   # output pair emitter column
+}
 
 
 # ----------------------------------------------------------------------------
@@ -72,15 +132,14 @@ def sections(output):
             for match in map(SECTION.match, output.splitlines()) if match}
 
 
+def exempt_lines(output):
+    names = {row[0] for row in EXEMPT}
+    return {line.split()[0]: line for line in output.splitlines() if line.split()[:1] and line.split()[0] in names}
+
+
 def absorbed(output):
     """um2 absorbed by each exempt region, one value per path axis."""
-    rows = {}
-    names = {row[0] for row in cs1.SIDE_EXEMPT}
-    for line in output.splitlines():
-        words = line.split()
-        if words and words[0] in names:
-            rows[words[0]] = (float(words[5]), float(words[6]))
-    return rows
+    return {name: (float(line.split()[5]), float(line.split()[6])) for name, line in exempt_lines(output).items()}
 
 
 def distance(x, y, box):
@@ -134,49 +193,67 @@ def shape_at(layout, cell, layer, x, y):
     return min(hits, key=lambda shape: shape.bbox().area())
 
 
+def flat_region(layout, cell, layer):
+    return db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*LAYERS[layer])))
+
+
 def top_x(half, u):
     """Top x of half coordinate u. The Q half is the I half mirrored."""
-    return -EDGE + u if half == "I" else EDGE - u
+    return -HALF + u if half == "I" else HALF - u
 
 
-# one change each: (layer, u on the - side, y) in um
-CHANGES = {
-    "moved":   ("Metal2", 18.0, cs1.NPN_KA[1]),           # Ka emitter wire, 0.5 um up
-    "added":   ("Metal5", 30.0, 70.0),                    # 1 um square, no Metal5 near
-    "removed": ("Metal3", 33.0, cs1.NPN_OU[1] - 2.78),    # output pair substrate strap
-}
+def test_options_follow_the_plan(clean):
+    assert option_values("--top") == [sec.CS1.name]
+    assert option_values("--axis") == ["0"]
+    assert [float(value) for value in option_values("--path-axis")] == [-HALF, HALF]
+    assert option_values("--exempt-table") == ["bidpoly.layout.section:SIDE_EXEMPT_CS1"]
+    assert symmetry.load_table(option_values("--exempt-table")[0]) == symmetry.check_table(EXEMPT)
+
+    layout = db.Layout()
+    layout.read(str(clean))
+    top = layout.cell("cs1")
+    placed = {instance.cell.name for instance in top.each_inst()}
+    assert set(EXEMPT_CELLS) <= placed and placed - set(EXEMPT_CELLS) == {"cs1_half"}
+    halves = sorted((instance.trans.disp.x, instance.trans.is_mirror()) for instance in top.each_inst()
+                    if instance.cell.name == "cs1_half")
+    assert halves == [(-dbu(HALF), False), (dbu(HALF), True)]
+    box = top.dbbox()
+    assert (box.left, box.right) == pytest.approx((-2 * HALF, 2 * HALF))
 
 
 def test_clean_cs1_passes(clean):
     result = run_cs1(clean)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.splitlines()[-1] == "symmetry: PASS"
-    assert sections(result.stdout) == {"block 0": "pass", f"side {-EDGE:g}": "pass", f"side {EDGE:g}": "pass"}
-    assert "exempt cell cs1_xover: 1 instance removed" in result.stdout
+    assert sections(result.stdout) == {BLOCK: "pass", SIDE_I: "pass", SIDE_Q: "pass"}
+    for cell in EXEMPT_CELLS:
+        assert f"exempt cell {cell}: 1 instance removed" in result.stdout
 
 
 def test_every_exempt_region_is_printed_with_its_reason_and_used(clean):
     result = run_cs1(clean)
     rows = absorbed(result.stdout)
-    assert set(rows) == {row[0] for row in cs1.SIDE_EXEMPT}
-    for name, *_, reason in cs1.SIDE_EXEMPT:
-        line = next(line for line in result.stdout.splitlines() if line.split()[:1] == [name])
-        assert line.endswith(reason)
+    lines = exempt_lines(result.stdout)
+    assert set(rows) == {row[0] for row in EXEMPT}
+    for name, *_, reason in EXEMPT:
+        assert lines[name].endswith(reason)
         assert rows[name][0] > 0 and rows[name][0] == rows[name][1], name
 
 
 def test_clean_cs1_fails_without_the_exempt_table(clean):
-    result = run(clean, *CS1_OPTIONS[:-2])
+    result = run(clean, *without("--exempt-table"))
     assert result.returncode == 1
-    assert sections(result.stdout)["block 0"] == "pass"
+    state = sections(result.stdout)
+    assert state[BLOCK] == "pass"
+    assert state[SIDE_I] != "pass" and state[SIDE_Q] != "pass"
     assert "exempt regions: none" in result.stdout
 
 
-def test_clean_cs1_fails_with_the_crossover(clean):
-    options = [option for option in CS1_OPTIONS if option not in ("--exempt-cell", "cs1_xover")]
-    result = run(clean, *options)
+@pytest.mark.parametrize("cell", EXEMPT_CELLS)
+def test_clean_cs1_fails_with_an_exempt_cell_kept(clean, cell):
+    result = run(clean, *without("--exempt-cell", cell))
     assert result.returncode == 1
-    assert sections(result.stdout)["block 0"] != "pass"
+    assert sections(result.stdout)[BLOCK] != "pass"
 
 
 def test_flattened_halves_pass(clean, tmp_path):
@@ -196,27 +273,38 @@ def test_one_change_fails_where_it_is(clean, tmp_path, change, half, side):
     def edit(layout):
         top = flatten_halves(layout)
         if change == "added":
+            # nothing of the layer near the square or any of its mirror images
+            drawn = flat_region(layout, top, layer)
+            for spot in (x, -x, top_x(half, -u), -top_x(half, -u)):
+                near = db.Region(db.Box(dbu(spot - 1.5), dbu(y - 1.5), dbu(spot + 1.5), dbu(y + 1.5)))
+                assert (drawn & near).is_empty(), f"{layer} drawn near ({spot}, {y})"
             top.shapes(layout.layer(*LAYERS[layer])).insert(
                 db.Box(dbu(x - 0.5), dbu(y - 0.5), dbu(x + 0.5), dbu(y + 0.5)))
             return
         shape = shape_at(layout, top, layer, x, y)
         if change == "moved":
+            sign = 1 if side == "-" else -1
+            for end in (KA_WIRE_ENDS[0] + PAD / 2, KA_WIRE_ENDS[1] - PAD / 2):
+                assert shape.bbox().contains(db.Point(dbu(top_x(half, sign * end)), dbu(y)))
             shape.transform(db.Trans(0, dbu(0.5)))
         else:
+            low, high = sorted((OU_EMITTER.y0, OU_EMITTER.y1))
+            for end in (low + PAD / 2, high - PAD / 2):
+                assert shape.bbox().contains(db.Point(dbu(x), dbu(end)))
             shape.delete()
 
     result = run_cs1(derived(clean, tmp_path, f"{change}_{half}{side}", edit))
     assert result.returncode == 1, result.stdout
     assert result.stdout.splitlines()[-1].startswith("symmetry: FAIL in ")
 
-    changed, other = (f"side {-EDGE:g}", f"side {EDGE:g}") if half == "I" else (f"side {EDGE:g}", f"side {-EDGE:g}")
+    changed, other = (SIDE_I, SIDE_Q) if half == "I" else (SIDE_Q, SIDE_I)
     state = sections(result.stdout)
-    assert state["block 0"] != "pass"
+    assert state[BLOCK] != "pass"
     assert state[changed] != "pass"
     assert state[other] == "pass"
 
     name = f"{layer} ({LAYERS[layer][0]}/{LAYERS[layer][1]})"
-    for comparison in ("block 0", changed):
+    for comparison in (BLOCK, changed):
         boxes = [found[3:] for found in listed(result.stdout) if found[:2] == (comparison, name)]
         assert boxes, f"{comparison} names no {name} difference"
         assert min(distance(x, y, box) for box in boxes) < 1.0
@@ -231,26 +319,66 @@ def test_change_drawn_in_the_half_cell_breaks_both_sides_only(clean, tmp_path):
 
     result = run_cs1(derived(clean, tmp_path, "half_cell", edit))
     assert result.returncode == 1
-    assert sections(result.stdout) == {"block 0": "pass", f"side {-EDGE:g}": "1 layer differs",
-                                       f"side {EDGE:g}": "1 layer differs"}
+    assert sections(result.stdout) == {BLOCK: "pass", SIDE_I: "1 layer differs", SIDE_Q: "1 layer differs"}
 
 
 def test_move_inside_an_exempt_region_passes_and_is_shown(clean, tmp_path):
-    # Kb base via of the - side, which sits on the FN feed, moved towards FP
-    u, y = cs1.NPN_KB[0] + 0.7, cs1.FEED_N
+    # Kb base via of the - side, which lands on the FN feed, moved onto the FP
+    # feed that its mirror image lands on
+    base = pair_column("KB", "base")
+    u, y = base.x, base.y1
+    step = base.also - base.y1
+    name = exempt_row(u, y)
+    row = next(row for row in symmetry.check_table(EXEMPT) if row.name == name)
 
     def edit(layout):
         half = layout.cell("cs1_half")
-        shape_at(layout, half, "Via3", u, y).transform(db.Trans(0, dbu(-0.7)))
+        via = shape_at(layout, half, "Via2", u, y)
+        via.transform(db.Trans(0, dbu(step)))
+        moved = via.dbbox()
+        assert row.u0 <= moved.left and moved.right <= row.u1
+        assert row.y0 <= moved.bottom and moved.top <= row.y1
 
     before = absorbed(run_cs1(clean).stdout)
     result = run_cs1(derived(clean, tmp_path, "exempt_move", edit))
     assert result.returncode == 0, result.stdout
+    assert exempt_lines(result.stdout)[name].endswith(row.reason)
     after = absorbed(result.stdout)
-    assert after["kb_feed"][0] > 0
-    assert after["kb_feed"] != before["kb_feed"]
-    assert {name: value for name, value in after.items() if name != "kb_feed"} == \
-           {name: value for name, value in before.items() if name != "kb_feed"}
+    assert after[name][0] > 0 and after[name][0] == after[name][1]
+    assert after[name] != before[name]
+    assert {key: value for key, value in after.items() if key != name} == \
+           {key: value for key, value in before.items() if key != name}
+
+
+def side_piece(name):
+    return next(piece for row in PLAN.rows if row.kind != "npn" for piece in row.pieces if piece.name == name)
+
+
+CORE_COVERS_TWINS = pytest.mark.xfail(strict=True, reason=(
+    "miss: the generated core_pmos row reaches from the path axis to u = 19.3 um over the "
+    "whole upper PMOS row, so both twins of the side devices MP0 and MPC are exempt and one "
+    "left out of cs1_half passes"))
+
+
+@pytest.mark.parametrize("device", [pytest.param("MP0IN", marks=CORE_COVERS_TWINS),
+                                    pytest.param("MPCIN", marks=CORE_COVERS_TWINS),
+                                    "MTBIN"])
+def test_side_device_left_out_of_one_side_fails(clean, tmp_path, device):
+    piece = side_piece(device)
+    assert piece.nets_p is not None
+
+    def edit(layout):
+        half = layout.cell("cs1_half")
+        placed = [instance for instance in half.each_inst()
+                  if instance.trans.disp == db.Vector(dbu(piece.x), dbu(piece.y)) and not instance.trans.is_mirror()]
+        assert len(placed) == 1
+        placed[0].delete()
+
+    result = run_cs1(derived(clean, tmp_path, f"no_{device}", edit))
+    assert result.returncode == 1, result.stdout
+    state = sections(result.stdout)
+    assert state[BLOCK] == "pass"
+    assert state[SIDE_I] != "pass" and state[SIDE_Q] != "pass"
 
 
 # ----------------------------------------------------------------------------
@@ -274,9 +402,7 @@ def test_truncated_gds(clean, tmp_path):
 
 
 def test_missing_top_cell(clean):
-    options = list(CS1_OPTIONS)
-    options[1] = "cs2"
-    assert "no cell cs2" in refused(run(clean, *options))
+    assert "no cell cs2" in refused(run(clean, *replaced("--top", "cs2")))
 
 
 def test_missing_exempt_cell(clean):
@@ -285,31 +411,33 @@ def test_missing_exempt_cell(clean):
 
 def test_nothing_left_once_exempt_cells_go(clean, tmp_path):
     gds = derived(clean, tmp_path, "cells_only", lambda layout: layout.cell("cs1").clear_shapes())
-    assert "nothing to compare" in refused(run(gds, *CS1_OPTIONS, "--exempt-cell", "cs1_half",
-                                               "--exempt-cell", "rppd_w1_l2"))
+    assert "nothing to compare" in refused(run(gds, *CS1_OPTIONS, "--exempt-cell", "cs1_half"))
 
 
 @pytest.mark.parametrize("options, message", [
-    (["--exempt-table", "bidpoly.layout.cs1:SIDE_EXEMPTS"], "has no SIDE_EXEMPTS"),
-    (["--exempt-table", "bidpoly.layout.cs9:SIDE_EXEMPT"], "cannot import"),
-    (["--exempt-table", "bidpoly.layout.cs1"], "not MODULE:NAME"),
-    (["--exempt-table", "bidpoly.layout.cs1:EDGE"], "not a tuple of rows"),
+    (["--exempt-table", "bidpoly.layout.section:SIDE_EXEMPTS"], "has no SIDE_EXEMPTS"),
+    (["--exempt-table", "bidpoly.layout.section:SIDE_EXEMPT_CS2"], "has no SIDE_EXEMPT_CS2"),
+    (["--exempt-table", "bidpoly.layout.cs1:SIDE_EXEMPT"], "cannot import"),
+    (["--exempt-table", "bidpoly.layouts.section:SIDE_EXEMPT_CS1"], "cannot import"),
+    (["--exempt-table", "bidpoly.layout.section"], "not MODULE:NAME"),
+    (["--exempt-table", "bidpoly.layout.section:TRACK"], "not a tuple of rows"),
+    (["--exempt-table", "bidpoly.layout.section:SIDE_EXEMPT_SEC_LF4_FIRST"], "reaches past the half"),
     (["--axis", "zero"], "not a coordinate"),
     (["--axis", "0.0005"], "off the 0.001 um grid"),
     (["--path-axis", "0"], "lies on the block axis"),
-    (["--path-axis", "-42"], "given twice"),
-    (["--exempt-cell", "cs1_xover"], "given twice"),
-    (["--top", "cs1_xover"], "is the top cell"),
+    (["--path-axis", option_values("--path-axis")[0]], "given twice"),
+    (["--exempt-cell", EXEMPT_CELLS[0]], "given twice"),
+    (["--top", EXEMPT_CELLS[0]], "is the top cell"),
 ])
 def test_malformed_option(clean, options, message):
     # later options of the same name replace the earlier ones, or add to them
     assert message in refused(run(clean, *CS1_OPTIONS, *options))
 
 
-def test_region_past_the_half(clean):
-    # path axes at +/-20 give halves of 20 um, which the block-axis rows pass
-    options = ["--top", "cs1", "--axis", "0", "--path-axis", "-20", "--path-axis", "20",
-               "--exempt-table", "bidpoly.layout.cs1:SIDE_EXEMPT"]
+@pytest.mark.parametrize("reach", [20.0, HALF - 0.001])
+def test_region_past_the_half(clean, reach):
+    # the pin rows end on the block axis, at u = HALF, so any narrower half is too small
+    options = without("--path-axis") + ["--path-axis", f"{-reach:g}", "--path-axis", f"{reach:g}"]
     assert "reaches past the half" in refused(run(clean, *options))
 
 
@@ -567,9 +695,9 @@ def test_good_table():
 
 
 def test_cs1_table_is_well_formed():
-    table = symmetry.check_table(cs1.SIDE_EXEMPT)
-    assert len(table) == len(cs1.SIDE_EXEMPT)
-    assert all(0.0 <= row.u0 and row.u1 <= EDGE for row in table)
+    table = symmetry.check_table(EXEMPT)
+    assert len(table) == len(EXEMPT)
+    assert all(0.0 <= row.u0 and row.u1 <= HALF for row in table)
 
 
 @pytest.mark.parametrize("rows, message", [

@@ -14,7 +14,8 @@ import klayout.db as db
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 
-from bidpoly.layout import cs1
+from bidpoly import section as circuit
+from bidpoly.layout import section
 from bidpoly.layout.tech import DBU
 
 
@@ -22,15 +23,15 @@ def main(out):
     layout = db.Layout()
     layout.dbu = DBU
     layout.technology_name = "sg13g2"
-    top = cs1.block(layout)
-    shorts = top.shorts()
+    drawn = section.draw(layout, circuit.CS1)
+    shorts = drawn.canvas.shorts()
     if shorts:
         for layer, first, second in shorts:
             print(f"cs1_top: {first} and {second} touch on {layer}", file=sys.stderr)
         return 1
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     layout.write(out, db.SaveLayoutOptions())
-    box = top.cell.bbox()
+    box = drawn.canvas.cell.bbox()
     print(f"cs1_top: wrote {out}, {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
     return 0
 

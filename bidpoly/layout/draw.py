@@ -56,9 +56,11 @@ class Canvas:
         return shape
 
     def hwire(self, layer, y, x0, x1, net, width=WIRE):
+        x0, x1 = sorted((x0, x1))
         return self.box(layer, x0 - width / 2, y - width / 2, x1 + width / 2, y + width / 2, net)
 
     def vwire(self, layer, x, y0, y1, net, width=WIRE):
+        y0, y1 = sorted((y0, y1))
         return self.box(layer, x - width / 2, y0 - width / 2, x + width / 2, y1 + width / 2, net)
 
     def via(self, x, y, lower, upper, net, pad=PAD, flat=False):

@@ -1,0 +1,342 @@
+.. ============================================================================
+.. layout.rst  Section layout generator and its area model
+.. ============================================================================
+
+Section layout generator
+========================
+
+1. Design
+---------
+
+A section's layout is drawn by ``bidpoly.layout.section`` from the same
+sizes record (``bidpoly.section.Sizes``) that its circuit is built from. The
+generator builds the circuit first and places what it holds by role: the
+npn pair of every role in the record with its rppd halves and its tail, the
+load, load master, feedforward and VBP devices of each side, and the
+single-ended common-mode amplifier of each path. A device that the circuit
+gains is placed without a change to the generator, as long as its name
+follows the circuit's pattern (a side device ends in its path and side,
+a core device in its path and a number).
+
+One cell holds the I path. The Q path is the same cell mirrored about the
+block axis, so the two halves are mirror images by construction. Inside a
+half the + side (u < 0) is drawn as the mirror image of the - side. The
+crossover cell on the block axis joins each path's Z tracks to the other
+path's Kb feeds and crosses the Q path's. A block (cs1) adds the bias cell,
+placed once, with the IBA, IBB and NREF masters and the IREF resistor. The
+sections of lf4 have no bias cell.
+
+Every coordinate follows from the footprints below it. Nothing is placed
+at a fixed height, and a change of one size moves only what lies above it.
+
+2. Floorplan
+------------
+
+The half is a stack of full-width slices, from the bottom up, listed below
+with their heights in cs1, as ``bidpoly.layout.area.model`` gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Contents
+     - Height in cs1
+   * - bias cell
+     - masters in one NMOS row, IREF resistor pair on the axis, their tracks (block only)
+     - 9.08 um
+   * - array and NMOS rows
+     - capacitor array with the NMOS rows and their tracks beneath it, VSS Metal4 shield
+     - 36.40 um
+   * - Z and feed tracks
+     - FP, ZP, ZN and FN on Metal2, the crossover on the block axis
+     - 3.26 um
+   * - npn rows
+     - every pair of a side in one row, its rppd halves upright beside each npn
+     - 20.52 um
+   * - midpoint tracks
+     - the RE midpoint of each pair, and the sense line of the common-mode loop
+     - 2.64 um
+   * - PMOS rows
+     - common-mode amplifier on the path axis, loads and masters beside it
+     - 21.94 um
+   * - PMOS tracks
+     - PG, CS, VBP, VREF and the amplifier's own nets
+     - 5.52 um
+
+The capacitor array of a path is a checkerboard of R rows and C columns of
+square units, C even, so that the mirror image of a Z+ unit is a Z- unit.
+R C is twice the units per Z node. With R even the two nodes share one
+centroid. With R odd, which an odd unit count forces, their centroids stand
+p / (2 R) apart across the path axis, p being the unit pitch. The generator
+plans every shape that the unit count allows, with the amplifier's rows at
+the bottom or at the top of the NMOS and PMOS rows, ranks the plans by area
+and keeps the first that routes. Only when none routes is the half made
+wider than its array, by 8, 16 or 24 um. It chose the shapes below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units per Z node
+     - Unit side
+     - Array (R x C)
+   * - sec_cs1
+     - 4
+     - 12.9 um
+     - 2 x 4
+   * - sec_lf4_first (g = 0.7654)
+     - 3
+     - 10.86 um
+     - 1 x 6
+   * - sec_lf4_inner (g = 1.8478)
+     - 6
+     - 11.935 um
+     - 3 x 4
+
+Routing uses one direction per layer. Tracks run across on Metal2 in the
+four bands of the stack, every connection rises or falls to its track on a
+Metal3 column, Metal4 carries the shield and the Z lines, Metal5 is the
+bottom plate and TopMetal1 the grounded top plate. Each Metal3 column is
+placed by an allocator that keeps columns whose y spans meet 0.62 um apart,
+checks each side column against its own mirror image, and reserves 3.1 um
+at the block axis for the crossover, the bias risers and the IREF riser.
+A MOS device wider than 6 um (NMOS) or 8 um (PMOS) per finger, or longer
+than a row, is drawn as parallel pieces, which LVS merges. Finger widths are
+rounded to the 5 nm grid (20.56 um in 5 fingers is drawn as 5 x 4.11 um).
+Rows are filled first fit by decreasing length. When the pairs of a side do
+not fit one npn row, the next row is shifted until its columns clear those
+that the row below sends down.
+
+3. Levers of the area budget
+----------------------------
+
+The levers of architecture section 4.2 that a single section can take are
+all taken, and the kit's DRC refused none. The table lists each with what
+the deck asked of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Taken as
+     - Rules that shaped it
+   * - NMOS rows under the MIM arrays, VSS Metal4 shield under the Z plates
+     - every NMOS row lies under the array, wiring under it on Metal1 to
+       Metal3, the shield is one VSS Metal4 plane with a slot around each Z line
+     - M4.f (0.6 um from a line over 5 um wide along 10 um): slots 1.5 um
+       wide. Slt.c.M4 (no Metal4 wider than 30 um without a slit): the shield
+       is cut 1.5 um back from each half's edge. M5.f (the same for Metal5):
+       units 1.8 um apart and 1.2 um from the Metal5 ring
+   * - dummies on the array's outer edge only
+     - a ring of 2 um dummy strips round each path's array, none between units
+     - MIM.b, M5.f
+   * - packed npn rows
+     - all pairs of a side in one row, rppd upright beside its npn
+     - EXTB.c (0.31 um from EXTBlock to pSD): 3.85 um from rppd body to npn origin
+   * - bias masters in a cell of their own, placed once per block
+     - ``sec_cs1_bias`` below the halves, risers up the block axis
+     - none
+   * - one array per path across the sections
+     - not taken: the generator draws one section; an lf4 block that abuts
+       its sections' arrays is not drawn yet
+     - none
+   * - shorter tails
+     - a sizing choice, drawn as the record gives it
+     - none
+
+A scratch cell with a 12.9 um unit over an sg13_hv_nmos, a slotted VSS
+Metal4 shield between them and a Z line through the slot was clean in DRC
+and LVS before the generator was written (``signoff run`` of a scratch
+configuration with ``--only drc,lvs``).
+
+4. Area
+-------
+
+The area by function of the drawn cells is listed below, from
+``make sections`` and ``python3 -m bidpoly.layout.area
+build/sections/sections.gds`` on the working tree of commit dbe6502. Each
+point of the box counts once, in the first function of the order bias,
+tails, other NMOS, npn, loads, capacitors, wiring, so the NMOS under the
+array count as devices. Wiring is the four track bands, and empty is what
+no function covers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - um2
+     - sec_cs1
+     - sec_lf4_first
+     - sec_lf4_inner
+   * - capacitors
+     - 2,063
+     - 1,404
+     - 2,795
+   * - npn and rppd
+     - 811
+     - 931
+     - 867
+   * - tails
+     - 1,214
+     - 744
+     - 1,330
+   * - other NMOS
+     - 1,367
+     - 1,048
+     - 1,639
+   * - loads and other PMOS
+     - 1,340
+     - 1,246
+     - 1,521
+   * - bias cell devices
+     - 742
+     - 0
+     - 0
+   * - wiring
+     - 1,425
+     - 2,816
+     - 1,295
+   * - empty
+     - 4,704
+     - 5,158
+     - 4,598
+   * - total
+     - 13,666
+     - 13,348
+     - 14,044
+   * - NMOS under the array
+     - 2,344
+     - 1,573
+     - 2,674
+
+cs1 is 137.20 x 99.61 um, 13,666 um2, under its stretch row area_stretch
+of 15,000 um2 and 35 % below the hand floorplan's 21,041 um2. The empty
+third is the strips next to the devices at the ends of each row, the 3.1 um
+kept free at each side of the block axis, and the npn row, whose rppd
+halves stand 14 um tall beside npn transistors 7 um tall.
+
+5. Area model
+-------------
+
+``bidpoly.layout.area.model`` gives a section's width and height from the
+sizes record without drawing. It runs the generator's floorplan, which takes
+every footprint from the primitives themselves (drawn once into a scratch
+layout) and the npn13G2 footprint from a table that the generator holds
+against the kit's PCell each time it draws. The height is the sum of the
+slices of section 2 and the width twice the half's. The model and the drawn
+box agree as listed below (``tests/test_area.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Model
+     - Drawn
+     - Error
+   * - sec_cs1
+     - 13,632 um2
+     - 13,666 um2
+     - -0.25 %
+   * - sec_lf4_first
+     - 13,305 um2
+     - 13,348 um2
+     - -0.32 %
+   * - sec_lf4_inner
+     - 14,012 um2
+     - 14,044 um2
+     - -0.23 %
+   * - cs1 at 5 units (1 x 10)
+     - 23,037 um2
+     - 23,115 um2
+     - -0.34 %
+   * - cs1 at 6 units (3 x 4)
+     - 15,649 um2
+     - 15,683 um2
+     - -0.22 %
+
+The drawn box is 0.25 um taller than the model, where the output columns
+end on the top edge. The limit is 5 %, and ``python3 -m bidpoly.layout.area
+GDS`` exits with status 1 past it and 2 on a record or file it cannot read.
+At 5 units per node the array leaves two rows of four for one row of ten,
+and at 6 it takes a third row of four. Drawing a variant cell takes 58 to
+75 ms and the model 13 to 20 ms (``benches/bench_layout.py``, best of
+three, each planning afresh). A plan is kept per record, so a record that
+is modelled again costs nothing.
+
+6. Symmetry and balance
+-----------------------
+
+Every variant cell passes the check of doc/symmetry.rst, with its
+crossover (and for cs1 its bias cell) as exempt cells and its own exempt
+table, ``bidpoly.layout.section:SIDE_EXEMPT_<CELL>``, computed from the
+floorplan. ``python3 -m bidpoly.layout.section GDS`` runs the check on each
+variant and prints the command it ran. The table holds three kinds of
+regions, which follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Region
+     - Reason
+   * - pick_N
+     - 0.5 um wide, over the Z or feed tracks
+     - a column or Z line lands on the track of its own side
+   * - core_nmos, core_pmos, core_risers
+     - the amplifier's devices and tracks, a 1.55 um column on the path axis
+     - single-ended common-mode amplifier, its risers and its sense line
+   * - pin_*
+     - 0.1 x 0.2 um on the block axis
+     - port pins of the global nets
+
+The parasitic balance of doc/balance.rst, on the netlist of ``signoff
+extract signoff/sections.toml``, gives the figures below (``make
+sections-balance``). The lf4 netlists are renamed from ZIP to IIP and so on
+first, because the command reads the Z nodes under their cs1 names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sec_cs1
+     - sec_lf4_first
+     - sec_lf4_inner
+     - Limit
+   * - z_side_pct
+     - 0.138 %
+     - 0.197 %
+     - 0.120 %
+     - 1 %
+   * - z_path_pct
+     - 0.014 %
+     - 0.020 %
+     - 0.009 %
+     - 1 %
+   * - kb_feed_pct
+     - 0.010 %
+     - 0.022 %
+     - 0.010 %
+     - 0.5 %
+
+The feed tracks lie outside the Z tracks, in the order FP, ZP, ZN, FN.
+With the feeds inside, the ZN track of the I path had both of the Q path's
+nodes beside it, and z_side_pct of path I was 1.17 % in cs1 and 2.64 % in
+the lf4 end section.
+
+7. Sign-off
+-----------
+
+``make sections-check`` draws the three variant cells into build/sections,
+signs them off with ``signoff run signoff/sections.toml --only drc,lvs``,
+runs the symmetry check, the area command and the balance. On the working
+tree of commit dbe6502 DRC found nothing in the three cells and LVS matched
+all three (116, 104 and 116 devices after merging). The schematics in
+views/sections are written by ``bidpoly/layout/sections_top.py`` from the
+circuit and renewed with ``make sections-views``.
+
+The same steps were run in a scratch folder on 16 more records, the four
+ladder places (first, inner, last and single) of ``lf4_section`` at C0 =
+0.4, 0.5, 0.7 and 1.0 pF. All 19 cells were clean in DRC and matched in LVS,
+every one passed the symmetry check, the model was within -0.35 % of every
+drawn box, and the worst balance figures were z_side_pct 0.351 %,
+z_path_pct 0.033 % and kb_feed_pct 0.037 %. Six of them needed a half wider
+than its array and one of them two npn rows.

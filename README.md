@@ -5,8 +5,8 @@ on IHP SG13G2. The filters are current-mode leapfrog ladders of
 current-differencing transconductance cells: npn13G2 differential pairs with
 split tails and emitter degeneration, sg13_hv bias mirrors and PMOS loads, and
 cap_cmim integrating capacitors. The first block is cs1, one first-order
-complex section, drawn from schematic to a layout that passes the kit's DRC
-and LVS and is simulated after extraction.
+complex section, built from a sizes record into a schematic and a layout
+that passes the kit's DRC and LVS and is simulated after extraction.
 
 ## 1. Fresh machine
 
@@ -19,8 +19,9 @@ Both run the package from the repository root.
     python3 -m pip install numpy sympy jinja2 klayout pytest && make test
 
 CI runs `bash .ci/run`, which installs what it uses, runs the tests, builds
-every view and layout from source, runs the whole sign-off of cs1 and prints
-signoff/pending.
+every view and layout from source, checks the primitive and section variant
+cells (DRC, LVS, symmetry, area model, parasitic balance), runs the whole
+sign-off of cs1 with its planted faults and prints signoff/pending.
 
 ## 2. Tools
 
@@ -46,13 +47,15 @@ The folders below hold the project.
 
 | Folder | Contents |
 |---|---|
-| bidpoly/ | the Python package: circuit, schematic and bench writers, IRR measurement |
-| bidpoly/layout/ | layout primitives and cell generators |
+| bidpoly/ | the Python package: sizes record and circuit, schematic, bench and datasheet writers, IRR and balance measurement |
+| bidpoly/layout/ | layout primitives, the section generator, its area model and the symmetry check |
 | bidpoly/templates/ | Jinja2 testbench templates |
 | views/cs1/ | committed schematic and netlist of cs1 (generated) |
+| views/prims/, views/sections/ | netlists of the primitive and section variant test cells (generated) |
 | benches/cs1/ | committed testbenches of cs1 (generated) |
+| mk/ | make rules of the test cells |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| tests/ | pytest tests, with tests/cases and tests/fixtures |
+| tests/ | pytest tests, with tests/cases, tests/fixtures and the planted faults in tests/faults |
 | doc/ | datasheets, the design review table and notes |
 
 Build output goes to build/ and is never committed.
