@@ -61,7 +61,7 @@ cs1: views layout
 # result table of the datasheet from the last sign-off run, COMMIT naming its commit
 datasheet:
 	$(PYTHON) -m bidpoly.datasheet signoff/cs1.toml $(BUILD)/signoff/cs1 doc/cs1_results.rst \
-	  $(if $(COMMIT),--commit $(COMMIT))
+	  $(if $(COMMIT),--commit "$(COMMIT)")
 
 clean:
 	rm -rf $(BUILD)
