@@ -68,12 +68,15 @@ is counted once, against the first row. The rows are sized as follows.
 
 * pick_N. 0.5 um wide, centred on the column or Z line, from 0.25 um below
   the lower of its two tracks to 0.25 um above the higher.
-* core_nmos and core_pmos. From the path axis to 0.5 um past the
-  amplifier's outermost device. core_nmos runs from 0.4 um below those
-  devices to the top of the NMOS track band, and core_pmos from the bottom
-  of the midpoint track band to the top of the PMOS track band.
-* core_risers. From the path axis to u = 1.55 um, from the bottom of the
-  NMOS track band to the top of the PMOS track band.
+* core_DEVICES_N. Each device of the single-ended common-mode amplifier,
+  0.2 um past its ends and from 1.5 um below its origin to 1.3 um above its
+  fingers, which holds its tap or rail strap, gate strap and drain bus. A
+  device and its twin across the path axis share one row.
+* core_NETS_N. The Metal3 columns that the amplifier draws once, grouped by
+  their distance from the path axis, 0.3 um to each side of the column and
+  0.3 um past its ends. A column on the path axis, or one with a twin of the
+  same net and span across it, is its own mirror image and gets no row.
+  Rows that lie wholly inside an earlier row are left out.
 * pin_NAME. The 0.1 x 0.2 um half of a pin that lies inside the half.
 
 The rows and reasons below are those that ``make symmetry`` printed, in um.
@@ -121,21 +124,16 @@ The rows and reasons below are those that ``make symmetry`` printed, in um.
      - 37.47 to 38.59
      - load drain column
      - via lands on the Z or feed track of its own side
-   * - core_nmos
-     - 0 to 7.12
-     - 0.44 to 34.84
-     - amplifier NMOS devices, their columns and the NMOS tracks
-     - single-ended common-mode amplifier devices and their tracks
-   * - core_pmos
-     - 0 to 19.30
-     - 60.73 to 89.88
-     - amplifier PMOS devices, their columns and the PMOS tracks
-     - single-ended common-mode amplifier devices and their tracks
-   * - core_risers
-     - 0 to 1.55
-     - 27.79 to 89.88
-     - NE, ND and PD risers and the sense line
-     - common-mode amplifier risers and sense line on the path axis
+   * - core_mnei1_1 to core_mpdi2_6
+     - 0.22 to 19.00
+     - -0.10 to 7.70 and 63.02 to 73.82
+     - the amplifier's NMOS mirrors, error pair and PMOS mirror, one row each
+     - single-ended common-mode amplifier devices and their straps
+   * - core_nd_pd_7 to core_pg_17
+     - 0.32 to 18.38
+     - 5.43 to 89.48
+     - the NE, ND, PD, PG, MKA and VREF columns drawn once
+     - column of NET, drawn on one side only
    * - pin_iba, pin_ibb, pin_nref
      - 34.20 to 34.30
      - 29.70 to 29.90, 30.32 to 30.52, 30.94 to 31.14
@@ -161,15 +159,9 @@ Note that the pin rows also exempt their mirror image at the outer edge of
 each half, u = -34.3 to -34.2, where only the ends of tracks and plates
 that run the full width of the half lie.
 
-The core rows are wider than the amplifier. core_pmos spans every PMOS row
-out to the amplifier's outermost device (MPD at u = 16.12 um), so it also
-covers both twins of the side devices MP0 and MPC in the upper PMOS row and
-the inner edge of the loads. core_nmos covers the first 7 um of the tails
-MTB, MOU and MFB, which start next to the path axis. A difference between
-the + and - sides inside these boxes is not seen by the side comparison. A
-twin of MP0 or MPC left out of cs1_half passes the check, which
-tests/test_symmetry.py holds as a listed miss, while a twin of MTB left out
-fails it on the part of the tail outside core_nmos.
+The core rows cover the amplifier's own devices and columns only. A side
+device's twin left out of cs1_half (MP0, MPC or MTB) fails the check, which
+tests/test_symmetry.py holds.
 
 3. Running the check
 --------------------
@@ -229,10 +221,11 @@ reason (the pin rows of sec_lf4_first end at u = 42.88 um).
 ----------------
 
 The result below was made by ``make symmetry`` on the working tree after
-commit dbe6502 with the generated layout, before it was committed. Both
-comparisons pass on the 32 layers of the file, with cs1_xover and cs1_bias
-(one instance each) removed. Every region absorbed the same area in both
-halves, given below.
+commit 75a66d9, with the core rows written per device and per column, before
+it was committed. Both comparisons pass on the 32 layers of the file, with
+cs1_xover and cs1_bias (one instance each) removed. Every region absorbed
+the same area in both halves, and every one absorbed some. The areas are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -245,14 +238,15 @@ halves, given below.
      - 1.5804
    * - pick_6 to pick_9
      - 1.6208 each
-   * - core_nmos
-     - 56.1100
-   * - core_pmos
-     - 166.9330
-   * - core_risers
-     - 0.0800
+   * - core device rows, 6 rows
+     - 0.3102 to 69.1242, 142.19 in all
+   * - core column rows, 11 rows
+     - 0.8664 to 16.4742, 80.94 in all
    * - pin_iba, pin_ibb, pin_nref, pin_iref, pin_vdd, pin_vss
      - 0.0400 each
+
+The left-out runs below were made before the core rows were tightened, on
+the GDS of commit dbe6502's working tree.
 
 The same command was run on the same GDS with one input left out, to show
 what each exemption holds back. The results are listed below.

@@ -354,15 +354,7 @@ def side_piece(name):
     return next(piece for row in PLAN.rows if row.kind != "npn" for piece in row.pieces if piece.name == name)
 
 
-CORE_COVERS_TWINS = pytest.mark.xfail(strict=True, reason=(
-    "miss: the generated core_pmos row reaches from the path axis to u = 19.3 um over the "
-    "whole upper PMOS row, so both twins of the side devices MP0 and MPC are exempt and one "
-    "left out of cs1_half passes"))
-
-
-@pytest.mark.parametrize("device", [pytest.param("MP0IN", marks=CORE_COVERS_TWINS),
-                                    pytest.param("MPCIN", marks=CORE_COVERS_TWINS),
-                                    "MTBIN"])
+@pytest.mark.parametrize("device", ["MP0IN", "MPCIN", "MTBIN"])
 def test_side_device_left_out_of_one_side_fails(clean, tmp_path, device):
     piece = side_piece(device)
     assert piece.nets_p is not None

@@ -926,21 +926,46 @@ def exempt_table(plan_):
         u0, u1 = sorted((abs(u0), abs(u1)))
         rows.append((f"pick_{index + 1}", grid(u0), grid(y0), grid(u1), grid(y1),
                      "via lands on the Z or feed track of its own side"))
-    core = plan_.core_left + plan_.core_right
-    for kind, band_name in (("nmos", "nmos"), ("pmos", "pmos")):
-        pieces = [piece for piece in core if piece.kind == kind]
-        if not pieces:
+    # the single-ended amplifier: each device with its straps, and each column drawn once
+    # A device and its mirror twin on the other side of the axis share one row.
+    boxes = {}
+    for piece in plan_.core_left + plan_.core_right:
+        u0 = abs(piece.x)
+        box = (grid(max(0.0, u0 - 0.2)), grid(piece.y - 1.5),
+               grid(min(plan_.half, u0 + piece.span + 0.2)), grid(piece.y + piece.finger + 1.3))
+        boxes.setdefault(box, []).append(piece.name.lower())
+    core_rows = [(f"core_{'_'.join(dict.fromkeys(names))}", *box,
+                  "single-ended common-mode amplifier devices and their straps")
+                 for box, names in boxes.items()]
+    # Columns drawn once, grouped by their distance from the path axis. A column
+    # on the axis, or one with a twin of the same net and span at -x, is its own
+    # mirror image and needs no row.
+    single = [column for column in plan_.columns.columns if column.net_p is None]
+    spans = {(round(column.x, 3), column.net, *sorted((column.y0, column.y1))) for column in single}
+    groups = {}
+    for column in single:
+        low, high = sorted((column.y0, column.y1))
+        twin = (round(-column.x, 3), column.net, low, high)
+        if abs(column.x) < 1e-6 or twin in spans:
             continue
-        reach = max(abs(piece.x) + piece.span for piece in pieces) + 0.5
-        low = min(piece.y + piece.box[1] for piece in pieces) - 0.4
-        if kind == "pmos":
-            low = plan_.bands["npn"].bottom
-        band = plan_.bands[band_name]
-        rows.append((f"core_{kind}", 0.0, grid(low), grid(reach), grid(band.top),
-                     "single-ended common-mode amplifier devices and their tracks"))
-    rows.append(("core_risers", 0.0, grid(plan_.bands["nmos"].bottom), CORE_ZONE + 0.25,
-                 grid(plan_.bands["pmos"].top),
-                 "common-mode amplifier risers and sense line on the path axis"))
+        group = groups.setdefault(round(abs(column.x), 3), [low, high, []])
+        group[0], group[1] = min(group[0], low), max(group[1], high)
+        group[2].append(column.net)
+    for u, (low, high, nets) in groups.items():
+        names = list(dict.fromkeys(nets))
+        box = (grid(max(0.0, u - 0.3)), grid(low - 0.3), grid(min(plan_.half, u + 0.3)), grid(high + 0.3))
+        core_rows.append((f"core_{'_'.join(name.lower() for name in names)}", *box,
+                          f"column of {' and '.join(names)}, drawn on one side only"))
+
+    # rows inside an earlier one add nothing; names are numbered to stay unique
+    kept = []
+    for row in core_rows:
+        inside = any(other[1] <= row[1] and other[2] <= row[2] and row[3] <= other[3] and row[4] <= other[4]
+                     for other in kept)
+        if not inside:
+            kept.append(row)
+    for index, row in enumerate(kept):
+        rows.append((f"{row[0]}_{index + 1}",) + row[1:])
     return tuple(rows)
 
 
