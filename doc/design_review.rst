@@ -64,6 +64,14 @@ The table below gives each finding, its failing case, its fix and its cover.
        fm0)^2) within 0.1 dB, fc within 0.5 % and bw within 1 %. The
        transistor-level section is held against the same closed form by the
        rows irr_closed_form and irr_closed_form_mc after extraction.
+       bidpoly/synth.py maps the leapfrog ladder with gm = G = w0 C0, and
+       tests/test_ideal_gm.py runs fully differential G-element fixtures of
+       one section and of lf4 (each G written as two elements of G / 2, one
+       per side) in ngspice with the two-run IRR method. They meet the
+       closed forms and the numpy response within 1e-8 dB, against a bound
+       of 0.5 dB, at fc = 50 MHz, the wide-IF and the low-IF case, and a
+       writer with full G per side fails them. The [[fault]] ka_kb_swapped
+       swaps Ka and Kb in the mapping and must fail those tests.
    * - R4
      - high
      - One tail k times too wide moves a split-tail pair's G by at most
@@ -101,7 +109,14 @@ The table below gives each finding, its failing case, its fix and its cover.
      - The tune command accepted requests with no tuning solution.
      - Requests past the slow-corner reach of G(I) or below --irr at the
        lower band edge are refused.
-     - Not built yet: the size and tune commands do not exist.
+     - The size command (python3 -m bidpoly size, steps 1 and 2) refuses a
+       bandwidth whose prototype image rejection at the lower band edge is
+       below --irr with one line and writes nothing. For the fourth-order
+       Butterworth at fc = 50 MHz and 35 dB the limit is 50.17 MHz, and
+       tests/test_synth.py tries 1 % on each side of it, the review's case
+       (fc = 35.4 MHz, bw = 50 MHz, 18.1 dB) and 34 malformed requests.
+       The reach of G(I) at the slow corner needs the device tables and is
+       not checked yet, and the tune command does not exist.
    * - R7
      - low
      - R_Z left out the base current G / beta of the pairs that read a

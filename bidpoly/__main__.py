@@ -1,0 +1,26 @@
+# ============================================================================
+# __main__.py  Command dispatch of python3 -m bidpoly
+# ============================================================================
+
+import sys
+
+COMMANDS = ("size",)
+USAGE = "python3 -m bidpoly size ... (only the size command is built so far)"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and argv[0] in ("-h", "--help"):
+        print(f"usage: {USAGE}")
+        return 0
+    if not argv or argv[0] not in COMMANDS:
+        given = f"unknown command '{argv[0]}'" if argv else "no command"
+        print(f"bidpoly: {given}, usage: {USAGE}", file=sys.stderr)
+        return 2
+
+    from . import synth
+    return synth.size_main(argv[1:])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
