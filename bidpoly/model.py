@@ -22,10 +22,12 @@ TNOM      = 27.0
 
 LIMITS_FILE = Path(__file__).resolve().parent.parent / "signoff" / "cs1.limits.toml"
 
-# A request is held against G(I) at the slow corner with 10 % of G to spare.
-# The extracted cs1 lost 9 % of its bandwidth against the schematic (design
-# review R11), and the model sees no wiring capacitance before layout.
-REACH_MARGIN = 0.10
+# A request is held against G(I) at the slow corner with 30 % of G to spare.
+# The check sees the capacitor array and the hand G(I) only. At the slow
+# corner it gives the extracted cs1 a reach 27 % above the 75.5 MHz that cs1
+# reached at the top of IBB, 19 % of it from device and wiring capacitance,
+# the Metal4 shield under the plates among it (doc/model.rst).
+REACH_MARGIN = 0.30
 
 # Default sweep of figures(): from fc / 50 to 3 fc in 20001 points, about
 # 7.5 kHz apart at 50 MHz, so the linear edge interpolation of measure is

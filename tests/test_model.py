@@ -353,8 +353,8 @@ def cs1_limits(slow, margin=model.REACH_MARGIN, ibb_max=80e-6, iba_max=60e-6):
 
 
 def test_cs1_slow_reach_by_hand(slow):
-    # RE_b = 1446 Ohm, 40 uA tail, VT = 30.86 mV, C = 1.107 pF, 10 % margin
-    assert cs1_limits(slow)["fc"] == pytest.approx(87.5e6, rel=2e-3)
+    # RE_b = 1446 Ohm, 40 uA tail, VT = 30.86 mV, C = 1.107 pF, 30 % margin
+    assert cs1_limits(slow)["fc"] == pytest.approx(87.5e6 * 1.1 / 1.3, rel=2e-3)
 
 
 @pytest.mark.parametrize("factor, refused", [(1.001, True), (0.999, False)])

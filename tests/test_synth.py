@@ -550,9 +550,9 @@ def test_module_exit_status(tmp_path):
 # ----------------------------------------------------------------------------
 
 
-@pytest.mark.parametrize("fc, reached", [("87MHz", True), ("88MHz", False)])
+@pytest.mark.parametrize("fc, reached", [("73.5MHz", True), ("74.5MHz", False)])
 def test_size_refuses_an_fc_past_the_slow_reach(tmp_path, capsys, fc, reached):
-    """The lf4 sections reach about 87.5 MHz at the slow corner with the margin."""
+    """The lf4 sections reach about 74 MHz at the slow corner with the margin."""
     out = tmp_path / "lf4"
     status = bidpoly_main(["size", *with_option("--fc", fc), "--out", str(out)])
     if reached:

@@ -1,0 +1,130 @@
+.. ============================================================================
+.. model.rst  Non-ideal section model and its device tables
+.. ============================================================================
+
+Non-ideal section model
+=======================
+
+1. Design
+---------
+
+The non-ideal model of bidpoly/model.py predicts a complex section, and the
+whole filter, from the sizes record, the pin currents and the device values
+at a corner. It keeps the form of the tunable leapfrog complex filter paper
+(section 2.3). Each transconductor is a split-tail npn pair with
+G = 2 i_c / v_d = 1 / (VT / I + RE / 2), where the npn's own gm from the
+device tables stands in for I / VT. Each section then has
+
+::
+
+   wm0 = (1 / R_Z + A Ka gm) / C
+   wc  = B Kb gm / C
+
+The terms come from the circuit as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Origin
+   * - R_Z
+     - parallel of the PMOS load, the collector output resistances raised
+       by their degeneration, and G / beta of every pair whose base reads
+       the node (design review R7)
+   * - C
+     - the capacitor array, the extracted wiring where it is known, the
+       load drain, collector-substrate and collector-base capacitances,
+       and the base capacitance of every reading pair, reduced by its
+       degeneration
+   * - A, B
+     - first-order poles 1 / (1 + s tau) of the loss and coupling pairs
+       and of the cross-coupling pair, with tau fitted to the first-order
+       term in s of each pair's own transconductance
+
+The complex response of the whole filter is built in sympy with a symbol
+for every term and evaluated with numpy. The sensitivities of wm0, wc and
+IRR(wc) to every term and every device value are derived symbolically, and
+tests/test_model.py holds each against central finite differences. With
+R_Z infinite, A = B = 1 and no parasitic capacitance the model equals the
+closed forms of bidpoly/synth.py.
+
+2. Reach check
+--------------
+
+The size command refuses a request that G(I) cannot reach at the slow
+corner. Every section needs a cross-coupling G of 2 pi fc C_k and a coupling
+G of pi bw C_k / g_k. Each need, raised by a margin of 30 %, must lie under
+the 2 / RE ceiling of its pair, and the tail current it takes,
+I = VT / (1 / G - RE / 2), must come from a pin current inside the
+datasheet range. A request past either limit stops with one line before
+anything is written. For the fourth-order Butterworth at C0 = 1 pF the
+check lets fc reach 74.0 MHz at the slow corner.
+
+The check sees the capacitor array and the hand G(I) only, so its margin
+comes from cs1. Without the margin it gives cs1 a reach of 96.3 MHz at the
+slow corner with IBB = 80 uA, where the extracted cs1 reached 75.5 MHz
+(fc_tune_high, doc/cs1.rst), which is 27 % less. The device and wiring
+capacitance of the extracted Z nodes accounts for 19 % of it (section 3),
+and the first-order delays, R_Z and the table's gm for the rest.
+
+3. Model against the extracted cs1
+----------------------------------
+
+The model was evaluated at cs1's sizes and bias with the device tables of
+``python3 -m bidpoly.tables --corners typ,slow`` (built on the working tree
+after commit 660988a), at IBA = 10 uA and at the IBB that the ac50
+testbench of ``signoff run signoff/cs1.toml`` found for fc = 50 MHz on the
+extracted cs1 at commit 853aafa (27.82 uA at typ, 39.54 uA at slow). It is
+compared below with the figures that the same testbench printed. The
+extracted wiring was taken from ``python3 -m bidpoly.balance
+build/extracted/cs1.spice``: the differential-mode capacitance of a Z node
+is 1196.5 fF, 189.8 fF above its 1006.7 fF of cap_cmim at the typical
+capacitor corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wiring in the model
+     - fc (MHz)
+     - Bandwidth (MHz)
+     - IRR(fc) (dB)
+   * - typ, extracted cs1
+     -
+     - 49.91
+     - 18.66
+     - 20.60
+   * - typ, model
+     - none
+     - 59.89 (+20.0 %)
+     - 21.72 (+16.4 %)
+     - 20.87 (+0.26)
+   * - typ, model
+     - 189.8 fF
+     - 50.52 (+1.2 %)
+     - 18.36 (-1.6 %)
+     - 20.85 (+0.25)
+   * - slow, extracted cs1
+     -
+     - 49.95
+     - 14.91
+     - 22.54
+   * - slow, model
+     - none
+     - 59.27 (+18.7 %)
+     - 17.01 (+14.1 %)
+     - 22.89 (+0.34)
+   * - slow, model
+     - 189.8 fF
+     - 50.72 (+1.5 %)
+     - 14.59 (-2.1 %)
+     - 22.87 (+0.32)
+
+With the extracted wiring the model predicts fc within 1.5 %, the
+bandwidth within 2.1 % and IRR(fc) within 0.35 dB at both corners. Without
+it, fc and the bandwidth come out 14 to 20 % high, which is the wiring's
+share of the Z-node capacitance, so the tune command must take the Z-node
+parasitics of the extracted sections (design review R11). The same wiring
+value was used at slow, where the capacitor corner raises the array by
+10 %, and the model's IRR(fc) reads about 0.3 dB high at both corners. The
+comparison was made once, by hand, and is not a test.
