@@ -71,7 +71,10 @@ The table below gives each finding, its failing case, its fix and its cover.
        closed forms and the numpy response within 1e-8 dB, against a bound
        of 0.5 dB, at fc = 50 MHz, the wide-IF and the low-IF case, and a
        writer with full G per side fails them. The [[fault]] ka_kb_swapped
-       swaps Ka and Kb in the mapping and must fail those tests.
+       swaps Ka and Kb in the mapping and must fail those tests. The
+       non-ideal model, which uses the same G, predicts the extracted
+       transistor-level cs1 within 1.5 % in fc at typ and slow
+       (doc/model.rst), where a factor of 2 in G would show as one of 2.
    * - R4
      - high
      - One tail k times too wide moves a split-tail pair's G by at most
@@ -115,16 +118,24 @@ The table below gives each finding, its failing case, its fix and its cover.
        Butterworth at fc = 50 MHz and 35 dB the limit is 50.17 MHz, and
        tests/test_synth.py tries 1 % on each side of it, the review's case
        (fc = 35.4 MHz, bw = 50 MHz, 18.1 dB) and 34 malformed requests.
-       The reach of G(I) at the slow corner needs the device tables and is
-       not checked yet, and the tune command does not exist.
+       The command also refuses an fc or bandwidth that G(I) cannot reach
+       at the slow corner with a margin of 30 %, or that needs a negative
+       tail current (bidpoly/model.py, check_reach). The margin comes from
+       the extracted cs1 (doc/model.rst). tests/test_model.py tries each
+       limit just past and just inside, and tests/test_synth.py the command
+       at 73.5 and 74.5 MHz. The tune command does not exist yet.
    * - R7
      - low
      - R_Z left out the base current G / beta of the pairs that read a
        node, worth a Q of 30 at the slow corner.
      - Beta goes into the device tables and 1/R_Z.
-     - Not built yet: the device tables and the non-ideal model do not
-       exist. The cs1 rows are measured at the slow corner on the
-       extracted transistor-level netlist, which holds every base current.
+     - bidpoly/model.py puts G / beta of every pair that reads a node into
+       1/R_Z, with beta from the device tables of bidpoly/tables.py.
+       tests/test_model.py holds the term's sense (lower beta or more
+       reading pairs lower R_Z). With the extracted wiring, the model
+       predicts the extracted cs1 within 1.5 % in fc, 2.1 % in bandwidth
+       and 0.35 dB in IRR(fc) at typ and slow, where R_Z falls from 1.2
+       MOhm to 0.52 MOhm (doc/model.rst).
    * - R8
      - low
      - A 150 mV swing switches the pairs off.
