@@ -11,7 +11,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 BUILD := build
 
-.PHONY: all views views-update layout symmetry cs1 datasheet test clean
+.PHONY: all views views-update layout symmetry cs1 tables datasheet test clean
 
 all: views layout
 
@@ -57,6 +57,10 @@ test:
 
 cs1: views layout
 	$(SIGNOFF) run signoff/cs1.toml
+
+# device tables of every corner, cached under build/tables
+tables:
+	$(PYTHON) -m bidpoly.tables
 
 # result table of the datasheet from the last sign-off run, COMMIT naming its commit
 datasheet:

@@ -48,7 +48,38 @@ tests/test_model.py holds each against central finite differences. With
 R_Z infinite, A = B = 1 and no parasitic capacitance the model equals the
 closed forms of bidpoly/synth.py.
 
-2. Reach check
+2. Device tables
+----------------
+
+bidpoly/tables.py builds the device tables with ngspice at every corner of
+signoff/cs1.limits.toml and at the crossing corners of
+signoff/cs1_crossings.toml, and caches one file per corner under
+build/tables. The key holds the kit's version, taken from its CHANGELOG
+heading and a hash of its model files, and hashes of the sweep and the
+corner, and a checksum covers the data, so a second run makes no ngspice
+call and a damaged file is built again. Each ngspice run uses one thread,
+and the runs are spread over the cores. The tables hold the values below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Sweep
+     - Values
+   * - npn13G2
+     - Ic 0.5 uA to 1 mA, Vce 0.4 to 1.5 V, Nx 1 to 4
+     - gm, go, beta, Ic, Ib, Cbe, Cbc, Ccs, Vbe
+   * - sg13_hv_nmos, sg13_hv_pmos
+     - W 1 to 16 um, L 0.45 to 8 um, Vgs and Vds
+     - Id, gm, gds, Cgg, Cgd, Cdb, Cdd, Vth, Vdsat
+
+The small-signal values come from terminal admittances of a 1 MHz AC run,
+with each npn held at its Ic by a stepped Vbe, and Vth, Vdsat and Cdb from
+the PSP operating point. Self-heating is held at AC ground, so gm and go are
+isothermal. All eleven corners took 57 s on 8 cores (about 285
+core-seconds), and a second run read the cache in 0.4 s.
+
+3. Reach check
 --------------
 
 The size command refuses a request that G(I) cannot reach at the slow
@@ -64,15 +95,15 @@ The check sees the capacitor array and the hand G(I) only, so its margin
 comes from cs1. Without the margin it gives cs1 a reach of 96.3 MHz at the
 slow corner with IBB = 80 uA, where the extracted cs1 reached 75.5 MHz
 (fc_tune_high, doc/cs1.rst), which is 27 % less. The device and wiring
-capacitance of the extracted Z nodes accounts for 19 % of it (section 3),
+capacitance of the extracted Z nodes accounts for 19 % of it (section 4),
 and the first-order delays, R_Z and the table's gm for the rest.
 
-3. Model against the extracted cs1
+4. Model against the extracted cs1
 ----------------------------------
 
 The model was evaluated at cs1's sizes and bias with the device tables of
 ``python3 -m bidpoly.tables --corners typ,slow`` (built on the working tree
-after commit 660988a), at IBA = 10 uA and at the IBB that the ac50
+after commit 62253b4), at IBA = 10 uA and at the IBB that the ac50
 testbench of ``signoff run signoff/cs1.toml`` found for fc = 50 MHz on the
 extracted cs1 at commit 853aafa (27.82 uA at typ, 39.54 uA at slow). It is
 compared below with the figures that the same testbench printed. The

@@ -47,7 +47,7 @@ The folders below hold the project.
 
 | Folder | Contents |
 |---|---|
-| bidpoly/ | the Python package: leapfrog synthesis and mapping (`python3 -m bidpoly size`, steps 1 and 2), sizes record and circuit, schematic, bench and datasheet writers, IRR and balance measurement |
+| bidpoly/ | the Python package: leapfrog synthesis and mapping (`python3 -m bidpoly size`), device tables (`make tables`) and the non-ideal model, sizes record and circuit, schematic, bench and datasheet writers, IRR and balance measurement |
 | bidpoly/layout/ | layout primitives, the section generator, its area model and the symmetry check |
 | bidpoly/templates/ | Jinja2 testbench templates |
 | views/cs1/ | committed schematic and netlist of cs1 (generated) |
