@@ -102,10 +102,11 @@ and the first-order delays, R_Z and the table's gm for the rest.
 ----------------------------------
 
 The model was evaluated at cs1's sizes and bias with the device tables of
-``python3 -m bidpoly.tables --corners typ,slow`` (built on the working tree
-after commit 62253b4), at IBA = 10 uA and at the IBB that the ac50
+``python3 -m bidpoly.tables --corners typ,slow,fast`` (built on the working tree
+of commit 9fa1ef8), at IBA = 10 uA and at the IBB that the ac50
 testbench of ``signoff run signoff/cs1.toml`` found for fc = 50 MHz on the
-extracted cs1 at commit 853aafa (27.82 uA at typ, 39.54 uA at slow). It is
+extracted cs1 at commit 853aafa (27.82 uA at typ, 39.54 uA at slow, and
+18.28 uA at fast, where the model was run with the wiring only). It is
 compared below with the figures that the same testbench printed. The
 extracted wiring was taken from ``python3 -m bidpoly.balance
 build/extracted/cs1.spice``: the differential-mode capacitance of a Z node
@@ -150,9 +151,19 @@ capacitor corner.
      - 50.72 (+1.5 %)
      - 14.59 (-2.1 %)
      - 22.87 (+0.32)
+   * - fast, extracted cs1
+     -
+     - 49.89
+     - 25.19
+     - 18.02
+   * - fast, model
+     - 189.8 fF
+     - 50.47 (+1.2 %)
+     - 24.93 (-1.0 %)
+     - 18.21 (+0.19)
 
 With the extracted wiring the model predicts fc within 1.5 %, the
-bandwidth within 2.1 % and IRR(fc) within 0.35 dB at both corners. Without
+bandwidth within 2.1 % and IRR(fc) within 0.35 dB at the three corners. Without
 it, fc and the bandwidth come out 14 to 20 % high, which is the wiring's
 share of the Z-node capacitance, so the tune command must take the Z-node
 parasitics of the extracted sections (design review R11). The same wiring
