@@ -11,6 +11,15 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 BUILD := build
 
+# KLayout runs a layout script with the kit's SG13_dev PCells loaded. The
+# PCell library writes its preprocessed modules to one fixed name in TMPDIR
+# and deletes them, so every run gets a TMPDIR of its own, which lets fault
+# copies draw at the same time.
+define klayout_run
+scratch=$$(mktemp -d) && TMPDIR=$$scratch PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -r $(1); \
+  status=$$?; rm -rf $$scratch; exit $$status
+endef
+
 .PHONY: all views views-update layout symmetry cs1 tables datasheet test clean
 
 all: views layout
@@ -33,14 +42,9 @@ views-update: views
 
 layout: $(BUILD)/gds/cs1.gds
 
-# The kit's PCell library writes its preprocessed modules to one fixed name in
-# TMPDIR and deletes them, so two layouts drawn at once (fault copies) each get
-# a TMPDIR of their own.
 $(BUILD)/gds/cs1.gds: $(wildcard bidpoly/layout/*.py) bidpoly/cs1.py bidpoly/section.py
 	mkdir -p $(BUILD)/gds
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch PYTHONPATH=$(CURDIR) \
-	  $(KLAYOUT) -zz -r bidpoly/layout/cs1_top.py -rd out=$@; \
-	  status=$$?; rm -rf $$scratch; exit $$status
+	$(call klayout_run,bidpoly/layout/cs1_top.py -rd out=$@)
 
 # the axes and exempt cells and regions come from the generator's plan of cs1
 symmetry: $(BUILD)/gds/cs1.gds

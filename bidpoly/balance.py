@@ -106,7 +106,9 @@ class Cmim:
 
 
 def models_folder():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BalanceError("PDK_ROOT is not set, so the kit's cap_cmim model cannot be read")
     return Path(root) / KIT / "libs.tech" / "ngspice" / "models"
 
 

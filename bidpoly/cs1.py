@@ -32,7 +32,7 @@ def build(sizes=None):
 class Bias:
     iba_nom:       float = 10e-6
     ibb_nom:       float = 22e-6
-    iref:          float = 10e-6
+    iref:          float = section.Bias.iref
     iba_min:       float = 3e-6
     iba_max:       float = 60e-6
     ibb_min:       float = 5e-6

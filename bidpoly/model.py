@@ -73,8 +73,7 @@ class Corner:
 
     def array(self, sizes):
         """cap_cmim units on one Z node."""
-        side = sizes.cap_side
-        return sizes.cap_units * (self.cap_area * side * side + self.cap_edge * 4.0 * side)
+        return sizes.cap_units * section.unit_capacitance(sizes.cap_side, self.cap_area, self.cap_edge)
 
 
 def _product(text, where):
@@ -141,7 +140,10 @@ def kit_corner(name, limits=LIMITS_FILE, models=None, c_wire=0.0):
     if isinstance(temp, bool) or not isinstance(temp, (int, float)):
         raise ModelError(f"{limits}: corner '{name}' has no numeric temp")
 
-    folder = Path(models) if models is not None else balance.models_folder()
+    try:
+        folder = Path(models) if models is not None else balance.models_folder()
+    except balance.BalanceError as error:
+        raise ModelError(str(error)) from None
     sheet = _lib_parameter(folder / "cornerRES.lib", f"res_{entry.get('res', 'typ')}", "rsh_rppd")
     area = _lib_parameter(folder / "cornerCAP.lib", f"cap_{entry.get('cap', 'typ')}", "cap_carea")
     tc1, tc2 = _rppd_temperature(folder / "resistors_mod.lib")

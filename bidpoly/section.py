@@ -3,7 +3,7 @@
 # ============================================================================
 
 import math
-from dataclasses import dataclass, field, fields, replace
+from dataclasses import dataclass, fields, replace
 
 from .netlist import Circuit
 
@@ -132,11 +132,11 @@ class Bias:
 # Checks
 # ----------------------------------------------------------------------------
 
-def _positive(value, what, minimum=0.0):
+def _positive(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ValueError(f"{what} must be a number, not {value!r}")
-    if value <= minimum:
-        raise ValueError(f"{what} = {value:g} must be above {minimum:g}")
+    if value <= 0.0:
+        raise ValueError(f"{what} = {value:g} must be above 0")
 
 
 def _whole(value, what, minimum=1):
@@ -177,8 +177,8 @@ def check(sizes):
         for name in ("re_w", "re_l", "tail_w", "tail_l"):
             _positive(getattr(pair, name), f"{sizes.name}: {role}.{name}")
         _whole(pair.tail_ng, f"{sizes.name}: {role}.tail_ng")
-    for name in ("load_ng", "cm_pair_ng", "cm_tail_ng"):
-        if getattr(sizes, name) % 2 and name != "cm_pair_ng":
+    for name in ("load_ng", "cm_tail_ng"):
+        if getattr(sizes, name) % 2:
             raise ValueError(f"{sizes.name}: {name} = {getattr(sizes, name)} must be even, "
                              "because each side holds half")
     return sizes
@@ -364,9 +364,12 @@ CS1 = Sizes(name="cs1", place="single",
             pairs=(("loss", KA_PAIR), ("output", KA_PAIR), ("cross", KB_PAIR)))
 
 
-def unit_capacitance(side):
-    """cap_cmim of one square unit, from the kit's typical area and edge values."""
-    return CMIM_AREA * side * side + CMIM_EDGE * 4 * side
+def unit_capacitance(side, area=None, edge=None):
+    """cap_cmim of one square unit, from the kit's typical area and edge values
+    or from those of another corner."""
+    area = CMIM_AREA if area is None else area
+    edge = CMIM_EDGE if edge is None else edge
+    return area * side * side + edge * 4 * side
 
 
 CMIM_AREA = 1.5e-3      # F/m2, cap_carea of the kit's cap_typ

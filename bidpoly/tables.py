@@ -61,14 +61,8 @@ SWEEP = {
         "vgs":   [0.5, 0.7, 0.9, 1.1, 1.4, 1.8, 2.4],
         "vds":   [0.1, 0.3, 0.6, 1.0, 1.6, 2.4],
     },
-    "pmos": {
-        "model": "sg13_hv_pmos",
-        "w":     [1e-6, 2e-6, 4e-6, 8e-6, 16e-6],
-        "l":     [0.45e-6, 1e-6, 2e-6, 4e-6, 8e-6],
-        "vgs":   [0.5, 0.7, 0.9, 1.1, 1.4, 1.8, 2.4],
-        "vds":   [0.1, 0.3, 0.6, 1.0, 1.6, 2.4],
-    },
 }
+SWEEP["pmos"] = dict(SWEEP["nmos"], model="sg13_hv_pmos")
 
 KINDS = ("npn", "nmos", "pmos")
 AXES = {
@@ -118,7 +112,9 @@ def kit_name(kit=None):
 
 def kit_root(kit=None):
     name = kit_name(kit)
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / name
+    if not os.environ.get("PDK_ROOT"):
+        raise TablesError("PDK_ROOT is not set")
+    root = Path(os.environ["PDK_ROOT"]) / name
     models = root / "libs.tech" / "ngspice" / "models"
     if not (models / "cornerHBT.lib").is_file():
         raise TablesError(f"kit {name} not found under PDK_ROOT={root.parent} (no {models / 'cornerHBT.lib'})")

@@ -169,4 +169,4 @@ share of the Z-node capacitance, so the tune command must take the Z-node
 parasitics of the extracted sections (design review R11). The same wiring
 value was used at slow, where the capacitor corner raises the array by
 10 %, and the model's IRR(fc) reads about 0.3 dB high at both corners. The
-comparison was made once, by hand, and is not a test.
+comparison was run once, outside the tests, and is not a test.

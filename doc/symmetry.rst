@@ -45,7 +45,7 @@ its path axis at x = -34.3 um (I path), and the same cell mirrored at
 x = +34.3 um (Q path). The block axis is x = 0, and the block measures
 137.2 x 99.6 um with the bias cell below y = 0. The path axes are computed
 by ``symmetry_args`` in the generator from the planned width of the half
-cell, and are written nowhere by hand.
+cell, and are not retyped anywhere.
 
 2. Exempt regions
 -----------------

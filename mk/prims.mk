@@ -17,9 +17,7 @@ PRIMS_VIEWS  := views/prims
 # SG13_dev PCell library, which only KLayout's own Python loads.
 
 prims:
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH="$$PDK_ROOT/$(PRIMS_KIT)/libs.tech/klayout" \
-	  $(KLAYOUT) -zz -r bidpoly/layout/prims.py -rd out=$(PRIMS_BUILD); \
-	  status=$$?; rm -rf $$scratch; exit $$status
+	$(call klayout_run,bidpoly/layout/prims.py -rd out=$(PRIMS_BUILD))
 
 prims-views: prims
 	rm -f $(PRIMS_VIEWS)/*.spice

@@ -19,9 +19,7 @@ SECTIONS_CELLS := sec_cs1 sec_lf4_first sec_lf4_inner
 # SG13_dev PCell library.
 
 sections:
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH="$$PDK_ROOT/$(SECTIONS_KIT)/libs.tech/klayout" \
-	  PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -r bidpoly/layout/sections_top.py -rd out=$(SECTIONS_BUILD); \
-	  status=$$?; rm -rf $$scratch; exit $$status
+	$(call klayout_run,bidpoly/layout/sections_top.py -rd out=$(SECTIONS_BUILD))
 
 sections-views: sections
 	rm -f $(SECTIONS_VIEWS)/*.spice

@@ -22,7 +22,7 @@ from bidpoly.layout.draw import PAD, WIRE
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "balance"
 STANDIN = CASES / "kit_standin"
-MAGIC_TECH = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic"
+MAGIC_TECH = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic"
               / "ihp-sg13g2-extract.tech")
 
 # Cross couplings of the crossover cell cs1_xover alone, extracted by Magic
@@ -79,6 +79,12 @@ def test_missing_kit_fails(tmp_path):
         balance.read_kit(tmp_path)
     result = run(CASES / "balanced.spice", "--models", tmp_path)
     assert result.returncode != 0
+
+
+def test_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BalanceError, match="PDK_ROOT is not set"):
+        balance.read_kit()
 
 
 def test_cmim_formula_matches_ngspice(tmp_path):

@@ -108,6 +108,12 @@ def test_missing_kit_fails(tmp_path):
         model.kit_corner("typ", models=tmp_path)
 
 
+def test_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ModelError, match="PDK_ROOT is not set"):
+        model.kit_corner("typ")
+
+
 def test_garbled_limits_file_fails(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text("[[corner]\nname = typ\n")
@@ -342,7 +348,7 @@ def test_sensitivity_to_an_infinite_r_z_is_zero():
 # ----------------------------------------------------------------------------
 
 def cs1_limits(slow, margin=model.REACH_MARGIN, ibb_max=80e-6, iba_max=60e-6):
-    """fc and bw at which cs1 meets its ceiling at slow, by hand from G(I)."""
+    """fc and bw at which cs1 meets its ceiling at slow, from the closed form of G(I)."""
     capacitance = slow.array(section.CS1)
     g_b = model.transconductance(ibb_max * 0.5, slow.resistance(section.KB_PAIR), slow.vt)
     g_a = model.transconductance(iba_max * 0.25, slow.resistance(section.KA_PAIR), slow.vt)

@@ -14,7 +14,7 @@ from bidpoly import benches, cs1
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "test" / "op"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 # typical corner, as signoff writes it into a deck
 HEADER = [

@@ -137,7 +137,7 @@ def test_leapfrog_equals_ladder_for_any_values(order):
 
 
 def test_leapfrog_of_the_plan():
-    """The four state equations of the plan, solved by hand in sympy."""
+    """The four state equations of the plan, solved directly in sympy."""
     g1, g2, g3, g4 = g = sympy.symbols("g1:5", positive=True)
     v1, i2, v3, i4 = sympy.symbols("v1 i2 v3 i4")
     s = synth.s

@@ -17,7 +17,7 @@ from bidpoly import tables
 from bidpoly.tables import TablesError
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_ROOT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 MODELS = KIT_ROOT / "libs.tech" / "ngspice" / "models"
 
 BOLTZMANN = 1.380649e-23
@@ -337,6 +337,10 @@ def test_missing_kit_fails_with_one_line(tmp_path):
     empty = tmp_path / "pdk"
     empty.mkdir()
     one_line_error(cli(tmp_path, PDK_ROOT=str(empty)), f"kit ihp-sg13g2 not found under PDK_ROOT={empty}")
+
+
+def test_unset_pdk_root_fails_with_one_line(tmp_path):
+    one_line_error(cli(tmp_path, PDK_ROOT=""), "PDK_ROOT is not set")
 
 
 def test_kit_without_release_heading_fails(tmp_path, monkeypatch):
