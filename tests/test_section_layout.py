@@ -164,7 +164,7 @@ def test_narrow_record_widens_its_half_and_stacks_two_npn_rows():
 
 
 def test_wide_finger_is_split_into_parallel_pieces():
-    sizes = replace(sec.CS1, cm_pmos_w=12e-6)
+    sizes = replace(sec.CS1, cm_pmos_w=16e-6)
     plan = layout.plan(sizes)
     pieces = [piece for row in plan.rows for piece in row.pieces
               if getattr(piece, "name", "") == "MPDI2"]

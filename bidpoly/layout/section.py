@@ -111,14 +111,23 @@ def drain_y(finger):
 
 
 def gate_ranges(finger_length, fingers):
-    """x ranges on the gate strap where a via lands clear of the drain strips."""
+    """x ranges on the gate strap where a via lands clear of the drain strips.
+
+    Over a finger the via keeps 0.4 um from both edges. Over an inner source
+    region, which sends no strip up to the drain bus, it sits at the centre,
+    so fingers shorter than 0.8 um are reached there.
+    """
     spans = []
     for index in range(fingers):
         gate = 0.34 + index * (finger_length + 0.38)
         if finger_length >= 0.8:
             spans.append((gate + 0.4, gate + finger_length - 0.4))
+    for region in range(2, fingers, 2):
+        centre = round(0.34 + (region - 1) * (finger_length + 0.38) + finger_length + 0.19, 3)
+        spans.append((centre, centre))
     if not spans:
-        raise LayoutError(f"gate length {finger_length} um leaves no room for a gate via")
+        raise LayoutError(f"gate length {finger_length} um over {fingers} fingers leaves no room "
+                          "for a gate via")
     return spans
 
 
@@ -218,6 +227,7 @@ class Column:
     flat_bottom: bool = False
     also:     float = None    # y that the mirror image reaches on the other side's track
     flat_top: bool = False
+    joins:    tuple = ()      # y of Metal2 crossings that the column also lands on
 
 
 class Columns:
@@ -802,16 +812,15 @@ def route(result):
                 continue
             if pin == "S" and piece.kind == "nmos":
                 continue
+            if pin == "D" and diode(piece):
+                continue
             spots = pin_spots(piece, pin)
             band_name = home(result, net, piece.kind)
             ranges = [(piece.x - high, piece.x - low) if sign < 0 else (piece.x + low, piece.x + high)
                       for low, high, _ in spots]
-            target = end_y(band_name, net)
-            if pin == "G" and piece.nets["D"] == net:
-                target = piece.y + drain_y(piece.finger)
-            column = Column(0.0, piece.y + spots[0][2], target, net,
+            column = Column(0.0, piece.y + spots[0][2], end_y(band_name, net), net,
                             bottom="Metal1" if pin in "GS" else "Metal2", flat_bottom=True,
-                            flat_top=pin == "G" and piece.nets["D"] == net)
+                            joins=(piece.y + drain_y(piece.finger),) if pin == "G" and diode(piece) else ())
             columns.place(column, ranges, prefer=sum(ranges[0]) / 2, mirrored=False,
                           what=f"{piece.name}.{pin}")
 
@@ -826,16 +835,15 @@ def route(result):
                 net = piece.nets[pin]
                 if net in ("VSS", "VDD"):
                     continue
+                if pin == "D" and diode(piece):
+                    continue
                 band_name = home(result, net, piece.kind)
                 spots = pin_spots(piece, pin)
                 ranges = [(piece.x + low, piece.x + high) for low, high, _ in spots]
                 y = piece.y + spots[0][2]
-                target = end_y(band_name, net)
-                if pin == "G" and piece.nets["D"] == net:
-                    target = piece.y + drain_y(piece.finger)
-                column = Column(0.0, y, target, net, piece.nets_p[pin],
+                column = Column(0.0, y, end_y(band_name, net), net, piece.nets_p[pin],
                                 bottom="Metal1" if pin in "GS" else "Metal2", flat_bottom=True,
-                                flat_top=pin == "G" and piece.nets["D"] == net)
+                                joins=(piece.y + drain_y(piece.finger),) if pin == "G" and diode(piece) else ())
                 if net in PICKED and piece.nets_p[pin] == PICKED[net]:
                     column.also = bands[band_name].tracks[piece.nets_p[pin]]
                 columns.place(column, ranges, prefer=(ranges[0][0] + ranges[0][1]) / 2,
@@ -873,6 +881,11 @@ def route(result):
         if column.net in ("ZN",) and column.y0 > bands["npn"].bottom:
             result.z_port = (column.x, grid(bands["z"].top + 1.0))
             break
+
+
+def diode(piece):
+    """A diode-connected piece: one column from its gate strap through its drain bus."""
+    return piece.nets["G"] == piece.nets["D"]
 
 
 def rail_gaps(pieces, half):
@@ -938,15 +951,28 @@ def exempt_table(plan_):
                   "single-ended common-mode amplifier devices and their straps")
                  for box, names in boxes.items()]
     # Columns drawn once, grouped by their distance from the path axis. A column
-    # on the axis, or one with a twin of the same net and span at -x, is its own
-    # mirror image and needs no row.
+    # on the axis, or one with a twin drawn alike at -x, is its own mirror
+    # image and needs no row; the check compares shapes, not nets.
     single = [column for column in plan_.columns.columns if column.net_p is None]
-    spans = {(round(column.x, 3), column.net, *sorted((column.y0, column.y1))) for column in single}
+
+    def drawn_as(column, x):
+        # the ends inside a device's row above are exempt already
+        low, high = sorted((column.y0, column.y1))
+        bottom, top = (column.bottom, column.flat_bottom), (column.top, column.flat_top)
+        for u0, y0, u1, y1 in boxes:
+            if u0 <= abs(x) <= u1 and y0 <= low <= y1:
+                low, bottom = y1, None
+            if u0 <= abs(x) <= u1 and y0 <= high <= y1:
+                high, top = y0, None
+        joins = tuple(y for y in column.joins
+                      if not any(u0 <= abs(x) <= u1 and y0 <= y <= y1 for u0, y0, u1, y1 in boxes))
+        return (round(x, 3), round(low, 3), round(high, 3), bottom, top, joins)
+
+    spans = {drawn_as(column, column.x) for column in single}
     groups = {}
     for column in single:
         low, high = sorted((column.y0, column.y1))
-        twin = (round(-column.x, 3), column.net, low, high)
-        if abs(column.x) < 1e-6 or twin in spans:
+        if abs(column.x) < 1e-6 or drawn_as(column, -column.x) in spans:
             continue
         group = groups.setdefault(round(abs(column.x), 3), [low, high, []])
         group[0], group[1] = min(group[0], low), max(group[1], high)
@@ -1183,6 +1209,11 @@ class Half:
                     # a short column is drawn as wide as its pads, to leave no notch
                     canvas.vwire("Metal3", x, y0, y1, net, width=0.4 if abs(y1 - y0) < 0.8 else 0.3)
                 canvas.via(x, y0, column.bottom, "Metal3", net, flat=column.flat_bottom)
+                for y in column.joins:
+                    canvas.via(x, y, "Metal2", "Metal3", net)
+                    # a join near the foot would leave a notch between the two pads
+                    if abs(y - y0) < 0.8:
+                        canvas.vwire("Metal3", x, min(y, y0), max(y, y0), net, width=0.4)
                 if column.top == "Metal4":
                     canvas.via(x, y1, "Metal3", "Metal4", net)
                 elif column.top == "Metal1":

@@ -15,9 +15,9 @@ def past_a_row():
 
 
 def narrow():
-    """The last lf4 section at C0 = 0.4 pF: two units per node, a half widened past
+    """The last lf4 section at C0 = 0.45 pF: two units per node, a half widened past
     its array and two npn rows."""
-    return (sec.lf4_section("last", 0.7654, 0.4e-12, name="narrow_last"),)
+    return (sec.lf4_section("last", 0.7654, 0.45e-12, name="narrow_last"),)
 
 
 def drawn():
