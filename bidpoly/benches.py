@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import cs1
+from . import cm_loop, cs1, section
 from .netlist import spice_number
 
 GENERATOR = "bidpoly.benches"
@@ -18,9 +18,7 @@ TRAN = {
     "t_ramp":       "0.5u",
     "t_start_tail": "1.7u",
     "t_cm":         "2u",
-    "t_cm_tail":    "2.8u",
     "t_dm":         "3u",
-    "t_dm_tail":    "3.8u",
     "t_end":        "4u",
 }
 
@@ -97,4 +95,7 @@ def render_cs1(out_dir, bias=None):
         path = out_dir / f"{bench}.sp"
         path.write_text(text)
         written.append(path)
+    path = out_dir / "cm_loop.sp"
+    path.write_text(cm_loop.render(section.CS1, bias))
+    written.append(path)
     return written

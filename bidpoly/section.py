@@ -75,22 +75,23 @@ class Sizes:
     pairs:       tuple = ()
 
     # PMOS loads and their master, load_ratio = one load over the whole master
-    load_w:      float = 16e-6
-    load_l:      float = 2e-6
+    load_w:      float = 8e-6
+    load_l:      float = 1e-6
     load_ng:     int   = 2
     load_ratio:  float = 1.0
 
     # common-mode error pair, its tail halves and the NMOS and PMOS mirrors
-    cm_pair_w:   float = 40e-6
-    cm_pair_l:   float = 1e-6
-    cm_pair_ng:  int   = 8
+    cm_pair_w:   float = 30e-6
+    cm_pair_l:   float = 0.5e-6
+    cm_pair_ng:  int   = 6
     cm_tail_w:   float = 32e-6
     cm_tail_l:   float = 2e-6
     cm_tail_ng:  int   = 4
-    cm_mirror_w: float = 4e-6
-    cm_mirror_l: float = 2e-6
+    cm_mirror_w: float = 2e-6
+    cm_mirror_l: float = 1e-6
+    cm_mirror_ng: int  = 2
     cm_gain:     float = 1.25
-    cm_pmos_w:   float = 8e-6
+    cm_pmos_w:   float = 4e-6
 
     # input DC at the middle of its range, fed forward to the loads
     dc_mid:      float = 5e-6
@@ -296,8 +297,9 @@ def build(sizes, bias=None):
 
         # common-mode error amplifier on the path axis: sense at an RE midpoint
         sense_tag = ROLES[sense][0]
-        mirror = {"w": sizes.cm_mirror_w, "l": sizes.cm_mirror_l, "ng": 1}
-        gained = {"w": _grid(sizes.cm_mirror_w * sizes.cm_gain), "l": sizes.cm_mirror_l, "ng": 1}
+        fingers = sizes.cm_mirror_ng
+        mirror = {"w": sizes.cm_mirror_w, "l": sizes.cm_mirror_l, "ng": fingers}
+        gained = {"w": _grid(sizes.cm_mirror_w * sizes.cm_gain), "l": sizes.cm_mirror_l, "ng": fingers}
         add(f"MPE{path}1", PMOS, {"D": f"NE{path}", "G": f"M{sense_tag}{path}", "S": f"CS{path}", "B": "VDD"},
             w=sizes.cm_pair_w, l=sizes.cm_pair_l, ng=sizes.cm_pair_ng)
         add(f"MPE{path}2", PMOS, {"D": f"ND{path}", "G": "VREF", "S": f"CS{path}", "B": "VDD"},
@@ -307,9 +309,9 @@ def build(sizes, bias=None):
         add(f"MNE{path}3", NMOS, {"D": f"ND{path}", "G": f"ND{path}", "S": "VSS", "B": "VSS"}, **mirror)
         add(f"MNE{path}4", NMOS, {"D": f"PD{path}", "G": f"ND{path}", "S": "VSS", "B": "VSS"}, **mirror)
         add(f"MPD{path}1", PMOS, {"D": f"PD{path}", "G": f"PD{path}", "S": "VDD", "B": "VDD"},
-            w=sizes.cm_pmos_w, l=sizes.cm_mirror_l, ng=1)
+            w=sizes.cm_pmos_w, l=sizes.cm_mirror_l, ng=fingers)
         add(f"MPD{path}2", PMOS, {"D": f"PG{path}", "G": f"PD{path}", "S": "VDD", "B": "VDD"},
-            w=_grid(sizes.cm_pmos_w * sizes.cm_gain), l=sizes.cm_mirror_l, ng=1)
+            w=_grid(sizes.cm_pmos_w * sizes.cm_gain), l=sizes.cm_mirror_l, ng=fingers)
     return circuit
 
 
@@ -360,8 +362,8 @@ def build_block(sizes, bias=None):
 KA_PAIR = Pair(re_w=1e-6, re_l=14e-6, tail_w=4e-6)
 KB_PAIR = Pair(re_w=2e-6, re_l=5e-6, tail_w=16e-6, tail_ng=4)
 
-CS1 = Sizes(name="cs1", place="single",
-            pairs=(("loss", KA_PAIR), ("output", KA_PAIR), ("cross", KB_PAIR)))
+CS1_DRAFT = Sizes(name="cs1", place="single",
+                  pairs=(("loss", KA_PAIR), ("output", KA_PAIR), ("cross", KB_PAIR)))
 
 
 def unit_capacitance(side, area=None, edge=None):
@@ -374,6 +376,9 @@ def unit_capacitance(side, area=None, edge=None):
 
 CMIM_AREA = 1.5e-3      # F/m2, cap_carea of the kit's cap_typ
 CMIM_EDGE = 4e-11       # F/m, CJSW of the kit's cmim_core
+
+
+LOAD_FINGER_MIN = 2e-6
 
 
 def lf4_section(place, g, c0=0.7e-12, name=None):
@@ -405,11 +410,105 @@ def lf4_section(place, g, c0=0.7e-12, name=None):
     ff_a, ff_b = feedforward_widths(draft)
     cs1_a, cs1_b = feedforward_widths(CS1)
     load = (ff_a + ff_b) / (cs1_a + cs1_b)
-    return replace(draft, load_w=_grid(CS1.load_w * load),
-                   vbp_a_w=_grid(CS1.vbp_a_w * ff_a / cs1_a), vbp_b_w=_grid(CS1.vbp_b_w * ff_b / cs1_b),
-                   vbp_b_ng=max(1, round(CS1.vbp_b_ng * ff_b / cs1_b)))
+    # only the first section carries the input pins' DC; a narrow load gets
+    # four fingers, so that its drain bus is long enough to take its column
+    load_w = _grid(CS1.load_w * load)
+    sized = replace(draft, load_w=load_w, load_ng=2 if load_w >= 2 * LOAD_FINGER_MIN else 4,
+                    vbp_a_w=_grid(CS1.vbp_a_w * ff_a / cs1_a), vbp_b_w=_grid(CS1.vbp_b_w * ff_b / cs1_b),
+                    vbp_b_ng=max(1, round(CS1.vbp_b_ng * ff_b / cs1_b)),
+                    dc_mid=CS1.dc_mid if place in INPUT_PLACES else 0.0)
+    return compensate(sized)
 
 
 def _grid(value):
     """Round a length in metres onto the 10 nm grid, never to zero."""
     return max(10e-9, round(value / 10e-9) * 10e-9)
+
+
+# ----------------------------------------------------------------------------
+# Common-mode loop compensation
+# ----------------------------------------------------------------------------
+# The loop integrates on the Z capacitance. An error-pair device of
+# transconductance gm moves each Z node's load current by
+# cm_gain load_ratio gm per volt at the sense, so the loop crosses unity at
+# cm_gain load_ratio gm / (2 pi C_Z). Every section is sized for its crossing
+# at the nominal IBA and IBB at typ, from its own MIM capacitance per Z node,
+# so the layout's wiring only lowers it. CM_UNITY leaves the loads' gate pole
+# and the sense node's pole at the lowest IBA above the crossing.
+#
+# The same gm sets the loop's DC error: a residual current I at a Z node
+# needs I / (cm_gain load_ratio gm) at the sense, which is I / (2 pi f C_Z)
+# for a crossing at f. The margin rows leave no room to raise f for that, so
+# a section with a small C_Z that takes the input pins' DC shows the larger
+# error.
+#
+# gm comes from an EKV fit of one sg13_hv_pmos at L = 0.5 um, typ, 2 to 50 uA
+# and W = 1.5 to 48 um, within 5 % of ngspice: gm = I / (n VT) 2 / (1 + sqrt(1 + 4 IC))
+# with IC = I L / (I_spec W).
+
+CM_UNITY      = 30e6
+NOMINAL_IBA   = 10e-6
+NOMINAL_IBB   = 22e-6
+VT_TYP        = 0.02585
+PMOS_SLOPE    = 1.24
+PMOS_SPEC     = 69e-9
+CM_PAIR_L     = 0.5e-6
+CM_FINGER     = 2e-6
+CM_FINGER_MIN = 0.5e-6
+
+INPUT_PLACES = ("single", "first")
+
+
+def z_capacitance(sizes):
+    """MIM capacitance of one Z node in the sizes record."""
+    return sizes.cap_units * unit_capacitance(sizes.cap_side)
+
+
+def error_current(sizes, bias=None, iba=NOMINAL_IBA, ibb=NOMINAL_IBB):
+    """Drain current of one error-pair device at the given pin currents.
+
+    The tail of each path copies VBP, which the four quarters' NMOS draw
+    from IBA, IBB and the NREF diode at the masters' lengths.
+    """
+    bias = bias or Bias()
+    vbp = 4 * (iba * sizes.vbp_a_w / bias.master_a_w + ibb * sizes.vbp_b_w / bias.master_b_w
+               + bias.iref * sizes.vbp_r_w / bias.nref_w)
+    return vbp * sizes.cm_tail_w / (4 * sizes.vbp_w) / 2
+
+
+def pmos_gm(current, width, length=CM_PAIR_L):
+    """Transconductance of an sg13_hv_pmos at typ from the EKV fit."""
+    inversion = current * length / (PMOS_SPEC * width)
+    return current / (PMOS_SLOPE * VT_TYP) * 2 / (1 + math.sqrt(1 + 4 * inversion))
+
+
+def loop_unity(sizes, bias=None):
+    """Unity-gain frequency of the loop at the nominal point, from the MIM alone."""
+    gm = pmos_gm(error_current(sizes, bias), sizes.cm_pair_w, sizes.cm_pair_l)
+    return sizes.cm_gain * sizes.load_ratio * gm / (2 * math.pi * z_capacitance(sizes))
+
+
+def compensate(sizes, bias=None, unity=CM_UNITY):
+    """The record with its error pair sized for a loop crossing at unity."""
+    check(sizes)
+    current = error_current(sizes, bias)
+    needed = 2 * math.pi * unity * z_capacitance(sizes) / (sizes.cm_gain * sizes.load_ratio)
+    strength = needed * PMOS_SLOPE * VT_TYP / current
+    if strength >= 1:
+        raise ValueError(f"{sizes.name}: the error pair needs {needed * 1e6:.1f} uS, more than "
+                         f"{current * 1e6:.1f} uA gives in weak inversion")
+    inversion = ((2 / strength - 1) ** 2 - 1) / 4
+    width = current * CM_PAIR_L / (PMOS_SPEC * inversion)
+    # an even count of at least six leaves sources at both ends for the tail
+    # and two inner source regions where the short fingers' gate via can land
+    fingers = max(6, 2 * round(width / (2 * CM_FINGER)))
+    length = CM_PAIR_L
+    if width < fingers * CM_FINGER_MIN:
+        # a weak pair keeps its W / L on longer fingers of the least width
+        length = _grid(CM_PAIR_L * fingers * CM_FINGER_MIN / width)
+        width = fingers * CM_FINGER_MIN
+    return replace(sizes, cm_pair_w=_grid(width / fingers) * fingers, cm_pair_l=length,
+                   cm_pair_ng=fingers)
+
+
+CS1 = compensate(CS1_DRAFT)

@@ -8,6 +8,7 @@ PYTHON  ?= python3
 SECTIONS_KIT   := ihp-sg13g2
 SECTIONS_BUILD := build/sections
 SECTIONS_VIEWS := views/sections
+SECTIONS_BENCHES := benches/sections
 SECTIONS_CELLS := sec_cs1 sec_lf4_first sec_lf4_inner
 
 .PHONY: sections sections-views sections-check sections-balance
@@ -20,18 +21,22 @@ SECTIONS_CELLS := sec_cs1 sec_lf4_first sec_lf4_inner
 
 sections:
 	$(call klayout_run,bidpoly/layout/sections_top.py -rd out=$(SECTIONS_BUILD))
+	rm -rf $(SECTIONS_BUILD)/benches
+	$(PYTHON) -m bidpoly.cm_loop render $(SECTIONS_BUILD)/benches
 
 sections-views: sections
-	rm -f $(SECTIONS_VIEWS)/*.spice
-	mkdir -p $(SECTIONS_VIEWS)
+	rm -f $(SECTIONS_VIEWS)/*.spice $(SECTIONS_BENCHES)/*.sp
+	mkdir -p $(SECTIONS_VIEWS) $(SECTIONS_BENCHES)
 	cp $(SECTIONS_BUILD)/*.spice $(SECTIONS_VIEWS)/
+	cp $(SECTIONS_BUILD)/benches/*.sp $(SECTIONS_BENCHES)/
 
 # ----------------------------------------------------------------------------
-# Checks: DRC and LVS, symmetry, area model, parasitic balance
+# Checks: DRC and LVS, common-mode loops after extraction, symmetry, area
+# model, parasitic balance
 # ----------------------------------------------------------------------------
 
 sections-check: sections
-	PDK=$(SECTIONS_KIT) signoff run signoff/sections.toml --only drc,lvs,rebuilt
+	PDK=$(SECTIONS_KIT) signoff run signoff/sections.toml --only drc,lvs,pex,spec,rebuilt
 	$(PYTHON) -m bidpoly.layout.section $(SECTIONS_BUILD)/sections.gds
 	$(PYTHON) -m bidpoly.layout.area $(SECTIONS_BUILD)/sections.gds
 	$(MAKE) sections-balance
