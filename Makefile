@@ -20,7 +20,7 @@ scratch=$$(mktemp -d) && TMPDIR=$$scratch PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -r
   status=$$?; rm -rf $$scratch; exit $$status
 endef
 
-.PHONY: all views views-update layout symmetry cs1 tables datasheet test clean
+.PHONY: all views views-update layout symmetry cs1 tables datasheet crossings-datasheet test clean
 
 all: views layout
 
@@ -66,10 +66,21 @@ cs1: views layout
 tables:
 	$(PYTHON) -m bidpoly.tables
 
-# result table of the datasheet from the last sign-off run, COMMIT naming its commit
+# result tables of the datasheets from the last sign-off runs of cs1 and of the
+# section variants (make sections-check), COMMIT naming their commit
 datasheet:
 	$(PYTHON) -m bidpoly.datasheet signoff/cs1.toml $(BUILD)/signoff/cs1 doc/cs1_results.rst \
 	  $(if $(COMMIT),--commit "$(COMMIT)")
+	$(PYTHON) -m bidpoly.datasheet signoff/sections.toml $(BUILD)/signoff/sections doc/sections_results.rst \
+	  $(if $(COMMIT),--commit "$(COMMIT)")
+
+# result tables of the crossing-corner runs of cs1 and of the section variants,
+# which are made outside CI after make sections-check
+crossings-datasheet:
+	$(PYTHON) -m bidpoly.datasheet signoff/cs1_crossings.toml $(BUILD)/signoff/cs1_crossings \
+	  doc/crossings_results.rst $(if $(COMMIT),--commit "$(COMMIT)")
+	$(PYTHON) -m bidpoly.datasheet signoff/sections_crossings.toml $(BUILD)/signoff/sections_crossings \
+	  doc/sections_crossings_results.rst $(if $(COMMIT),--commit "$(COMMIT)")
 
 clean:
 	rm -rf $(BUILD)

@@ -30,8 +30,8 @@ def build(sizes=None):
 
 @dataclass
 class Bias:
-    iba_nom:       float = 10e-6
-    ibb_nom:       float = 22e-6
+    iba_nom:       float = section.NOMINAL_IBA
+    ibb_nom:       float = section.NOMINAL_IBB
     iref:          float = section.Bias.iref
     iba_min:       float = 3e-6
     iba_max:       float = 60e-6

@@ -378,6 +378,7 @@ CMIM_AREA = 1.5e-3      # F/m2, cap_carea of the kit's cap_typ
 CMIM_EDGE = 4e-11       # F/m, CJSW of the kit's cmim_core
 
 
+# least load finger before a load takes four fingers
 LOAD_FINGER_MIN = 2e-6
 
 

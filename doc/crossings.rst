@@ -105,8 +105,8 @@ The diode section follows the MOS process in every deck.
 -------
 
 The runs below simulated the netlist extracted from the layout that the
-section generator draws, at commit 853aafa, with
-``signoff run signoff/cs1_crossings.toml --only spec -j 8`` on 2026-12-23.
+section generator draws, at commit COMMIT, with
+``signoff run signoff/cs1_crossings.toml --only spec`` on 2026-12-23.
 signoff extracted the layout with Magic and matched it to the schematic
 before the benches ran, with capacitance only. Every run is the nominal
 circuit with seed 1. The DRC, LVS and fault checks of the sign-off were not
@@ -115,19 +115,30 @@ made in CI. The copy of irr_closed_form_mc carries no samples, so it judges
 the nominal figure against its own bound of 1.0 dB. The balance bench reads
 capacitances only and is not part of this set.
 
-The earlier set in this document, on the hand-drawn cs1 at commit 5d083c5,
-is superseded, because the circuit and the layout have changed since.
+The common-mode loops of the three section variant cells were run at the
+same corners with ``signoff run signoff/sections_crossings.toml --only
+pex,spec`` at the same commit, after ``make sections-check`` had drawn
+them. That configuration holds the corners of cs1_crossings.toml and the
+benches and rows of signoff/sections.toml.
+
+Earlier sets in this document, on the hand-drawn cs1 at commit 5d083c5 and
+on the generated cs1 before its loop was compensated at commit 853aafa, are
+superseded, because the circuit and the layout have changed since.
 
 3. Results
 ----------
 
-The table gives the value nearest each row's bound at every corner.
+The tables give the value nearest each row's bound at every corner, first
+for cs1 and then for the loops of the variant cells.
 
 .. include:: crossings_results.rst
 
-Every row was met at every crossing corner. The smallest margins are
-tail_margin at fast_hot_low (109.85 mV against at least 100 mV), where a
-fast process at 85 C and 3.0 V leaves the Kb tails the least Vds, and
-bw_tune_high at slow_hot_high (39.32 MHz against at least 36 MHz). The
-stretch row z_cm_shift, which gates nothing, spans 57 to 83 mV, because the
-Z target follows the Ka pair's Vbe over the IBA range.
+.. include:: sections_crossings_results.rst
+
+Every row was met at every crossing corner. The smallest margins of cs1 are
+the common-mode overshoot at fast_hot_low (0.197 against at most 0.2), where
+the loop has 50.9 degrees of phase margin, and tail_margin at the same
+corner (107 mV against at least 100 mV), where a fast process at 85 C and
+3.0 V leaves the Kb tails the least Vds. The stretch row z_cm_shift, which
+gates nothing, spans 70 to 98 mV, because the Z target follows the Ka
+pair's Vbe over the IBA range.

@@ -35,7 +35,10 @@ and Kb tails and of the middle of the 0 to 10 uA input range, so that the
 error amplifier corrects only the residual. Its PMOS pair drives the master
 from both drains, through an NMOS mirror on one side and an NMOS and a PMOS
 mirror on the other, each of gain 1.25. The pair's tail tracks IBA and IBB
-and carries a fixed part from IREF.
+and carries a fixed part from IREF. The error pair is sized from the Z
+capacitance for a loop crossing near 30 MHz, and the loads and mirrors are
+short enough to leave the loop at least 45 degrees of phase margin at every
+corner and both ends of both ranges (doc/cm_loop.rst).
 
 2. Pins
 -------
@@ -99,25 +102,25 @@ all fingers, and each side of each path holds the devices named once.
      - w = 16 um, l = 8 um, 4 fingers
    * - PMOS loads
      - sg13_hv_pmos
-     - w = 16 um, l = 2 um, 2 fingers
+     - w = 8 um, l = 1 um, 2 fingers
    * - load master, halves
      - sg13_hv_pmos
-     - w = 8 um, l = 2 um
+     - w = 4 um, l = 1 um
    * - feedforward to the master (IBA, IBB, NREF copies)
      - sg13_hv_nmos
      - w = 2, 8 and 2 um, l = 8, 8 and 2 um
    * - common-mode error pair
      - sg13_hv_pmos
-     - w = 40 um, l = 1 um, 8 fingers
+     - w = 9.18 um, l = 0.5 um, 6 fingers
    * - error pair tail, halves; VBP master quarters
      - sg13_hv_pmos
      - w = 16 um and 8 um, l = 2 um
    * - NMOS mirrors of the error pair (1 : 1.25)
      - sg13_hv_nmos
-     - w = 4 and 5 um, l = 2 um
+     - w = 2 and 2.5 um, l = 1 um, 2 fingers
    * - PMOS mirror of the error pair (1 : 1.25)
      - sg13_hv_pmos
-     - w = 8 and 10 um, l = 2 um
+     - w = 4 and 5 um, l = 1 um, 2 fingers
    * - IBA, IBB and NREF masters, halves in the bias cell
      - sg13_hv_nmos
      - w = 8, 16 and 4 um, l = 8, 8 and 2 um
@@ -135,7 +138,7 @@ block axis. The crossover cs1_xover joins each path's Z tracks to the other
 path's Kb feeds, and the bias cell cs1_bias holds the masters once, below
 the halves. Every NMOS row lies under the capacitor array, with a VSS
 Metal4 shield between the rows and the Metal5 Z plates. The block measures
-137.2 x 99.6 um (13,666 um2), under the 15,000 um2 of the stretch row
+137.2 x 90.45 um (12,410 um2), under the 15,000 um2 of the stretch row
 area_stretch. The layout is held to its own mirror images by the symmetry
 check of doc/symmetry.rst, and its Z-node capacitances by the balance rows
 of doc/balance.rst.
@@ -167,8 +170,14 @@ bidpoly.measure (doc/measure.rst).
      - Z-node capacitance balance read from the extracted netlist
        (doc/balance.rst)
    * - tran
-     - start-up, then common-mode and differential input steps at both ends
-       of the IBB range
+     - start-up from zero supply, then overshoot and ringing after
+       common-mode and differential input steps at both ends of the IBB
+       range (bidpoly/settling.py)
+   * - cm_loop
+     - DC loop gain, unity-gain frequency, phase and gain margin of each
+       path's common-mode loop by double injection at the error pair's gate,
+       at the nominal point and both ends of both ranges, with and without
+       the DC input current (doc/cm_loop.rst)
 
 6. Performance
 --------------
@@ -185,7 +194,10 @@ The row z_cm_error holds the sensed RE midpoint against the reference, so
 it is the Z common mode against its target one Vbe above the reference. The
 stretch row z_cm_shift records the Z common mode against its value at
 nominal IBA and IBB, which also follows the Ka pair's Vbe over the IBA
-range.
+range. The rows cm_phase_margin and cm_gain_margin are the least margins
+over both paths and every point of the cm_loop bench, and the tran rows
+give the overshoot and the ringing left 100 ns after it as shares of the
+first swing after each step.
 
 7. Guards
 ---------
@@ -207,8 +219,11 @@ the check named.
      - the IBA master 1.3 times wide
      - bw_tune_high
    * - q_kb_strong
-     - the Q path's Kb tails 1.2 times wide
+     - the Q path's Kb tails one finger wider (1.25 times)
      - leak_floor
+   * - cm_unsized
+     - the error pair no longer sized from the Z capacitance
+     - cm_phase_margin
    * - q_cap_shorted
      - a Via4 from the VSS shield to one Q-path unit's bottom plate
      - LVS

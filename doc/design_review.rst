@@ -37,11 +37,13 @@ The table below gives each finding, its failing case, its fix and its cover.
        gives a negative IRR. tests/test_g_section.py: on the ideal section
        with one Kb 10 % high, leak_db is 32.5 dB against 32.0 dB from the
        hand estimate 4 / d. The [[fault]] q_kb_strong of signoff/cs1.toml
-       makes both Kb tails of the Q path 1.2 times wide, in the circuit and
+       gives both Kb tails of the Q path one finger more (1.25 times the
+       tail, about 17 % more G through the degeneration), in the circuit and
        in a Q half of its own in the layout, and the own row leak_floor
-       (ac50.leak_db at least 40 dB at every corner) fails on it with 28.9
-       to 30.5 dB. The clean cs1 meets leak_floor and leak_floor_mc (the
-       same bound over 40 mismatch samples).
+       (ac50.leak_db at least 40 dB at every corner) fails on it with 27.4
+       to 28.6 dB (sign-off run at commit 2579147). The clean cs1 meets
+       leak_floor and leak_floor_mc (the same bound over 40 mismatch
+       samples).
    * - R2
      - high
      - With RE I = 2 VT no current reaches 70 MHz at the slow corner, since
@@ -162,14 +164,11 @@ and each held for the plan as written.
        DC current of every input by 10 uA and the I input differentially by
        1 uA, at both ends of the IBB range and at every corner. Own rows
        in signoff/cs1.toml require the common-mode drift before the first
-       step to stay under 1 mV and the ringing left 0.8 us after each step
-       to stay under a tenth of its peak. tests/test_tran_bench.py runs
-       the same bench on stand-ins for cs1: RLC tanks that decay with
-       tau = 2 R C give the ringing figure within 15 % of exp(-0.8 us /
-       tau), tanks of 0.30 and 0.39 us fall on either side of the limit,
-       and a slow start fails the drift row. Estimated from the device sizes,
-       the common-mode loop of cs1 has its second pole at the PMOS load
-       gates near 300 MHz and crosses unity near 8 MHz.
+       step to stay under 1 mV. The ringing rows first looked 0.8 us after
+       each step and read exactly 0, which R12 below showed to be blind to
+       a poorly damped loop. They now hold the overshoot and the ringing
+       left 100 ns after it (doc/cm_loop.rst, section 4), and the loop's
+       margins are measured by the cm_loop bench.
    * - 2
      - The inputs had no defined DC current, while the planned mixer sinks
        one.
@@ -242,16 +241,85 @@ The table below gives each with its present cover.
        lies below, with every NMOS row under the capacitor array over a VSS
        Metal4 shield, dummies on the array's outer edge only, packed npn
        rows and the bias masters in a cell placed once (doc/layout.rst).
-     - cs1 is drawn by the generator in 13,666 um2, under its stretch row
+     - cs1 is drawn by the generator in 12,410 um2, under its stretch row
        of 15,000 um2, and signed off with every row met. make
        sections-check holds cs1 and an end and an inner section of lf4 at
-       C0 = 0.7 pF (13,348 and 14,044 um2) to DRC, LVS, the symmetry
-       check, the parasitic balance and the area model, which agrees with
-       the drawn box within 0.32 % (tests/test_area.py). The lever of one
-       array per path across the sections waits for the lf4 block.
+       C0 = 0.7 pF (13,168 and 12,594 um2) to DRC, LVS, the loop margins,
+       the symmetry check, the parasitic balance and the area model, which
+       agrees with the drawn box within 0.36 % (tests/test_area.py). The
+       lever of one array per path across the sections waits for the lf4
+       block.
    * - R11
      - low
      - cs1's IBA to IBB ratio leaves lf4's bandwidth under 20 MHz after
        extraction.
      - The tune command solves IBA and IBB from the model.
      - Not covered yet: the tune command and lf4 do not exist.
+
+4. Findings of the review of the step to lf4
+--------------------------------------------
+
+A review of the changed plan, with a schematic lf4 composed from the section
+records, raised R12 to R16. The table below gives each with its present
+cover. Runs named there are in doc/cm_loop.rst, doc/cs1_results.rst and
+doc/sections_results.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 25 35
+
+   * - Item
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R12
+     - high
+     - cs1's common-mode loop had 21 to 29 degrees of phase margin, the lf4
+       end section 0 to 16, and a schematic lf4 oscillated near 38 MHz.
+       The tran rows looked 0.8 us after each step and read 0.
+     - The loads and the error amplifier's mirrors are drawn at L = 1 um
+       and the error pair at 0.5 um, and the error pair of every section is
+       sized from its own MIM capacitance for a crossing at 30 MHz
+       (bidpoly/section.py, compensate). The tran rows hold the overshoot
+       and the ringing 100 ns after it.
+     - The cm_loop bench (bidpoly/cm_loop.py, double injection at the error
+       pair's gate) with the rows cm_phase_margin (45 degrees) and
+       cm_gain_margin (10 dB) on cs1 after extraction at every corner
+       (52.4 and 13.1 at worst), and on the three variant cells of make
+       sections-check at their lf4 operating point (51.6 degrees and
+       11.3 dB at worst, both in sec_lf4_inner at fast). tests/test_cm_loop_reader.py holds the reader,
+       tests/test_cm_loop_method.py holds the margin against a transient
+       step (overshoot within 0.08 and ring frequency within 10 % of the
+       second-order relation), tests/test_settling.py and
+       tests/test_tran_bench.py the tran figures. The [[fault]] cm_unsized
+       fails cm_phase_margin with 36.4 degrees. lf4's tran rows on the
+       extracted block are not written yet, because lf4 is not built.
+   * - R13
+     - low
+     - The supply budget of the plan was about three times low.
+     - The sizing step takes its current from the circuit it writes.
+     - Not written yet: the sizing step and lf4's idd50 row belong to the
+       next issue. cs1 draws 0.49 mA at most at 3.3 V (row idd50).
+   * - R14
+     - low
+     - A transient of the extracted lf4 overruns its CI budget.
+     - The tran bench gets its own budget, and margins come from the cheap
+       loop-gain bench.
+     - Not written yet for lf4. The whole cs1 sign-off with its nine faults
+       took 3 min 20 s on 8 cores (about 18 core-minutes) at commit
+       2579147, and make sections-check about 1 minute.
+   * - R15
+     - medium
+     - The image-rejection budget sits in section 1, which uniform sizing
+       starves.
+     - The sizing step spends matching area on sections 1 and 2, and the
+       layout gives them its best matching.
+     - Not written yet: the sizing step and the lf4 layout.
+   * - R16
+     - medium
+     - The lf4 operating point failed to converge in one mismatch sample.
+     - Every lf4 bench sets a .nodeset of the sixteen Z nodes.
+     - Not written yet: the lf4 benches. The cs1 and variant benches
+       converge without nodesets in every run of the sign-off.
+

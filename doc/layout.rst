@@ -103,6 +103,11 @@ at the block axis for the crossover, the bias risers and the IREF riser.
 A MOS device wider than 6 um (NMOS) or 8 um (PMOS) per finger, or longer
 than a row, is drawn as parallel pieces, which LVS merges. Finger widths are
 rounded to the 5 nm grid (20.56 um in 5 fingers is drawn as 5 x 4.11 um).
+A gate column lands on the gate strap 0.4 um inside a finger of at least
+0.8 um, or at the centre of an inner source region, which sends no strip up
+to the drain bus; the error pair's 0.5 um fingers are reached there. A
+diode-connected device gets one column, from its gate strap through its
+drain bus (where it lands a second via) to its track.
 Rows are filled first fit by decreasing length. When the pairs of a side do
 not fit one npn row, the next row is shifted until its columns clear those
 that the row below sends down.
@@ -154,11 +159,11 @@ configuration with ``--only drc,lvs``).
 
 The area by function of the drawn cells is listed below, from
 ``make sections`` and ``python3 -m bidpoly.layout.area
-build/sections/sections.gds`` on the working tree of commit dbe6502. Each
-point of the box counts once, in the first function of the order bias,
-tails, other NMOS, npn, loads, capacitors, wiring, so the NMOS under the
-array count as devices. Wiring is the four track bands, and empty is what
-no function covers.
+build/sections/sections.gds`` at commit 2579147. Each point of the box
+counts once, in the first function of the order bias, tails, other NMOS,
+npn, loads, capacitors, wiring, so the NMOS under the array count as
+devices. Wiring is the four track bands, and empty is what no function
+covers.
 
 .. list-table::
    :header-rows: 1
@@ -168,51 +173,53 @@ no function covers.
      - sec_lf4_first
      - sec_lf4_inner
    * - capacitors
-     - 2,063
-     - 1,404
-     - 2,795
+     - 2,097
+     - 1,541
+     - 2,892
    * - npn and rppd
-     - 811
-     - 931
-     - 867
+     - 802
+     - 913
+     - 860
    * - tails
      - 1,214
      - 744
      - 1,330
    * - other NMOS
-     - 1,367
-     - 1,048
-     - 1,639
+     - 1,290
+     - 970
+     - 1,513
    * - loads and other PMOS
-     - 1,340
-     - 1,246
-     - 1,521
+     - 743
+     - 691
+     - 790
    * - bias cell devices
      - 742
      - 0
      - 0
    * - wiring
-     - 1,425
-     - 2,816
+     - 1,672
+     - 2,265
      - 1,295
    * - empty
-     - 4,704
-     - 5,158
-     - 4,598
+     - 3,850
+     - 6,044
+     - 3,915
    * - total
-     - 13,666
-     - 13,348
-     - 14,044
+     - 12,410
+     - 13,168
+     - 12,594
    * - NMOS under the array
-     - 2,344
-     - 1,573
-     - 2,674
+     - 2,310
+     - 1,436
+     - 2,577
 
-cs1 is 137.20 x 99.61 um, 13,666 um2, under its stretch row area_stretch
-of 15,000 um2 and 35 % below the hand floorplan's 21,041 um2. The empty
+cs1 is 137.20 x 90.45 um, 12,410 um2, under its stretch row area_stretch
+of 15,000 um2 and 41 % below the hand floorplan's 21,041 um2. The empty
 third is the strips next to the devices at the ends of each row, the 3.1 um
 kept free at each side of the block axis, and the npn row, whose rppd
-halves stand 14 um tall beside npn transistors 7 um tall.
+halves stand 14 um tall beside npn transistors 7 um tall. sec_lf4_first is
+the widest section: no floorplan at the width of its array leaves a free
+column for every pin, so its half is drawn 8 um wider.
 
 5. Area model
 -------------
@@ -233,25 +240,25 @@ box agree as listed below (``tests/test_area.py``).
      - Drawn
      - Error
    * - sec_cs1
-     - 13,632 um2
-     - 13,666 um2
-     - -0.25 %
+     - 12,375 um2
+     - 12,410 um2
+     - -0.28 %
    * - sec_lf4_first
-     - 13,305 um2
-     - 13,348 um2
-     - -0.32 %
+     - 13,121 um2
+     - 13,168 um2
+     - -0.36 %
    * - sec_lf4_inner
-     - 14,012 um2
-     - 14,044 um2
-     - -0.23 %
+     - 12,562 um2
+     - 12,594 um2
+     - -0.26 %
    * - cs1 at 5 units (1 x 10)
      - 23,037 um2
-     - 23,115 um2
+     - 23,116 um2
      - -0.34 %
    * - cs1 at 6 units (3 x 4)
-     - 15,649 um2
-     - 15,683 um2
-     - -0.22 %
+     - 14,112 um2
+     - 14,147 um2
+     - -0.24 %
 
 The drawn box is 0.25 um taller than the model, where the output columns
 end on the top edge. The limit is 5 %, and ``python3 -m bidpoly.layout.area

@@ -171,3 +171,25 @@ def test_compensated_loop_agrees_with_its_margin(compensated):
     assert overshoot == pytest.approx(expected_overshoot, abs=OVERSHOOT_TOLERANCE)
     assert overshoot != pytest.approx(predicted(-margins.phase_deg, margins.unity_hz)[0],
                                       abs=OVERSHOOT_TOLERANCE)
+
+
+# ----------------------------------------------------------------------------
+# EKV fit of the error pair against ngspice
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("width, current", [(1.5e-6, 2e-6), (9.18e-6, 23.5e-6), (48e-6, 50e-6)])
+def test_error_pair_fit_agrees_with_ngspice(width, current):
+    folder = RUNS / f"fit_{width * 1e6:g}_{current * 1e6:g}"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(MODELS / ".spiceinit", folder)
+    deck = ["* sg13_hv_pmos gm at typ", *HEADER,
+            f"IS vdd s {current}", "VDD vdd 0 3.3", "VG g 0 1.0", "VD d 0 1.0",
+            f"XM d g s vdd sg13_hv_pmos w={width} l={section.CM_PAIR_L} ng=1",
+            ".control", "op", "let gm = @n.xm.nsg13_hv_pmos[gm]", "echo gm_value $&gm", ".endc", ".end"]
+    (folder / "fit.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "fit.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
+    found = [line.split()[1] for line in result.stdout.splitlines() if line.startswith("gm_value")]
+    assert found, result.stdout[-2000:]
+    assert section.pmos_gm(current, width) == pytest.approx(float(found[0]), rel=0.05)

@@ -137,3 +137,43 @@ def test_unit_capacitance_agrees_with_the_kit():
     kit = balance.read_kit()
     side = CS1.cap_side
     assert section.unit_capacitance(side) == pytest.approx(kit.capacitance(side, side), rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Common-mode loop compensation
+# ----------------------------------------------------------------------------
+
+def test_error_current_matches_the_vbp_copies():
+    # cs1 at 10 and 22 uA: VBP = 4 (10 x 2 / 16 + 22 x 8 / 32 + 10 x 4 / 8) uA, half per device
+    assert section.error_current(CS1) == pytest.approx(23.5e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("place, g, c0", [("single", 1.0, None), ("first", 0.7654, 0.7e-12),
+                                          ("inner", 1.8478, 0.7e-12), ("last", 0.7654, 0.4e-12)])
+def test_every_section_is_sized_for_its_crossing(place, g, c0):
+    sizes = CS1 if place == "single" else section.lf4_section(place, g, c0)
+    assert section.loop_unity(sizes) == pytest.approx(section.CM_UNITY, rel=0.01)
+    assert sizes.cm_pair_ng >= 6 and sizes.cm_pair_ng % 2 == 0
+    assert sizes.cm_pair_w / sizes.cm_pair_ng >= section.CM_FINGER_MIN - 1e-12
+
+
+def test_gm_doubles_with_the_z_capacitance():
+    small = section.lf4_section("inner", 1.0, 0.5e-12)
+    large = section.lf4_section("inner", 2.0, 0.5e-12)
+    gm = [section.pmos_gm(section.error_current(sizes), sizes.cm_pair_w, sizes.cm_pair_l)
+          for sizes in (small, large)]
+    capacitance = [section.z_capacitance(sizes) for sizes in (small, large)]
+    assert gm[1] / gm[0] == pytest.approx(capacitance[1] / capacitance[0], rel=0.02)
+
+
+def test_weak_pair_keeps_w_over_l_on_longer_fingers():
+    sizes = section.lf4_section("last", 0.7654, 0.4e-12)
+    assert sizes.cm_pair_l > section.CM_PAIR_L
+    assert sizes.cm_pair_w == pytest.approx(sizes.cm_pair_ng * section.CM_FINGER_MIN)
+
+
+def test_crossing_past_weak_inversion_is_refused():
+    with pytest.raises(ValueError) as caught:
+        section.compensate(CS1, unity=1e9)
+    assert "weak inversion" in str(caught.value) and "\n" not in str(caught.value)
+

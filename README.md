@@ -20,8 +20,9 @@ Both run the package from the repository root.
 
 CI runs `bash .ci/run`, which installs what it uses, runs the tests, builds
 every view and layout from source, checks the primitive and section variant
-cells (DRC, LVS, symmetry, area model, parasitic balance), runs the whole
-sign-off of cs1 with its planted faults and prints signoff/pending.
+cells (DRC, LVS, common-mode loop margins after extraction, symmetry, area
+model, parasitic balance), runs the whole sign-off of cs1 with its planted
+faults and prints signoff/pending.
 
 ## 2. Tools
 
@@ -47,12 +48,12 @@ The folders below hold the project.
 
 | Folder | Contents |
 |---|---|
-| bidpoly/ | the Python package: leapfrog synthesis and mapping (`python3 -m bidpoly size`), device tables (`make tables`) and the non-ideal model, sizes record and circuit, schematic, bench and datasheet writers, IRR and balance measurement |
+| bidpoly/ | the Python package: leapfrog synthesis and mapping (`python3 -m bidpoly size`), device tables (`make tables`) and the non-ideal model, sizes record and circuit with its loop compensation, schematic, bench and datasheet writers, IRR, balance, loop-gain and settling measurement |
 | bidpoly/layout/ | layout primitives, the section generator, its area model and the symmetry check |
 | bidpoly/templates/ | Jinja2 testbench templates |
 | views/cs1/ | committed schematic and netlist of cs1 (generated) |
 | views/prims/, views/sections/ | netlists of the primitive and section variant test cells (generated) |
-| benches/cs1/ | committed testbenches of cs1 (generated) |
+| benches/cs1/, benches/sections/ | committed testbenches of cs1 and of the section variant cells (generated) |
 | mk/ | make rules of the test cells |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, with tests/cases, tests/fixtures and the planted faults in tests/faults |
