@@ -15,7 +15,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import cs1, section
+from . import cs1, section, wrdata
 from .netlist import Device, spice_number
 
 GENERATOR = "bidpoly.cm_loop"
@@ -180,29 +180,8 @@ def probe(text, cell, nets, waveform=""):
 
 def read_vectors(path, names):
     """Frequency and one complex vector per name from a wrdata file."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise LoopError(f"{path}: cannot read ({error.strerror})") from None
     header = ["frequency"] + [name for name in names for _ in (0, 1)]
-    if not lines or lines[0].split() != header:
-        raise LoopError(f"{path}: header is not '{' '.join(header)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise LoopError(f"{path}:{number}: {len(fields)} columns, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise LoopError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise LoopError(f"{path}:{number}: not a finite number")
-        rows.append(values)
-    if len(rows) < 2:
-        raise LoopError(f"{path}: fewer than two frequencies")
-    table = np.array(rows)
+    table = wrdata.read(path, header, LoopError, "frequencies")
     frequency = table[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise LoopError(f"{path}: frequency is not positive and increasing")

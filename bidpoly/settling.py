@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import wrdata
 from .netlist import spice_number
 
 # share of the window, at its end, whose mean is taken as the settled level
@@ -39,29 +40,7 @@ class Settling:
 
 def read_waveform(path, names=("vcm", "vdm")):
     """Time and one column per name from an ngspice wrdata file of a transient."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise SettlingError(f"{path}: cannot read ({error.strerror})") from None
-    header = ["time", *names]
-    if not lines or lines[0].split() != header:
-        raise SettlingError(f"{path}: header is not '{' '.join(header)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise SettlingError(f"{path}:{number}: {len(fields)} columns, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise SettlingError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SettlingError(f"{path}:{number}: not a finite number")
-        rows.append(values)
-    if len(rows) < 2:
-        raise SettlingError(f"{path}: fewer than two time points")
-    table = np.array(rows)
+    table = wrdata.read(path, ["time", *names], SettlingError, "time points")
     if np.any(np.diff(table[:, 0]) < 0):
         raise SettlingError(f"{path}: time runs backwards")
     return table[:, 0], {name: table[:, 1 + index] for index, name in enumerate(names)}

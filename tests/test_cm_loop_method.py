@@ -13,21 +13,10 @@ import numpy as np
 import pytest
 
 from bidpoly import cm_loop, section
+from kit import HEADER, MODELS
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "test" / "cm_loop_method"
-MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-
-HEADER = [
-    f".lib {MODELS}/models/cornerMOSlv.lib mos_tt",
-    f".lib {MODELS}/models/cornerMOShv.lib mos_tt",
-    f".lib {MODELS}/models/cornerRES.lib res_typ",
-    f".lib {MODELS}/models/cornerCAP.lib cap_typ",
-    f".lib {MODELS}/models/cornerHBT.lib hbt_typ",
-    f".lib {MODELS}/models/cornerDIO.lib dio_tt",
-    ".temp 27",
-    ".param vdd=3.3",
-]
 
 NETS = {"i": "MKAI", "q": "MKAQ"}
 

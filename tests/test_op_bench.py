@@ -11,22 +11,10 @@ from pathlib import Path
 import pytest
 
 from bidpoly import benches, cs1
+from kit import HEADER, MODELS
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "test" / "op"
-MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-
-# typical corner, as signoff writes it into a deck
-HEADER = [
-    f".lib {MODELS}/models/cornerMOSlv.lib mos_tt",
-    f".lib {MODELS}/models/cornerMOShv.lib mos_tt",
-    f".lib {MODELS}/models/cornerRES.lib res_typ",
-    f".lib {MODELS}/models/cornerCAP.lib cap_typ",
-    f".lib {MODELS}/models/cornerHBT.lib hbt_typ",
-    f".lib {MODELS}/models/cornerDIO.lib dio_tt",
-    ".temp 27",
-    ".param vdd=3.3",
-]
 
 
 def node(net, ports):
