@@ -205,7 +205,7 @@ its sign-off run by the datasheet generator.
 
 The compensation costs no area. The shorter loads and mirrors and the
 smaller error pairs shrink the drawn boxes, as listed below (drawn by the
-section generator, before at commit 69f52ad, after at commit 2579147).
+section generator, before at commit 69f52ad, after at commit 4e3a425).
 
 .. list-table::
    :header-rows: 1

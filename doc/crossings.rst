@@ -105,7 +105,7 @@ The diode section follows the MOS process in every deck.
 -------
 
 The runs below simulated the netlist extracted from the layout that the
-section generator draws, at commit COMMIT, with
+section generator draws, at commit 4e3a425, with
 ``signoff run signoff/cs1_crossings.toml --only spec`` on 2026-12-23.
 signoff extracted the layout with Magic and matched it to the schematic
 before the benches ran, with capacitance only. Every run is the nominal

@@ -41,7 +41,7 @@ The table below gives each finding, its failing case, its fix and its cover.
        tail, about 17 % more G through the degeneration), in the circuit and
        in a Q half of its own in the layout, and the own row leak_floor
        (ac50.leak_db at least 40 dB at every corner) fails on it with 27.4
-       to 28.6 dB (sign-off run at commit 2579147). The clean cs1 meets
+       to 28.6 dB (sign-off run at commit 4e3a425). The clean cs1 meets
        leak_floor and leak_floor_mc (the same bound over 40 mismatch
        samples).
    * - R2
@@ -307,8 +307,9 @@ doc/sections_results.rst.
      - The tran bench gets its own budget, and margins come from the cheap
        loop-gain bench.
      - Not written yet for lf4. The whole cs1 sign-off with its nine faults
-       took 3 min 20 s on 8 cores (about 18 core-minutes) at commit
-       2579147, and make sections-check about 1 minute.
+       took 3 min 20 s on 8 cores (about 18 core-minutes, the spec check
+       124 s and the faults 83 s of it) at commits 2579147 and 4e3a425, and
+       make sections-check about 1 minute.
    * - R15
      - medium
      - The image-rejection budget sits in section 1, which uniform sizing

@@ -159,7 +159,7 @@ configuration with ``--only drc,lvs``).
 
 The area by function of the drawn cells is listed below, from
 ``make sections`` and ``python3 -m bidpoly.layout.area
-build/sections/sections.gds`` at commit 2579147. Each point of the box
+build/sections/sections.gds`` at commit 4e3a425. Each point of the box
 counts once, in the first function of the order bias, tails, other NMOS,
 npn, loads, capacitors, wiring, so the NMOS under the array count as
 devices. Wiring is the four track bands, and empty is what no function
