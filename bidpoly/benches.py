@@ -25,7 +25,7 @@ TRAN = {
 CS1_BENCHES = ("ac50", "range", "bwrange", "op", "tran")
 
 
-def _environment():
+def environment():
     loader = jinja2.FileSystemLoader(str(Path(__file__).parent / "templates"))
     return jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined,
                               keep_trailing_newline=True, trim_blocks=False)
@@ -87,11 +87,11 @@ def _tails(circuit):
 def render_cs1(out_dir, bias=None):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    environment = _environment()
+    templates = environment()
     context = cs1_context(bias)
     written = []
     for bench in CS1_BENCHES:
-        text = environment.get_template(f"cs1_{bench}.sp.j2").render(context)
+        text = templates.get_template(f"cs1_{bench}.sp.j2").render(context)
         path = out_dir / f"{bench}.sp"
         path.write_text(text)
         written.append(path)

@@ -12,7 +12,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from . import cs1, section, wrdata
@@ -123,10 +122,9 @@ def context(sizes, bias=None):
 
 
 def render(sizes, bias=None):
-    loader = jinja2.FileSystemLoader(str(Path(__file__).parent / "templates"))
-    environment = jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True)
-    return environment.get_template("cm_loop.sp.j2").render(context(sizes, bias))
+    from .benches import environment
+
+    return environment().get_template("cm_loop.sp.j2").render(context(sizes, bias))
 
 
 # ----------------------------------------------------------------------------
@@ -181,7 +179,7 @@ def probe(text, cell, nets, waveform=""):
 def read_vectors(path, names):
     """Frequency and one complex vector per name from a wrdata file."""
     header = ["frequency"] + [name for name in names for _ in (0, 1)]
-    table = wrdata.read(path, header, LoopError, "frequencies")
+    table = wrdata.read(path, header, LoopError, 2, "frequencies")
     frequency = table[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise LoopError(f"{path}: frequency is not positive and increasing")

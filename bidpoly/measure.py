@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import wrdata
+
 HEADER = ["frequency", "yi", "yi", "yq", "yq"]
 EDGE_DROP_DB = 3.0
 
@@ -57,35 +59,7 @@ class Passband:
 # ----------------------------------------------------------------------------
 
 def read_table(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-
-    lines = text.splitlines()
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
-    if lines[0].split() != HEADER:
-        raise MeasureError(f"{path}: header is not '{' '.join(HEADER)}'")
-    if len(lines) == 1:
-        raise MeasureError(f"{path}: no data rows")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(HEADER):
-            raise MeasureError(
-                f"{path}:{number}: {len(fields)} columns, expected {len(HEADER)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: not a finite number")
-        rows.append(values)
-
-    table = np.array(rows)
+    table = wrdata.read(path, HEADER, MeasureError)
     frequency = table[:, 0]
     if frequency[0] <= 0.0:
         raise MeasureError(f"{path}: frequency must be positive")

@@ -40,7 +40,7 @@ class Settling:
 
 def read_waveform(path, names=("vcm", "vdm")):
     """Time and one column per name from an ngspice wrdata file of a transient."""
-    table = wrdata.read(path, ["time", *names], SettlingError, "time points")
+    table = wrdata.read(path, ["time", *names], SettlingError, 2, "time points")
     if np.any(np.diff(table[:, 0]) < 0):
         raise SettlingError(f"{path}: time runs backwards")
     return table[:, 0], {name: table[:, 1 + index] for index, name in enumerate(names)}

@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 
-def read(path, header, error, what="rows"):
+def read(path, header, error, least=1, what="rows"):
     """Rows of a wrdata file under the given header, each a finite number,
-    at least two of them (what names them in the message).
+    at least one, or two where least is 2 (what names them in the message).
 
     Every fault is raised as error with a one-line message naming the file.
     """
@@ -19,7 +19,9 @@ def read(path, header, error, what="rows"):
         lines = path.read_text().splitlines()
     except OSError as reason:
         raise error(f"{path}: cannot read ({reason.strerror})") from None
-    if not lines or lines[0].split() != list(header):
+    if not lines:
+        raise error(f"{path}: empty file")
+    if lines[0].split() != list(header):
         raise error(f"{path}: header is not '{' '.join(header)}'")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -33,6 +35,8 @@ def read(path, header, error, what="rows"):
         if not all(math.isfinite(value) for value in values):
             raise error(f"{path}:{number}: not a finite number")
         rows.append(values)
-    if len(rows) < 2:
+    if not rows:
+        raise error(f"{path}: no data rows")
+    if least == 2 and len(rows) < 2:
         raise error(f"{path}: fewer than two {what}")
     return np.array(rows)

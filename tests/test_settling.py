@@ -170,7 +170,7 @@ def test_window_errors(value, start, end, delay, match):
 
 BROKEN = [
     ("missing",      None,                                                "cannot read"),
-    ("empty",        "",                                                  "header"),
+    ("empty",        "",                                                  "empty file"),
     ("header",       "time v(cm) v(dm)\n0 0.6 0\n1e-9 0.6 0\n",           "header"),
     ("columns",      "time vcm vdm\n0 0.6 0\n1e-9 0.6\n",                 "2 columns, expected 3"),
     ("not a number", "time vcm vdm\n0 0.6 0\n1e-9 0.6 x\n",               "not a number"),

@@ -226,7 +226,6 @@ class Column:
     top:      str = "Metal2"
     flat_bottom: bool = False
     also:     float = None    # y that the mirror image reaches on the other side's track
-    flat_top: bool = False
     joins:    tuple = ()      # y of Metal2 crossings that the column also lands on
 
 
@@ -958,7 +957,7 @@ def exempt_table(plan_):
     def drawn_as(column, x):
         # the ends inside a device's row above are exempt already
         low, high = sorted((column.y0, column.y1))
-        bottom, top = (column.bottom, column.flat_bottom), (column.top, column.flat_top)
+        bottom, top = (column.bottom, column.flat_bottom), column.top
         for u0, y0, u1, y1 in boxes:
             if u0 <= abs(x) <= u1 and y0 <= low <= y1:
                 low, bottom = y1, None
@@ -1219,7 +1218,7 @@ class Half:
                 elif column.top == "Metal1":
                     canvas.via(x, y1, "Metal1", "Metal3", net)
                 elif column.top == "Metal2":
-                    canvas.via(x, y1, "Metal2", "Metal3", net, flat=column.flat_top)
+                    canvas.via(x, y1, "Metal2", "Metal3", net)
                     name = band_of(y1, net)
                     if name is not None:
                         extend(name, net, x)
