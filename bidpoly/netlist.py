@@ -75,10 +75,31 @@ class Device:
 
 
 @dataclass
+class Instance:
+    """One instance of a subcircuit of our own, nets by the cell's ports."""
+
+    name: str
+    cell: "Circuit"
+    nets: dict
+
+    def __post_init__(self):
+        if not self.name.startswith("x"):
+            raise ValueError(f"{self.name}: a subcircuit instance name starts with x")
+        missing = [port for port in self.cell.ports if port not in self.nets]
+        extra = sorted(set(self.nets) - set(self.cell.ports))
+        if missing or extra:
+            raise ValueError(f"{self.name}: ports {missing} unconnected, {extra} unknown on {self.cell.name}")
+
+    def spice(self):
+        return f"{self.name} {' '.join(self.nets[port] for port in self.cell.ports)} {self.cell.name}"
+
+
+@dataclass
 class Circuit:
-    name:    str
-    ports:   list
-    devices: list = field(default_factory=list)
+    name:      str
+    ports:     list
+    devices:   list = field(default_factory=list)
+    instances: list = field(default_factory=list)
 
     def add(self, name, model, pins, **params):
         if any(device.name == name for device in self.devices):
@@ -87,8 +108,26 @@ class Circuit:
         self.devices.append(device)
         return device
 
+    def place(self, name, cell, nets):
+        if any(instance.name == name for instance in self.instances):
+            raise ValueError(f"{self.name}: instance {name} twice")
+        instance = Instance(name, cell, dict(nets))
+        self.instances.append(instance)
+        return instance
+
+    def cells(self):
+        """Subcircuits below this one, each once, leaves first."""
+        found = []
+        for instance in self.instances:
+            for cell in instance.cell.cells() + [instance.cell]:
+                if all(cell.name != known.name for known in found):
+                    found.append(cell)
+        return found
+
     def nets(self):
-        return sorted({net for device in self.devices for net in device.pins.values()})
+        nets = {net for device in self.devices for net in device.pins.values()}
+        nets |= {net for instance in self.instances for net in instance.nets.values()}
+        return sorted(nets)
 
     def device(self, name):
         for device in self.devices:
@@ -98,6 +137,7 @@ class Circuit:
 
     def spice(self):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [instance.spice() for instance in self.instances]
         lines += [device.spice() for device in self.devices]
         lines.append(".ends")
         return "\n".join(lines) + "\n"

@@ -96,6 +96,10 @@ class Sizes:
     # input DC at the middle of its range, fed forward to the loads
     dc_mid:      float = 5e-6
 
+    # IBA tail width of the neighbours' coupling pairs that land on one Z
+    # node, at the tails' length; 0 takes this section's own coupling pair
+    incoming_w:  float = 0.0
+
     # VBP master of the error pair's tail and its NMOS copies
     vbp_w:       float = 8e-6
     vbp_l:       float = 2e-6
@@ -165,9 +169,9 @@ def check(sizes):
     _whole(sizes.cap_units, f"{sizes.name}: cap_units")
     for item in fields(sizes):
         value = getattr(sizes, item.name)
-        if item.type is float and item.name == "dc_mid":
+        if item.type is float and item.name in ("dc_mid", "incoming_w"):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
-                raise ValueError(f"{sizes.name}: dc_mid = {value!r} must be a number of at least 0")
+                raise ValueError(f"{sizes.name}: {item.name} = {value!r} must be a number of at least 0")
         elif item.type is float:
             _positive(value, f"{sizes.name}: {item.name}")
         elif item.type is int:
@@ -216,14 +220,14 @@ def feedforward_widths(sizes):
 
     Each Z node's load supplies the tails of the pairs whose collectors land
     on it: its own loss and cross pairs and the neighbours' coupling pairs,
-    taken at the size of this section's own. The master carries 1 / ratio
-    of that, half from each side.
+    taken from incoming_w or else at the size of this section's own. The
+    master carries 1 / ratio of that, half from each side.
     """
     roles = sizes.roles()
     iba_w = sizes.pair("loss").tail_w if "loss" in roles else 0.0
     if INCOMING[sizes.place]:
         coupling = sizes.pair("next" if "next" in roles else "prev")
-        iba_w += len(INCOMING[sizes.place]) * coupling.tail_w
+        iba_w += sizes.incoming_w or len(INCOMING[sizes.place]) * coupling.tail_w
     ibb_w = sizes.pair("cross").tail_w
     scale = 1.0 / (2 * sizes.load_ratio)
     return iba_w * scale, ibb_w * scale
