@@ -1,11 +1,11 @@
 # ============================================================================
-# __main__.py  Command dispatch of python3 -m bidpoly
+# __main__.py  Command dispatch of bidpoly
 # ============================================================================
 
 import sys
 
 COMMANDS = ("size",)
-USAGE = "python3 -m bidpoly size ... (only the size command is built so far)"
+USAGE = "bidpoly size ... (only the size command is built so far)"
 
 
 def main(argv=None):
@@ -18,8 +18,8 @@ def main(argv=None):
         print(f"bidpoly: {given}, usage: {USAGE}", file=sys.stderr)
         return 2
 
-    from . import synth
-    return synth.size_main(argv[1:])
+    from . import size
+    return size.size_main(argv[1:])
 
 
 if __name__ == "__main__":

@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 import sympy
 
-from . import balance, measure, section, synth
+from . import balance, measure, section
+from .common import s
 from .cs1 import Bias as PinBias
 
 BOLTZMANN = 1.380649e-23
@@ -37,7 +38,6 @@ SWEEP_POINTS = 20001
 ROLE_ORDER = ("loss", "output", "next", "prev", "cross")
 COUPLING_ROLES = ("next", "prev", "output")
 
-s = synth.s
 
 
 class ModelError(ValueError):
@@ -266,17 +266,37 @@ def from_tables(sizes, corner, iba, ibb, tables=None, bias=None, vz=Z_VOLTAGE):
             for _ in range(2):
                 values = tables.npn(name, current, vce, sizes.nx)
                 vce = values["vbe"]
-            gate = _gate_voltage(tables, name, "nmos", pair.tail_w, pair.tail_l, vz - vce, current)
-            tail = tables.mos(name, "nmos", pair.tail_w, pair.tail_l, gate, vz - vce)
+            tail = finger_values(tables, name, "nmos", pair.tail_w, pair.tail_l, pair.tail_ng,
+                                 vz - vce, current)
             devices.append((role, Npn(gm=values["gm"], go=values["go"], beta=values["beta"],
                                       cbe=values["cbe"], cbc=values["cbc"], ccs=values["ccs"],
                                       ce=tail["cdb"])))
         load_current = sum(tail_current(sizes, role, iba, ibb, bias) for role in model.collectors)
-        gate = _gate_voltage(tables, name, "pmos", sizes.load_w, sizes.load_l, vdd - vz, load_current)
-        load = tables.mos(name, "pmos", sizes.load_w, sizes.load_l, gate, vdd - vz)
+        load = finger_values(tables, name, "pmos", sizes.load_w, sizes.load_l, sizes.load_ng,
+                             vdd - vz, load_current)
     except tables.TablesError as error:
         raise ModelError(f"{sizes.name} at {name}: {error}") from None
     return Point(record, iba, ibb, tuple(devices), load_gds=load["gds"], load_cdb=load["cdb"])
+
+
+# MOS table values that add up over fingers
+EXTENSIVE = ("id", "gm", "gds", "cgg", "cgd", "cdd", "cdb")
+
+
+def finger_values(tables, corner, kind, w, l, fingers, vds, current):
+    """Table values of a MOS of several fingers at its drain current.
+
+    The table's W axis is a finger's, so the device is looked up per finger
+    and its extensive values are summed over the fingers.
+    """
+    share = current / fingers
+    gate = _gate_voltage(tables, corner, kind, w / fingers, l, vds, share)
+    values = dict(tables.mos(corner, kind, w / fingers, l, gate, vds))
+    for name in EXTENSIVE:
+        if name in values:
+            values[name] = values[name] * fingers
+    values["vgs"] = gate
+    return values
 
 
 # ----------------------------------------------------------------------------
