@@ -30,6 +30,7 @@ all: views layout
 
 views:
 	$(PYTHON) -m bidpoly.views $(BUILD)/views/cs1
+	$(PYTHON) -m bidpoly size $(LF4_REQUEST) --out $(BUILD)/lf4
 
 # committed views renewed from the generators, after a change to the circuit
 views-update: views

@@ -2,11 +2,12 @@
 # benches.py  Testbench decks rendered from templates
 # ============================================================================
 
+from dataclasses import replace
 from pathlib import Path
 
 import jinja2
 
-from . import cm_loop, cs1, section
+from . import cm_loop, cs1, lf4, section
 from .netlist import spice_number
 
 GENERATOR = "bidpoly.benches"
@@ -23,6 +24,16 @@ TRAN = {
 }
 
 CS1_BENCHES = ("ac50", "range", "bwrange", "op", "tran")
+
+# lf4 runs its steps earlier than cs1, to keep the transient short
+LF4_TRAN = {
+    "step":         "0.5n",
+    "t_ramp":       "0.5u",
+    "t_start_tail": "1.2u",
+    "t_cm":         "1.5u",
+    "t_dm":         "2.2u",
+    "t_end":        "2.9u",
+}
 
 
 def environment():
@@ -98,4 +109,119 @@ def render_cs1(out_dir, bias=None):
     path = out_dir / "cm_loop.sp"
     path.write_text(cm_loop.render(section.CS1, bias))
     written.append(path)
+    return written
+
+
+# ----------------------------------------------------------------------------
+# lf4 block
+# ----------------------------------------------------------------------------
+# The block is hierarchical: a net inside section k is xdut.xsK.NET in a
+# deck, and a section pin is the block net that lf4.section_nets gives it.
+
+LF4_BENCHES = ("fc50", "range", "op", "tran", "cm_loop")
+
+
+def _block_devices(block, top):
+    """Every device of every section, with a deck node for each of its pins."""
+    ports = top.ports
+    found = []
+    for k, instance in enumerate(top.instances[:block.order], start=1):
+        pins = lf4.section_nets(block, k)
+        prefix = f"xdut.{instance.name}"
+
+        def node(net, pins=pins, prefix=prefix):
+            return _node(pins[net], ports) if net in pins else f"{prefix}.{net.lower()}"
+
+        for device in instance.cell.devices:
+            found.append((k, instance, device, {pin: node(net) for pin, net in device.pins.items()}))
+    return found
+
+
+def _block_tails(devices):
+    """Every pair tail of the block: an sg13_hv_nmos whose drain is an npn emitter."""
+    emitters = {(k, nodes["E"]) for k, _, device, nodes in devices if device.model == "npn13G2"}
+    tails = []
+    for k, _, device, nodes in devices:
+        if device.model != "sg13_hv_nmos" or (k, nodes["D"]) not in emitters:
+            continue
+        if nodes["S"] != "0":
+            raise ValueError(f"section {k}, {device.name}: a tail replica needs the tail's source on VSS")
+        name = f"RS{k}{device.name}"
+        tails.append({"name": name, "replica": f"rep_s{k}_{device.name.lower()}",
+                      "drain": nodes["D"], "gate": nodes["G"],
+                      "w": spice_number(device.params["w"]), "l": spice_number(device.params["l"]),
+                      "ng": device.params["ng"]})
+    return tails
+
+
+def lf4_context(block, bias=None):
+    """Context of every lf4 deck. bias gives the datasheet ranges and the
+    search; its nominal currents are the block's own."""
+    lf4.check(block)
+    if len(block.vz) != block.order:
+        raise ValueError(f"{block.name}: no Z common mode per section for the nodesets")
+    bias = replace(bias or cs1.Bias(), iba_nom=block.iba_nom, ibb_nom=block.ibb_nom)
+    top = lf4.build(block)
+    values = {name: spice_number(value) if isinstance(value, float) else value
+              for name, value in vars(bias).items()}
+    ratio = block.iba_nom / block.ibb_nom
+
+    nodesets = [{"node": _node(lf4.z_net(k, path, side), top.ports), "v": spice_number(block.vz[k - 1])}
+                for k in range(1, block.order + 1) for path in lf4.PATHS for side in lf4.SIDES]
+    nodes = ["0" if port == "VSS" else port.lower() for port in top.ports]
+
+    devices = _block_devices(block, top)
+    npns = [{"c": pins["C"], "b": pins["B"], "e": pins["E"]}
+            for _, _, device, pins in devices if device.model == "npn13G2"]
+
+    # both ends of the IBB range with the ratio held, as the range bench runs them
+    ends = [{"name": name, "iba": spice_number(ratio * ibb), "ibb": spice_number(ibb)}
+            for name, ibb in (("low", bias.ibb_min), ("high", bias.ibb_max))]
+
+    sections = []
+    for k, (sizes, instance) in enumerate(zip(block.sections, top.instances), start=1):
+        tag = f"s{k}"
+        probes = [dict(probe, tag=f"{tag}{probe['tag']}", path_tag=probe["tag"],
+                       node=f"xdut.{instance.name}.{probe['net'].lower()}",
+                       gate_node=f"xdut.{instance.name}.{probe['gate'].lower()}",
+                       source=f"v.xdut.{instance.name}.vloop{tag}{probe['tag']}")
+                  for probe in cm_loop.probes(sizes)]
+        z = [_node(lf4.z_net(k, path, side), top.ports) for path in lf4.PATHS for side in lf4.SIDES]
+        sections.append({"tag": tag, "cell": sizes.name, "instance": instance.name, "z": z,
+                         "probes": probes, "points": cm_loop.points(sizes, bias)})
+
+    nominal = {"iba": values["iba_nom"], "ibb": values["ibb_nom"]}
+    points = []
+    for idc_name, idc in (("nodc", "0"), ("fulldc", values["idc_max"])):
+        for name, iba, ibb in (("nom", nominal["iba"], nominal["ibb"]),
+                               ("ibbmin", nominal["iba"], values["ibb_min"]),
+                               ("ibbmax", nominal["iba"], values["ibb_max"]),
+                               ("ibamin", values["iba_min"], nominal["ibb"]),
+                               ("ibamax", values["iba_max"], nominal["ibb"]),
+                               ("low", ends[0]["iba"], ends[0]["ibb"]),
+                               ("high", ends[1]["iba"], ends[1]["ibb"])):
+            points.append({"name": f"{name}_{idc_name}", "iba": iba, "ibb": ibb, "idc": idc})
+
+    last = sections[-1]["z"]
+    tran = dict(LF4_TRAN, i_cm=values["idc_max"], i_dm=spice_number(bias.idc_max / 10),
+                dm=f"v({last[0]}) - v({last[1]})")
+    return {"generator": GENERATOR, "cell": block.name, "bias": values, "nominal": nominal,
+            "ratio": f"{ratio:.10g}", "sweep": SWEEP, "nodes": nodes, "nodesets": nodesets,
+            "npns": npns, "tails": _block_tails(devices), "sections": sections,
+            "points": points, "nominal_point": "nom_nodc", "ends": ends, "tran": tran,
+            "loop_sweep": cm_loop.SWEEP}
+
+
+def render_lf4(out_dir, block):
+    """Write the lf4 decks for the block; returns their paths."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    templates = environment()
+    context = lf4_context(block)
+    written = []
+    for bench in LF4_BENCHES:
+        text = templates.get_template(f"lf4_{bench}.sp.j2").render(context)
+        path = out_dir / f"{bench}.sp"
+        path.write_text(text)
+        written.append(path)
     return written

@@ -172,6 +172,23 @@ def probe(text, cell, nets, waveform=""):
     return "\n".join(lines[:end] + sources + lines[end:]) + "\n"
 
 
+def probe_cells(text, cuts, waveform=""):
+    """The netlist probed in several subcircuits, such as the sections of a
+    hierarchical block. cuts maps each subcircuit to its {tag: net}; tags
+    name the injection parameters, so they must differ across subcircuits."""
+    if not cuts:
+        raise LoopError("no subcircuit to cut")
+    seen = {}
+    for cell, nets in cuts.items():
+        for tag in nets:
+            if tag.lower() in seen:
+                raise LoopError(f"tag {tag} is given for both {seen[tag.lower()]} and {cell}")
+            seen[tag.lower()] = cell
+    for cell, nets in cuts.items():
+        text = probe(text, cell, nets, waveform)
+    return text
+
+
 # ----------------------------------------------------------------------------
 # Reading the sweeps
 # ----------------------------------------------------------------------------
@@ -280,21 +297,34 @@ def read_point(folder, stem):
 
 
 def stems(deck_text):
-    """Every point and path that a deck writes, as (point, tag)."""
+    """Every point and path that a deck writes, as (point, tag). A block's
+    deck starts each point with its section, as s2_nom_nodc."""
     found = re.findall(r"(?m)^\s*wrdata\s+(\S+)_(\w)_v\.dat\b", deck_text)
     if not found:
         raise LoopError("the deck writes no loop-gain sweep")
     return found
 
 
+SECTION_POINT = re.compile(r"(s\d+)_")
+
+
+def _scopes(point, tag):
+    """Path, section where the point names one, and the whole."""
+    section = SECTION_POINT.match(point)
+    return {tag, section.group(1) if section else tag, None}
+
+
 def summarise(results):
-    """Figures per path and over paths: least DC gain, phase and gain margin, greatest unity-gain frequency."""
+    """Figures per path, per section where the points name sections, and
+    over all: least DC gain, phase and gain margin, greatest unity-gain frequency."""
     if not results:
         raise LoopError("no loop-gain sweep was read")
     figures = {}
     tags = sorted({tag for _, tag in results})
-    for scope in tags + [None]:
-        chosen = [margins for (_, tag), margins in results.items() if scope in (None, tag)]
+    sections = sorted({match.group(1) for point, _ in results if (match := SECTION_POINT.match(point))},
+                      key=lambda name: int(name[1:]))
+    for scope in tags + sections + [None]:
+        chosen = [margins for (point, tag), margins in results.items() if scope in _scopes(point, tag)]
         suffix = f"_{scope}" if scope else ""
         figures[f"dc_gain{suffix}_db"] = min(item.dc_gain_db for item in chosen)
         figures[f"fu{suffix}_mhz"] = max(item.unity_hz for item in chosen) / 1e6
@@ -336,6 +366,11 @@ def _spiceinit(folder):
 
 def run(deck, cell, nets, netlist, header, folder):
     """Probe the netlist, run the deck in folder and read every sweep."""
+    return run_cuts(deck, {cell: nets}, netlist, header, folder)
+
+
+def run_cuts(deck, cuts, netlist, header, folder):
+    """run with the sense lines cut in every subcircuit of cuts, {cell: {tag: net}}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_text = Path(deck).read_text()
@@ -344,7 +379,7 @@ def run(deck, cell, nets, netlist, header, folder):
         header_text = Path(header).read_text()
     except OSError as error:
         raise LoopError(f"{error.filename}: cannot read ({error.strerror})") from None
-    (folder / "probed.spice").write_text(probe(netlist_text, cell, nets))
+    (folder / "probed.spice").write_text(probe_cells(netlist_text, cuts))
     if Path(header).resolve() != (folder / "header.spice").resolve():
         (folder / "header.spice").write_text(header_text)
     (folder / "cm_loop.sp").write_text(deck_text)
@@ -376,14 +411,29 @@ def _nets(values):
     return nets
 
 
+def _cuts(values):
+    cuts = {}
+    for value in values:
+        cell, tag, net = (value.split(":") + ["", ""])[:3]
+        if not cell or not tag or not net or value.count(":") != 2:
+            raise LoopError(f"--cut takes CELL:TAG:NET, not {value!r}")
+        cuts.setdefault(cell, {})
+        if tag.lower() in cuts[cell]:
+            raise LoopError(f"--cut gives tag {tag} of {cell} twice")
+        cuts[cell][tag.lower()] = net
+    return cuts
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bidpoly.cm_loop",
                                      description="loop gain and margins of the common-mode loops")
     commands = parser.add_subparsers(dest="command", required=True)
     running = commands.add_parser("run", help="run a cm_loop deck on a netlist (under signoff by default)")
     running.add_argument("deck")
-    running.add_argument("--cell", required=True)
-    running.add_argument("--sense", action="append", required=True, metavar="PATH:NET")
+    running.add_argument("--cell")
+    running.add_argument("--sense", action="append", default=[], metavar="PATH:NET")
+    running.add_argument("--cut", action="append", default=[], metavar="CELL:TAG:NET",
+                         help="a sense line inside a subcircuit of a hierarchical block, in place of --cell and --sense")
     running.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     running.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     running.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -407,8 +457,15 @@ def main(argv=None):
             for name in ("netlist", "header", "dir"):
                 if not getattr(arguments, name):
                     raise LoopError(f"no --{name} and no SIGNOFF_{name.upper()}")
-            results = run(arguments.deck, arguments.cell, _nets(arguments.sense),
-                          arguments.netlist, arguments.header, arguments.dir)
+            if arguments.cut and (arguments.cell or arguments.sense):
+                raise LoopError("--cut stands in place of --cell and --sense, not beside them")
+            if arguments.cut:
+                cuts = _cuts(arguments.cut)
+            elif arguments.cell and arguments.sense:
+                cuts = {arguments.cell: _nets(arguments.sense)}
+            else:
+                raise LoopError("give --cell with --sense, or --cut")
+            results = run_cuts(arguments.deck, cuts, arguments.netlist, arguments.header, arguments.dir)
         else:
             try:
                 deck_text = Path(arguments.deck).read_text()

@@ -394,30 +394,32 @@ class Filter:
             return 1.0 / (1.0 + laplace * tau)
 
         n = len(self.terms)
-        rows, columns, factors = [], [], []
+        rows, columns, factors, signs = [], [], [], []
         for k, path, kind in self.keys:
             t = self.terms[k - 1]
             here = _index(k, path)
             if kind == "c":
-                place, factor = (here, here), laplace
+                place, sign, factor = (here, here), 0.0, laplace
             elif kind == "loss":
-                place, factor = (here, here), delay(t.tau_a)
+                place, sign, factor = (here, here), 1.0, delay(t.tau_a)
             elif kind == "cross":
                 sign = 1.0 if path == "I" else -1.0
-                place, factor = (here, _index(k, "Q" if path == "I" else "I")), sign * delay(t.tau_b)
+                place, factor = (here, _index(k, "Q" if path == "I" else "I")), delay(t.tau_b)
             elif kind == "next":
-                place, factor = (_index(k + 1, path), here), -delay(t.tau_c)
+                place, sign, factor = (_index(k + 1, path), here), -1.0, delay(t.tau_c)
             elif kind == "prev":
-                place, factor = (_index(k - 1, path), here), delay(t.tau_c)
+                place, sign, factor = (_index(k - 1, path), here), 1.0, delay(t.tau_c)
             else:
                 # the output pair feeds no row, so its row holds the output index
-                place, factor = (-1 - PATHS.index(path), here), delay(t.tau_c)
+                place, sign, factor = (-1 - PATHS.index(path), here), 1.0, delay(t.tau_c)
             rows.append(place[0])
             columns.append(place[1])
-            factors.append(factor)
+            factors.append(factor * (sign or 1.0))
+            signs.append(sign)
         self.rows = np.array(rows)
         self.columns = np.array(columns)
         self.factors = np.array(factors).T
+        self.signs = np.array(signs)
         self.values = np.array([nominal(self.terms, key) for key in self.keys])
 
         base = np.zeros((frequency.size, self.size, self.size), dtype=complex)
@@ -460,6 +462,13 @@ class Filter:
         if relative.ndim == 1:
             return matrix[0], states[0], outputs[0]
         return matrix, states, outputs
+
+    def dc_matrix(self):
+        """Real matrix of the filter at DC, each pair at its nominal G."""
+        matrix = np.diag([1.0 / self.terms[k].rz for k in range(len(self.terms)) for _ in PATHS])
+        for index in np.nonzero((self.rows >= 0) & (self.signs != 0.0))[0]:
+            matrix[self.rows[index], self.columns[index]] += self.signs[index] * self.values[index]
+        return matrix
 
     def sensitivities(self):
         """d Y_B / d ln(element) at zero mismatch, shape (frequency, path, element)."""
@@ -623,16 +632,18 @@ def sample(terms, sigmas, seed, count, f_lo=None, f_hi=None, points=BAND_POINTS)
 # A block at its fc
 # ----------------------------------------------------------------------------
 
-def element_sigmas(sections, pairs, nodes):
+def element_sigmas(sections, pairs, nodes, split=True):
     """Sigma of every element from the pair sigmas {(k, role): PairSigma} and
     the node sigmas {k: sigma}. A path's capacitance is the mean of its two
-    Z nodes and a pair's G already holds both sides and its DC split."""
+    Z nodes and a pair's G holds both sides, with its own DC split unless
+    split is False (where the offset path draws it instead)."""
     table = {}
     for k, sizes in enumerate(sections, start=1):
         table[(k, "c")] = nodes[k] / math.sqrt(2.0)
         for kind in PAIR_KINDS:
             if kind in sizes.roles():
-                table[(k, kind)] = pairs[(k, kind)].total
+                pair = pairs[(k, kind)]
+                table[(k, kind)] = pair.total if split else pair.g
     return table
 
 
@@ -657,11 +668,30 @@ def _block_terms(block, corner, scale, tables):
     return points, terms, model.figures(terms)
 
 
+class _Remembered:
+    """Device tables that answer a repeated MOS look-up from memory. The
+    sections of a block repeat their pairs, so most bisection steps repeat."""
+
+    def __init__(self, tables):
+        self._tables = tables
+        self._answers = {}
+
+    def __getattr__(self, name):
+        return getattr(self._tables, name)
+
+    def mos(self, *arguments):
+        if arguments not in self._answers:
+            self._answers[arguments] = self._tables.mos(*arguments)
+        return dict(self._answers[arguments])
+
+
 def evaluate(block, corner="typ", fc=50e6, tables=None, kit=None, points=BAND_POINTS):
     """Pair and node sigmas and the 3 sigma IRR of a block, with IBA and IBB
     scaled together until the model's fc is fc."""
     if tables is None:
         from . import tables
+    if not isinstance(tables, _Remembered):
+        tables = _Remembered(tables)
     kit = kit or coefficients()
     record = _corner(corner)
     _positive(fc, "fc")
@@ -725,6 +755,376 @@ def report(evaluation):
     return lines
 
 
+# ----------------------------------------------------------------------------
+# DC offsets at the Z nodes
+# ----------------------------------------------------------------------------
+# The kit draws the area of every npn13G2 on its own (qarea, 10 % for any
+# Nx). An area ratio a1 / a2 across a pair acts as an input offset of
+# VT ln(a1 / a2), and a tail split s = (I1 - I2) / (2 I) as one of 2 x VT s,
+# so the pair drives G times its offset into the Z nodes that it feeds, as
+# each PMOS load drives its own current error. The filter at DC turns these
+# currents into a differential DC at every Z node, which holds every pair
+# that reads the node off balance. With the emitter currents at I (1 +- u),
+#
+#   ln((1 + u) / (1 - u)) + 2 x u = (V + offset) / VT
+#   G(u) / G(0) = (1 + x) (1 - u^2) / (1 + x (1 - u^2))  =  1 - u^2 / (1 + x) + ...
+#
+# so a pair's G only drops, at second order in its input DC. The load
+# master, its feedforward copies and the error amplifier drive both loads
+# of a path through one gate, so their errors stay in the common mode.
+
+# A squared Gaussian u^2 has its 3 sigma point at 9 sigma_u^2, which is
+# 9 / 2^0.5 times its own rms. The quadratic variance is scaled by
+# (9 / 2^0.5)^2 / 9 so that 3 rms reaches that point where one pair
+# dominates, and lies beyond it where many add.
+QUADRATIC_TAIL = 4.5
+
+NEWTON_STEPS = 6
+
+
+@dataclass(frozen=True)
+class DcNetwork:
+    """The DC sources of a filter and their map onto every pair's balance.
+
+    The sources are standard normal, npn area ratios first, then tail
+    splits, both in pair order, then load currents in state order.
+    """
+
+    keys:     tuple         # pair elements (k, path, kind) in Filter order
+    index:    np.ndarray    # their positions in Filter.keys
+    x:        np.ndarray    # RE gm / 2
+    vt:       np.ndarray    # V, I / gm of the npn
+    reads:    np.ndarray    # state that each pair reads
+    area:     float         # sigma of ln(a1 / a2)
+    transfer: np.ndarray    # V/A, Z-node DC of a unit current into each row
+    voltage:  np.ndarray    # V per unit source, differential DC of every state
+    balance:  np.ndarray    # emitter split u per unit source, each pair
+
+    @property
+    def sources(self):
+        return self.balance.shape[1]
+
+    def groups(self):
+        """Source columns of each cause but the first order."""
+        count = len(self.keys)
+        return {"npn area": slice(0, count), "tail split": slice(count, 2 * count),
+                "loads": slice(2 * count, self.sources)}
+
+
+def dc_network(terms, pairs, loads, kit=None):
+    """DcNetwork of a filter from its pair sigmas {(k, role): PairSigma} and
+    its loads {k: (current, relative sigma)} of one Z node each."""
+    kit = kit or coefficients()
+    circuit = Filter(terms, [1.0])
+    inside = [index for index, key in enumerate(circuit.keys) if key[2] != "c"]
+    keys = tuple(circuit.keys[index] for index in inside)
+    missing = sorted({(k, kind) for k, _, kind in keys} - set(pairs))
+    if missing:
+        raise MismatchError(f"no pair sigma of {missing[0]}")
+    sections = len(circuit.terms)
+    if set(loads) != set(range(1, sections + 1)):
+        raise MismatchError(f"loads given for sections {sorted(loads)}, not 1 to {sections}")
+
+    count, states = len(keys), circuit.size
+    x = np.array([pairs[(k, kind)].x for k, _, kind in keys])
+    current = np.array([pairs[(k, kind)].current for k, _, kind in keys])
+    conductance = circuit.values[inside]
+    vt = current / (conductance * (1.0 + x))
+    tail = np.array([pairs[(k, kind)].tail for k, _, kind in keys])
+    area = math.sqrt(2.0) * kit.npn_area
+
+    # offset of every pair referred to its input, in volts per source
+    offset = np.zeros((count, 2 * count + states))
+    offset[np.arange(count), np.arange(count)] = vt * area
+    offset[np.arange(count), count + np.arange(count)] = 2.0 * x * vt * tail / math.sqrt(2.0)
+
+    # row currents: each pair drives -sign G times its offset, each load its own error
+    injection = np.zeros((states, offset.shape[1]))
+    for position, index in enumerate(inside):
+        row = circuit.rows[index]
+        if row >= 0:
+            injection[row] -= circuit.signs[index] * conductance[position] * offset[position]
+    for k in range(1, sections + 1):
+        load_current, load_sigma = loads[k]
+        _positive(load_current, f"section {k} load current")
+        if not load_sigma >= 0.0:
+            raise MismatchError(f"section {k} load sigma = {load_sigma!r} is not a number of at least 0")
+        for path in PATHS:
+            state = _index(k, path)
+            injection[state, 2 * count + state] = math.sqrt(2.0) * load_current * load_sigma
+
+    try:
+        transfer = np.linalg.inv(circuit.dc_matrix())
+    except np.linalg.LinAlgError:
+        raise MismatchError("the filter has no DC solution (singular at DC)") from None
+    voltage = transfer @ injection
+    reads = circuit.columns[inside]
+    balance = (voltage[reads] + offset) / (2.0 * (vt * (1.0 + x)))[:, None]
+    return DcNetwork(keys=keys, index=np.array(inside), x=x, vt=vt, reads=reads, area=area,
+                     transfer=transfer, voltage=voltage, balance=balance)
+
+
+def _check_network(network, circuit):
+    if not isinstance(network, DcNetwork) \
+            or network.keys != tuple(key for key in circuit.keys if key[2] != "c"):
+        raise MismatchError("the DC network belongs to another filter")
+
+
+def split_of(drive, x):
+    """Emitter split u of a pair from 2 (1 + x) times its linear split."""
+    drive = np.asarray(drive, dtype=float)
+    split = np.clip(drive / (2.0 * (1.0 + x)), -0.999, 0.999)
+    for _ in range(NEWTON_STEPS):
+        error = np.log1p(split) - np.log1p(-split) + 2.0 * x * split - drive
+        split = np.clip(split - error / (2.0 / (1.0 - split ** 2) + 2.0 * x), -0.999999, 0.999999)
+    return split
+
+
+def g_ratio(split, x):
+    """G(u) / G(0) of a split-tail pair whose emitter currents split as I (1 +- u)."""
+    kept = 1.0 - np.asarray(split, dtype=float) ** 2
+    return (1.0 + x) * kept / (1.0 + x * kept)
+
+
+def pair_dc(v, x, vt):
+    """Emitter split and G(u) / G(0) of a pair at a differential input DC v
+    (one number or an array), with x = RE I / 2 VT."""
+    x, vt = _positive(x, "x"), _positive(vt, "VT")
+    v = np.asarray(v, dtype=float)
+    if not np.all(np.isfinite(v)):
+        raise MismatchError("the input DC must be finite")
+    split = split_of(v / vt, x)
+    return split, g_ratio(split, x)
+
+
+@dataclass(frozen=True)
+class OffsetResult:
+    irr_db:       float # least |Y_A| / (|Y_B + mean leak| + 3 rms) over the band
+    rms_db:       float # the same with the quadratic rms left unscaled
+    frequency:    float
+    output:       str
+    nominal_db:   float
+    share:        tuple # variance share by section of the element that moves
+    cause_share:  dict  # variance share by cause
+    source_share: tuple # variance share of the offset path by section of its source
+    z_sigma:      dict  # (k, path): sigma of the Z nodes' differential DC, V
+    drop:         dict  # mean relative G drop of every pair element
+
+
+def irr_offsets(terms, sigmas, network, f_lo, f_hi, points=BAND_POINTS):
+    """IRR over f_lo to f_hi with the first-order errors of sigmas and the
+    offset path of network, from the sensitivities of run B.
+
+    Each pair's G error is its first-order error less u^2 / (1 + x), with u
+    linear in the sources, so the leak is a Gaussian part plus a quadratic
+    form. Its mean adds to the nominal image, and 3 times its rms about the
+    mean is added in magnitude: the first-order variance plus the quadratic
+    form's (twice its squared Frobenius norm), the latter scaled by
+    QUADRATIC_TAIL.
+    """
+    frequency = _band(f_lo, f_hi, points)
+    circuit = Filter(terms, frequency)
+    _check_network(network, circuit)
+    sigma = sigma_vector(circuit.keys, sigmas)
+    derivative, outputs = circuit.sensitivities()
+    wanted = np.abs(outputs[:, :, 0])
+
+    linear = (np.abs(derivative) * sigma) ** 2
+    weight = derivative[:, :, network.index] / (1.0 + network.x)
+    product = network.balance @ network.balance.T
+    mean = -np.einsum("fop,p->fo", weight, np.diag(product))
+    square = product ** 2
+    quadratic = 2.0 * np.einsum("fop,pq,foq->fo", weight, square, np.conj(weight)).real
+    image = np.abs(outputs[:, :, 1] + mean)
+    rms = np.sqrt(linear.sum(axis=2) + QUADRATIC_TAIL * quadratic)
+    with np.errstate(divide="ignore"):
+        figure = 20.0 * np.log10(wanted / (image + SIGMAS * rms))
+        plain = 20.0 * np.log10(wanted / (image + SIGMAS * np.sqrt(linear.sum(axis=2) + quadratic)))
+        nominal_db = 20.0 * np.log10(wanted / np.abs(outputs[:, :, 1]))
+    point, path = np.unravel_index(int(np.argmin(figure)), figure.shape)
+
+    # every pair term of the quadratic form goes to the element that moves,
+    # and its cross terms between groups of sources split evenly
+    here = weight[point, path]
+    by_pair = 2.0 * QUADRATIC_TAIL * (here * (square @ np.conj(here))).real
+    share = np.zeros(len(circuit.terms))
+    for index, (k, _, _) in enumerate(circuit.keys):
+        share[k - 1] += linear[point, path, index]
+    for position, (k, _, _) in enumerate(network.keys):
+        share[k - 1] += by_pair[position]
+    causes = {"first order": linear[point, path].sum()}
+    for name, columns in network.groups().items():
+        part = network.balance[:, columns] @ network.balance[:, columns].T
+        causes[name] = 2.0 * QUADRATIC_TAIL * (here @ ((part * product) @ np.conj(here))).real
+    sources = np.zeros(len(circuit.terms))
+    owner = [k for k, _, _ in network.keys] * 2 + [k for k in range(1, len(circuit.terms) + 1) for _ in PATHS]
+    for column in range(network.sources):
+        part = np.outer(network.balance[:, column], network.balance[:, column])
+        sources[owner[column] - 1] += 2.0 * (here @ ((part * product) @ np.conj(here))).real
+    total = share.sum()
+    path_total = sources.sum()
+
+    spread = np.sqrt((network.voltage ** 2).sum(axis=1))
+    return OffsetResult(
+        irr_db=float(figure[point, path]), rms_db=float(plain.min()), frequency=float(frequency[point]),
+        output=PATHS[path],
+        nominal_db=float(nominal_db.min()), share=tuple(share / total),
+        cause_share={name: float(value / total) for name, value in causes.items()},
+        source_share=tuple(sources / path_total) if path_total > 0.0 else tuple(sources),
+        z_sigma={(k, p): float(spread[_index(k, p)]) for k in range(1, len(circuit.terms) + 1) for p in PATHS},
+        drop={key: float(value / (1.0 + x)) for key, value, x in
+              zip(network.keys, np.diag(product), network.x)})
+
+
+def offset_state(network, offsets):
+    """Differential DC of every state and G(u) / G(0) of every pair element
+    for input offsets {(k, path, kind): volts}, each referred to the state
+    that the pair reads. A source in series with a P base is +V, except in
+    the Q path's cross pair, whose bases read the I nodes crossed."""
+    if network.area <= 0.0:
+        raise MismatchError("the network has no npn area spread to carry an offset")
+    sources = np.zeros(network.sources)
+    for key, value in offsets.items():
+        if key not in network.keys:
+            raise MismatchError(f"no pair element {key!r} in this filter")
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+            raise MismatchError(f"offset of {key} = {value!r} is not a number")
+        position = network.keys.index(key)
+        sources[position] = value / (network.vt[position] * network.area)
+    drive = 2.0 * (1.0 + network.x) * (network.balance @ sources)
+    ratio = g_ratio(split_of(drive, network.x), network.x)
+    return network.voltage @ sources, dict(zip(network.keys, ratio))
+
+
+def _draw_sources(network, rng, count):
+    """Standard sources of count samples, the area ratios from the kit's own draw."""
+    pairs = len(network.keys)
+    spread = network.area / math.sqrt(2.0)
+    areas = np.maximum(1.0 + spread * rng.standard_normal((count, 2, pairs)), 1e-3)
+    ratio = np.log(areas[:, 0] / areas[:, 1]) / network.area if network.area > 0.0 \
+        else np.zeros((count, pairs))
+    rest = rng.standard_normal((count, network.sources - pairs))
+    return np.concatenate([ratio, rest], axis=1)
+
+
+def z_voltages(network, seed, count):
+    """Differential DC of every state (samples, states) for count draws."""
+    _check_draw(seed, count)
+    return _draw_sources(network, np.random.default_rng(seed), count) @ network.voltage.T
+
+
+def _check_draw(seed, count):
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise MismatchError(f"count {count!r} is not a whole number of 1 or more")
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+        raise MismatchError(f"seed {seed!r} is not a whole number of 0 or more")
+
+
+def sample_offsets(terms, sigmas, network, seed, count, f_lo=None, f_hi=None, points=BAND_POINTS):
+    """Worst-in-band IRR of count draws with the offset path, each pair at
+    its exact large-signal G."""
+    _check_draw(seed, count)
+    if f_lo is None or f_hi is None:
+        try:
+            figures = model.figures(terms)
+        except model.ModelError as error:
+            raise MismatchError(str(error)) from None
+        f_lo = figures.f_lo if f_lo is None else f_lo
+        f_hi = figures.f_hi if f_hi is None else f_hi
+    circuit = Filter(terms, _band(f_lo, f_hi, points))
+    _check_network(network, circuit)
+    sigma = sigma_vector(circuit.keys, sigmas)
+    rng = np.random.default_rng(seed)
+    draws = rng.standard_normal((count, len(circuit.keys))) * sigma
+    linear = _draw_sources(network, rng, count) @ network.balance.T
+    drive = 2.0 * (1.0 + network.x) * linear
+    ratio = g_ratio(split_of(drive, network.x), network.x)
+    draws[:, network.index] = (1.0 + draws[:, network.index]) * ratio - 1.0
+    draws = np.maximum(draws, -0.999)
+    _, _, outputs = circuit.solve(draws)
+    irr = measure.irr_db(outputs[:, :, 0, 0], outputs[:, :, 1, 0], outputs[:, :, 0, 1], outputs[:, :, 1, 1])
+    return irr.min(axis=1)
+
+
+# ----------------------------------------------------------------------------
+# A block with its offset path
+# ----------------------------------------------------------------------------
+
+def load_sigmas(block, evaluation, tables=None, kit=None, input_dc=0.0, vz=model.Z_VOLTAGE):
+    """{k: (current, relative sigma)} of one PMOS load of every section, at
+    the collectors on its Z node and, in section 1, the input pins' DC sink.
+    evaluation is an Evaluation or a model.Point of the block's pin currents."""
+    if tables is None:
+        from . import tables
+    kit = kit or coefficients()
+    if isinstance(input_dc, bool) or not isinstance(input_dc, (int, float)) or not input_dc >= 0.0:
+        raise MismatchError(f"input DC {input_dc!r} is not a number of at least 0")
+    if not isinstance(evaluation, (Evaluation, model.Point)):
+        raise MismatchError(f"loads are placed at an Evaluation or a Point, not {type(evaluation).__name__}")
+    corner = evaluation.corner.name if isinstance(evaluation, model.Point) else evaluation.corner
+    result = {}
+    try:
+        vdd = tables.read_corners()[corner].vdd
+        for k, sizes in enumerate(block.sections, start=1):
+            roles = model.section_model(sizes.place).collectors
+            current = sum(model.tail_current(sizes, role, evaluation.iba, evaluation.ibb, block.bias)
+                          for role in roles) + (input_dc if k == 1 else 0.0)
+            values = model.finger_values(tables, corner, "pmos", sizes.load_w, sizes.load_l,
+                                         sizes.load_ng, vdd - vz, current)
+            result[k] = (current, tail_sigma(sizes.load_w, sizes.load_l, values["gm"] / values["id"],
+                                             "pmos", kit))
+    except (tables.TablesError, model.ModelError, KeyError) as error:
+        raise MismatchError(f"{block.name} loads at {corner}: {error}") from None
+    return result
+
+
+@dataclass(frozen=True)
+class OffsetEvaluation:
+    evaluation: Evaluation
+    loads:      dict        # k: (current, relative sigma) of one load
+    network:    DcNetwork
+    sigmas:     dict        # first-order sigmas, the DC split left to the network
+    result:     OffsetResult
+
+
+def evaluate_offsets(block, corner="typ", fc=50e6, tables=None, kit=None, points=BAND_POINTS,
+                     evaluation=None, input_dc=0.0):
+    """The 3 sigma IRR of a block with its offset path, on top of evaluate's
+    Evaluation (made here unless given)."""
+    kit = kit or coefficients()
+    if tables is None:
+        from . import tables
+    tables = tables if isinstance(tables, _Remembered) else _Remembered(tables)
+    evaluation = evaluation or evaluate(block, corner, fc, tables, kit, points)
+    loads = load_sigmas(block, evaluation, tables, kit, input_dc)
+    network = dc_network(evaluation.terms, evaluation.pairs, loads, kit)
+    sigmas = element_sigmas(block.sections, evaluation.pairs, evaluation.nodes, split=False)
+    result = irr_offsets(evaluation.terms, sigmas, network, evaluation.figures.f_lo,
+                         evaluation.figures.f_hi, points)
+    return OffsetEvaluation(evaluation=evaluation, loads=loads, network=network, sigmas=sigmas,
+                            result=result)
+
+
+def offset_report(offsets):
+    """Lines of a plain-text report of an OffsetEvaluation."""
+    r = offsets.result
+    lines = [f"{'section':<8} {'load I (uA)':>12} {'load %':>7} {'Z DC I (mV)':>12} {'Z DC Q (mV)':>12}"]
+    for k, (current, sigma) in offsets.loads.items():
+        lines.append(f"{k:<8} {current * 1e6:12.3f} {100 * sigma:7.3f} {1e3 * r.z_sigma[(k, 'I')]:12.3f} "
+                     f"{1e3 * r.z_sigma[(k, 'Q')]:12.3f}")
+    lines += ["",
+              f"IRR over the passband with offsets, 3 sigma  {r.irr_db:7.2f} dB at "
+              f"{r.frequency / 1e6:.3f} MHz on {r.output}",
+              f"the same, quadratic rms unscaled           {r.rms_db:7.2f} dB",
+              "variance share by section                  "
+              + "  ".join(f"{k}: {100 * value:5.1f} %" for k, value in enumerate(r.share, start=1)),
+              "variance share by cause                    "
+              + "  ".join(f"{name}: {100 * value:5.1f} %" for name, value in r.cause_share.items()),
+              "offset path by section of its source       "
+              + "  ".join(f"{k}: {100 * value:5.1f} %" for k, value in enumerate(r.source_share, start=1))]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bidpoly.mismatch",
                                      description="3 sigma image rejection of the draft lf4 block")
@@ -734,13 +1134,16 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     from . import lf4
     try:
-        evaluation = evaluate(lf4.draft(), arguments.corner, arguments.fc)
-        print("\n".join(report(evaluation)))
+        block = lf4.draft()
+        evaluation = evaluate(block, arguments.corner, arguments.fc)
+        offsets = evaluate_offsets(block, evaluation=evaluation)
+        print("\n".join(report(evaluation) + [""] + offset_report(offsets)))
+        band = (evaluation.figures.f_lo, evaluation.figures.f_hi)
         for seed in arguments.seed or ():
-            worst = sample(evaluation.terms, evaluation.sigmas, seed, 40,
-                           evaluation.figures.f_lo, evaluation.figures.f_hi)
-            print(f"40 samples of seed {seed}: worst IRR {worst.min():.2f} dB, "
-                  f"median {np.median(worst):.2f} dB")
+            worst = sample(evaluation.terms, evaluation.sigmas, seed, 40, *band)
+            shifted = sample_offsets(evaluation.terms, offsets.sigmas, offsets.network, seed, 40, *band)
+            print(f"40 samples of seed {seed}: worst IRR {worst.min():.2f} dB, median {np.median(worst):.2f} dB; "
+                  f"with offsets {shifted.min():.2f} dB, median {np.median(shifted):.2f} dB")
     except (MismatchError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -46,9 +46,20 @@ VCE_MAX        = 1.5
 VBC_MAX        = 0.3
 IRR_3SIGMA_MIN = 30.0
 LEAK_MIN       = 40.0
-PM_MIN         = 45.0
+Z_ERROR_MAX    = 0.045
+
+# Against the loop-gain benches of the section variants the loop model read
+# the phase margin up to 0.9 deg high and the gain margin 0.2 to 0.9 dB low
+# (tests/test_cm_model.py), so the phase margin row is held with 1 deg more
+# and the gain margin row as it stands. The error bound keeps 5 mV of the
+# 50 mV row for the model's spread against the op bench. The section
+# variants lost up to 12.8 deg and 4.3 dB from the schematic to the
+# extracted layout, which the lf4 layout has to answer (signoff/pending).
+PM_MIN         = 45.0 + 1.0
 GM_MIN         = 10.0
-Z_ERROR_MAX    = 0.050
+
+# crossings of the common-mode loop tried per section, least first
+UNITIES        = (30e6, 35e6, 40e6, 45e6, 50e6, 60e6)
 
 # candidate grid of the lf4 request
 GRID = {
@@ -402,6 +413,7 @@ class Trims:
     coupling:   float
     parasitics: tuple
     scale:      float       # common scale of the pin currents for fc at typ
+    unity:      tuple       # crossing of each section's common-mode loop
 
 
 def trims(request, candidate):
@@ -424,7 +436,27 @@ def trims(request, candidate):
         coupling *= request["bw"] / tuned.figures.bw
     block = design(request, base, tuple(ka), coupling, tuple(parasitics))
     tuned = tune(block, "typ", request["fc"])
-    return Trims(tuple(ka), coupling, tuple(parasitics), tuned.scale)
+    unity = crossings(request, base, block, tuple(ka), coupling, tuple(parasitics), tuned)
+    return Trims(tuple(ka), coupling, tuple(parasitics), tuned.scale, unity)
+
+
+def crossings(request, candidate, block, ka, coupling, parasitics, tuned):
+    """The least crossing of each section's loop whose Z common-mode error at
+    the slow corner, where it is largest, stays within Z_ERROR_MAX; the
+    highest tried where none does."""
+    from . import cm_model
+
+    pins = replace(PIN_RANGE, iba_nom=tuned.iba, ibb_nom=tuned.ibb)
+    chosen = []
+    for k in range(block.order):
+        for unity in UNITIES:
+            trial = design(request, candidate, ka, coupling, parasitics,
+                           unity=tuple(chosen) + (unity,) * (block.order - k))
+            found = cm_model.margins(trial.sections[k], "slow", trial.bias, pins)
+            if abs(found.error_v) <= Z_ERROR_MAX:
+                break
+        chosen.append(unity)
+    return tuple(chosen)
 
 
 _TRIMS = {}
@@ -442,7 +474,7 @@ def sized(request, candidate):
     found = _TRIMS[key]
     if isinstance(found, Exception):
         raise found
-    block = design(request, candidate, found.ka, found.coupling, found.parasitics)
+    block = design(request, candidate, found.ka, found.coupling, found.parasitics, found.unity)
     iba, ibb = block.iba_nom * found.scale, block.ibb_nom * found.scale
     vz = z_common_mode(block, "typ", iba, ibb)
     return replace(block, iba_nom=iba, ibb_nom=ibb, vz=tuple(round(value, 3) for value in vz))
@@ -512,6 +544,7 @@ class Check:
     bound:  float
     sense:  str                 # "min": value must reach bound; "max": stay under it
     unit:   str = ""
+    trimmed: bool = False       # met by a trim of the candidate, so never binding
 
     @property
     def met(self):
@@ -547,7 +580,7 @@ class Evaluation:
     def binding(self):
         if self.refused:
             return None
-        return min(self.checks, key=lambda check: check.slack)
+        return min((check for check in self.checks if not check.trimmed), key=lambda check: check.slack)
 
     def failed(self):
         if self.refused:
@@ -615,7 +648,8 @@ def evaluate(request, candidate, block=None, stop=True):
             tuned = tune(block, corner, request["fc"])
             result.figures[f"fc50_{corner}"] = tuned
             if not add(Check("bw50", corner, tuned.figures.bw / 1e6,
-                             (BW_MIN if corner != "typ" else 0.99 * request["bw"]) / 1e6, "min", "MHz"),
+                             (BW_MIN if corner != "typ" else 0.99 * request["bw"]) / 1e6, "min", "MHz",
+                             trimmed=corner == "typ"),
                        Check("irr50", corner, irr_band(tuned.terms, tuned.figures), 35.0, "min", "dB"),
                        Check("idd50", corner, supply_current(block, tuned.iba, tuned.ibb) * 1e3,
                              IDD_MAX * 1e3, "max", "mA")):
@@ -640,7 +674,8 @@ def evaluate(request, candidate, block=None, stop=True):
         if not add(*mismatch_checks(request, block, result.figures["fc50_typ"])):
             return result
         add(*loop_checks(block))
-    except (SizeError, model.ModelError) as error:
+    except (SizeError, model.ModelError, ValueError) as error:
+        # MismatchError and the loop model's errors are ValueErrors too
         result.refused = str(error)
     return result
 
@@ -662,14 +697,32 @@ def mismatch_checks(request, block, tuned):
         for role, value in mismatch.section_sigmas(sizes, point, kit=kit, bias=block.bias).items():
             pairs[(k, role)] = value
         nodes[k] = mismatch.node_sigma(sizes, kit, total=terms.c, corner=corner)
-    sigmas = mismatch.element_sigmas(block.sections, pairs, nodes)
-    result = mismatch.irr_3sigma(tuned.terms, sigmas, tuned.figures.f_lo, tuned.figures.f_hi)
-    return [Check("irr_3sigma", "typ", result.irr_db, IRR_3SIGMA_MIN, "min", "dB"),
-            Check("leak_3sigma", "typ", result.worst_db, LEAK_MIN, "min", "dB")]
+    # the leak of one element counts each pair's own split; the IRR takes the
+    # npn offsets through the filter's DC instead, which nulls the cross pairs'
+    single = mismatch.irr_3sigma(tuned.terms, mismatch.element_sigmas(block.sections, pairs, nodes),
+                                 tuned.figures.f_lo, tuned.figures.f_hi)
+    loads = mismatch.load_sigmas(block, tuned.points[0], kit=kit)
+    network = mismatch.dc_network(tuned.terms, pairs, loads, kit)
+    whole = mismatch.irr_offsets(tuned.terms, mismatch.element_sigmas(block.sections, pairs, nodes, split=False),
+                                 network, tuned.figures.f_lo, tuned.figures.f_hi)
+    return [Check("irr_3sigma", "typ", whole.irr_db, IRR_3SIGMA_MIN, "min", "dB"),
+            Check("leak_3sigma", "typ", single.worst_db, LEAK_MIN, "min", "dB")]
 
 
 def loop_checks(block):
-    return []
+    """Least phase and gain margin and largest Z error of every section's
+    common-mode loop over the points of the loop-gain bench, per corner."""
+    from . import cm_model
+
+    pins = replace(PIN_RANGE, iba_nom=block.iba_nom, ibb_nom=block.ibb_nom)
+    checks = []
+    for corner in CORNERS:
+        found = [cm_model.margins(sizes, corner, block.bias, pins) for sizes in block.sections]
+        checks += [Check("cm_phase_margin", corner, min(item.phase_deg for item in found), PM_MIN, "min", "deg"),
+                   Check("cm_gain_margin", corner, min(item.gain_db for item in found), GM_MIN, "min", "dB"),
+                   Check("z_cm_error", corner, max(abs(item.error_v) for item in found) * 1e3,
+                         Z_ERROR_MAX * 1e3, "max", "mV")]
+    return checks
 
 
 # ----------------------------------------------------------------------------
@@ -800,14 +853,15 @@ def predictions(evaluation):
                "iba_ua": tuned.iba * 1e6, "ibb_ua": tuned.ibb * 1e6,
                "fc_low_mhz": ends["low"][0].fc / 1e6, "fc_high_mhz": ends["high"][0].fc / 1e6,
                "irr_ends_db": min(ends["low"][1], ends["high"][1])}
+        names = {"cm_phase_margin": "pm_deg", "cm_gain_margin": "gm_db", "z_cm_error": "z_cm_error_mv"}
         for check in evaluation.checks:
-            if check.corner == corner and check.name in ("pm_deg", "gm_db", "z_cm_error"):
-                row[check.name] = check.value
+            if check.corner == corner and check.name in names:
+                row[names[check.name]] = check.value
         tables[f"predicted_{corner}"] = row
     return tables
 
 
-def report(request, winner, runner_up, nearest, count, total, stages):
+def report(request, winner, runner_up, nearest, count, total):
     """Markdown text of the sizing report."""
     area = winner.area
     lines = [f"<!-- Generated by {GENERATOR} (bidpoly size). Do not edit. -->",
@@ -816,9 +870,7 @@ def report(request, winner, runner_up, nearest, count, total, stages):
              f"bw {request['bw'] / 1e6:g} MHz, prototype image rejection at the lower band edge "
              f"{request['irr_edge']:.1f} dB (at least {request['irr_db']:g} dB), least area.", "",
              f"{count} of {total} candidates were evaluated in order of area.", "",
-             "| Stage | Seconds |", "|---|---|"]
-    lines += [f"| {name} | {seconds:.1f} |" for name, seconds in stages]
-    lines += ["", "## Winner", "", winner.candidate.label(), "",
+             "## Winner", "", winner.candidate.label(), "",
               f"Nominal IBA {winner.block.iba_nom * 1e6:.3f} uA and IBB {winner.block.ibb_nom * 1e6:.3f} uA "
               f"put the model's fc at {request['fc'] / 1e6:g} MHz at typ.", "",
               "The block area is the widest section times the stacked heights, with the bias cell and "
@@ -850,6 +902,15 @@ def report(request, winner, runner_up, nearest, count, total, stages):
             lines.append(f"| {sizes.name} | {typ.array(sizes) * 1e15:.0f} fF | {sizes.cap_units} x "
                          f"{sizes.cap_side * 1e6:.3f} um | {role} | {pair.tail_w * 1e6:.2f} / "
                          f"{pair.tail_l * 1e6:.2f} um, {pair.tail_ng} | {typ.resistance(pair) / 1e3:.2f} kOhm |")
+    lines += ["", "Each section's error pair is sized for the crossing below, taken on the MIM alone at IBA 10 uA and "
+              "IBB 22 uA (section.compensate); the loop model's margins are in the constraints above.",
+              "", "| Section | Sized crossing | Error pair W/L, fingers | Loads W/L, fingers | Input DC fed forward |",
+              "|---|---|---|---|---|"]
+    for sizes in winner.block.sections:
+        lines.append(f"| {sizes.name} | {section.loop_unity(sizes, winner.block.bias) / 1e6:.1f} MHz | "
+                     f"{sizes.cm_pair_w * 1e6:.2f} / {sizes.cm_pair_l * 1e6:.2f} um, {sizes.cm_pair_ng} | "
+                     f"{sizes.load_w * 1e6:.2f} / {sizes.load_l * 1e6:.2f} um, {sizes.load_ng} | "
+                     f"{sizes.dc_mid * 1e6:g} uA |")
     return "\n".join(lines) + "\n"
 
 
@@ -958,12 +1019,12 @@ def write(request, winner, text):
 
     out = request["out"]
     out.mkdir(parents=True, exist_ok=True)
+    (out / record.FILE_NAME).unlink(missing_ok=True)
     tables = {"request": {"order": request["order"], "proto": request["proto"], "fc_hz": request["fc"],
                           "bw_hz": request["bw"], "irr_db": request["irr_db"], "minimise": "area"},
               "candidate": {"c0_f": winner.candidate.c0, "degeneration_b": winner.candidate.degeneration_b,
                             "ibb_nom_a": winner.candidate.ibb_nom, "matching": list(winner.candidate.matching)}}
     tables.update(predictions(winner))
-    record.write(winner.block, out / record.FILE_NAME, tables)
     mapping = synth.map_filter(request["g"], request["fc"], request["bw"], winner.candidate.c0)
     (out / "synthesis.toml").write_text(synth.synthesis_toml(
         {"order": request["order"], "proto": request["proto"], "ripple_db": request["ripple_db"],
@@ -971,6 +1032,8 @@ def write(request, winner, text):
         request["g"], mapping, request["irr_edge"]))
     views.write_block(out, winner.block)
     benches.render_lf4(out / "benches", winner.block)
+    # the sizes record last, so that a folder whose views failed reads as unsized
+    record.write(winner.block, out / record.FILE_NAME, tables)
     (out / "report.md").write_text(text)
     return out
 
@@ -981,7 +1044,7 @@ def size_main(argv=None):
         request = size_request(argv)
         check_reach(request)
         winner, runner_up, nearest, count, total, stages = run(request)
-        text = report(request, winner, runner_up, nearest, count, total, stages)
+        text = report(request, winner, runner_up, nearest, count, total)
     except (RequestError, model.ModelError) as error:
         print(f"bidpoly size: {error}", file=sys.stderr)
         return 2

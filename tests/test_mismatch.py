@@ -496,3 +496,352 @@ def test_draft_lf4_at_50_mhz():
     assert result.worst[0] == 1
     assert result.irr_db < result.nominal_db
     assert len(evaluation.pairs) == 13
+
+
+# ----------------------------------------------------------------------------
+# Large-signal G of one pair
+# ----------------------------------------------------------------------------
+
+def test_g_ratio_by_hand():
+    # x = 0.5, u = 0.1: 1.5 x 0.99 / (1 + 0.5 x 0.99)
+    assert mismatch.g_ratio(0.1, 0.5) == pytest.approx(1.485 / 1.495, rel=1e-9)
+    # ln(1.1 / 0.9) + 2 x 0.5 x 0.1
+    assert mismatch.split_of(math.log(1.1 / 0.9) + 0.1, 0.5) == pytest.approx(0.1, rel=1e-9)
+    split, ratio = mismatch.pair_dc(2e-3, 0.36, 0.0259)
+    assert split == pytest.approx(2e-3 / 0.0259 / 2.72, rel=1e-3)
+    assert 1.0 - ratio == pytest.approx(split ** 2 / 1.36, rel=1e-2)
+
+
+# Ideal tails, so that the pair alone sets the split; bases 1.6 V +- v / 2.
+
+DC_STEPS = (0.0, 0.02, 0.04, 0.06)
+
+
+def pair_dc_deck(current):
+    p = MC_PAIR
+    lines = ["* split-tail pair at a differential input DC",
+             f".lib {MODELS}/cornerRES.lib res_typ",
+             f".lib {MODELS}/cornerHBT.lib hbt_typ",
+             ".temp 27",
+             "vb1   b1  0   dc 1.6 ac 0.5",
+             "vb2   b2  0   dc 1.6 ac 0.5 180",
+             "vc1   c1  0   1.6",
+             "vc2   c2  0   1.6",
+             "XQ1   c1  b1  e1  0   npn13G2 Nx=1",
+             "XQ2   c2  b2  e2  0   npn13G2 Nx=1",
+             f"XR1   e1  m   0   rppd w={p.re_w!r} l={p.re_l!r}",
+             f"XR2   e2  m   0   rppd w={p.re_w!r} l={p.re_l!r}",
+             f"it1   e1  0   {current!r}",
+             f"it2   e2  0   {current!r}",
+             ".control",
+             "set num_threads = 1"]
+    for step, volts in enumerate(DC_STEPS):
+        lines += [f"alter vb1 dc = {1.6 + volts / 2:.6f}",
+                  f"alter vb2 dc = {1.6 - volts / 2:.6f}",
+                  "op",
+                  f"let split{step} = (i(vc1) - i(vc2)) / (i(vc1) + i(vc2))",
+                  f"print split{step}",
+                  "ac lin 1 1e6 1e6",
+                  f"let g{step} = mag(i(vc1) - i(vc2))",
+                  f"print g{step}"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+@pytest.fixture(scope="module")
+def pair_sweep():
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    folder = RUNS / "pair_dc"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / ".spiceinit", folder)
+    (folder / "pair.sp").write_text(pair_dc_deck(MC_CURRENT))
+    result = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=60, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(log)
+    values = {name: float(value) for name, value in re.findall(r"^((?:split|g)\d) = (\S+)", log, re.MULTILINE)}
+    if result.returncode != 0 or len(values) != 2 * len(DC_STEPS):
+        raise RuntimeError(f"{folder}: ngspice returned {result.returncode} with {sorted(values)}")
+    return values
+
+
+def pair_constants():
+    from bidpoly import tables
+    gm = tables.npn("typ", MC_CURRENT, 0.8, 1)["gm"]
+    return model.kit_corner("typ").resistance(MC_PAIR) * gm / 2.0, MC_CURRENT / gm
+
+
+@pytest.mark.parametrize("step", [1, 2, 3])
+def test_pair_dc_against_ngspice(pair_sweep, step):
+    x, vt = pair_constants()
+    split, ratio = mismatch.pair_dc(DC_STEPS[step], x, vt)
+    measured_split = pair_sweep[f"split{step}"]
+    measured_drop = 1.0 - pair_sweep[f"g{step}"] / pair_sweep["g0"]
+    assert split == pytest.approx(measured_split, rel=0.05)
+    assert 1.0 - ratio == pytest.approx(measured_drop, rel=0.05)
+    # twice the drop, or the drop of an undegenerated pair, must miss
+    assert abs(2.0 * (1.0 - ratio) - measured_drop) > 0.15 * measured_drop
+    assert abs(split ** 2 - measured_drop) > 0.15 * measured_drop
+
+
+@pytest.mark.parametrize("call", [
+    lambda: mismatch.pair_dc(math.nan, 0.36, 0.0259),
+    lambda: mismatch.pair_dc(0.01, -0.36, 0.0259),
+    lambda: mismatch.pair_dc(0.01, 0.36, 0.0),
+])
+def test_garbled_pair_dc_is_refused(call):
+    with pytest.raises(MismatchError) as error:
+        call()
+    assert one_line(error)
+
+
+# ----------------------------------------------------------------------------
+# Offset path on synthetic terms
+# ----------------------------------------------------------------------------
+
+def fake_pairs(terms, tail=0.005, x=0.36):
+    pairs = {}
+    for k, t in enumerate(terms, start=1):
+        for kind in mismatch.PAIR_KINDS:
+            g = mismatch.nominal(terms, (k, "I", kind))
+            current = g * 0.0259 * (1.0 + x)
+            pairs[(k, kind)] = mismatch.PairSigma(current=current, gm_over_id=5.6, tail=tail, re=0.003,
+                                                  x=x, g=0.004, split=0.05)
+    return pairs
+
+
+def fake_loads(first=1e-5, rest=1e-5, sigma=0.01):
+    return {k: (first if k == 1 else rest, sigma) for k in range(1, 5)}
+
+
+def kit_with(area):
+    return replace(mismatch.coefficients(), npn_area=area)
+
+
+def test_offset_path_left_out_is_sample():
+    terms = lossy_terms()
+    network = mismatch.dc_network(terms, fake_pairs(terms, tail=0.0), fake_loads(sigma=0.0), kit_with(0.0))
+    assert np.allclose(network.voltage, 0.0)
+    plain = mismatch.sample(terms, 0.004, 5, 20, *BAND)
+    assert np.allclose(mismatch.sample_offsets(terms, 0.004, network, 5, 20, *BAND), plain)
+    assert mismatch.irr_offsets(terms, 0.004, network, *BAND).irr_db == \
+        pytest.approx(mismatch.irr_3sigma(terms, 0.004, *BAND).irr_db, abs=1e-9)
+
+
+def test_cross_pair_offset_is_held_by_its_own_loop():
+    # the cross pairs' DC loop drives the input of the pair with the offset back to its null
+    terms = lossy_terms()
+    network = mismatch.dc_network(terms, fake_pairs(terms), fake_loads(), mismatch.coefficients())
+    key = (1, "I", "cross")
+    voltage, ratio = mismatch.offset_state(network, {key: 0.01})
+    assert abs(voltage[1]) > 0.5 * 0.01
+    assert abs(voltage[1] + 0.01) < 0.5 * 0.01
+    assert ratio[key] > ratio[(1, "Q", "loss")]
+
+
+def test_three_sigma_with_offsets_lies_below_samples():
+    terms = lossy_terms()
+    network = mismatch.dc_network(terms, fake_pairs(terms), fake_loads(), mismatch.coefficients())
+    bound = mismatch.irr_offsets(terms, 0.003, network, *BAND).irr_db
+    worst = mismatch.sample_offsets(terms, 0.003, network, 11, 400, *BAND)
+    assert np.median(worst) > bound + 3.0
+    assert np.mean(worst < bound) < 0.02
+    assert bound < mismatch.irr_3sigma(terms, 0.003, *BAND).irr_db
+
+
+@pytest.mark.parametrize("larger", [1, 2])
+def test_source_share_follows_the_loads(larger):
+    terms = lossy_terms()
+    loads = {k: (4e-5 if k == larger else 1e-6, 0.02) for k in range(1, 5)}
+    network = mismatch.dc_network(terms, fake_pairs(terms, tail=0.0), loads, kit_with(0.0))
+    result = mismatch.irr_offsets(terms, 1e-5, network, *BAND)
+    smaller = 3 - larger
+    assert result.source_share[larger - 1] > result.source_share[smaller - 1]
+    assert result.cause_share["loads"] > 0.9
+    assert sum(result.cause_share.values()) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("area, first", [(0.1, "npn area"), (0.001, "loads")])
+def test_cause_share_follows_the_sources(area, first):
+    terms = lossy_terms()
+    network = mismatch.dc_network(terms, fake_pairs(terms, tail=0.0), fake_loads(sigma=0.02), kit_with(area))
+    shares = mismatch.irr_offsets(terms, 1e-5, network, *BAND).cause_share
+    other = "loads" if first == "npn area" else "npn area"
+    assert shares[first] > shares[other]
+
+
+def test_offset_evaluation_is_fast():
+    from bidpoly import tables
+    kit = mismatch.coefficients()
+    block = lf4.draft()
+    evaluation = mismatch.evaluate(block, tables=tables, kit=kit)
+    start = time.perf_counter()
+    for _ in range(5):
+        mismatch.evaluate_offsets(block, tables=tables, kit=kit, evaluation=evaluation)
+    assert (time.perf_counter() - start) / 5 < 0.15
+    start = time.perf_counter()
+    for _ in range(3):
+        mismatch.evaluate_offsets(block, tables=tables, kit=kit)
+    assert (time.perf_counter() - start) / 3 < 0.5
+
+
+@pytest.mark.parametrize("call", [
+    lambda terms, network: mismatch.offset_state(network, {(1, "I", "kb"): 0.01}),
+    lambda terms, network: mismatch.offset_state(network, {(1, "I", "cross"): math.inf}),
+    lambda terms, network: mismatch.irr_offsets(terms[:3], 0.01, network, *BAND),
+    lambda terms, network: mismatch.sample_offsets(terms, 0.01, network, 7, 0, *BAND),
+    lambda terms, network: mismatch.sample_offsets(terms, 0.01, network, -2, 40, *BAND),
+    lambda terms, network: mismatch.dc_network(terms, fake_pairs(terms), {1: (1e-5, 0.01)}),
+    lambda terms, network: mismatch.dc_network(terms, {}, fake_loads()),
+    lambda terms, network: mismatch.dc_network(terms, fake_pairs(terms), fake_loads(first=-1e-5)),
+    lambda terms, network: mismatch.load_sigmas(lf4.draft(), None, input_dc=-1e-6),
+    lambda terms, network: mismatch.load_sigmas(lf4.draft(), None),
+])
+def test_garbled_offset_request_is_refused(call):
+    terms = lossy_terms()
+    network = mismatch.dc_network(terms, fake_pairs(terms), fake_loads(), mismatch.coefficients())
+    with pytest.raises(MismatchError) as error:
+        call(terms, network)
+    assert one_line(error)
+
+
+# ----------------------------------------------------------------------------
+# Offset path against the draft lf4 in ngspice
+# ----------------------------------------------------------------------------
+# 10 mV in series with the P base of section 1's I cross pair, with the pin
+# currents that the fc50 bench finds for fc = 50 MHz at typ.
+
+OFFSET      = 0.010
+SCHEMATIC_IBA = 10.8143e-6
+SCHEMATIC_IBB = 22.464e-6
+
+
+def offset_deck(block, device, volts):
+    top = lf4.build(block)
+    cells = "\n".join(cell.spice() for cell in top.cells()) + "\n" + top.spice()
+    first, rest = cells.split(".ends", 1)
+    line = next(line for line in first.splitlines() if line.startswith(device + " "))
+    pins = line.split()
+    moved = " ".join(pins[:2] + ["BOFF"] + pins[3:]) + f"\nVOFF BOFF {pins[2]} {volts!r}"
+    cells = first.replace(line, moved) + ".ends" + rest
+    z = [f"i{path}" for path in "iq"] + [f"xdut.z{k}{path}" for k in range(2, 5) for path in "iq"]
+    lines = ["* draft lf4 with an offset in one base",
+             f".lib {MODELS}/cornerMOShv.lib mos_tt",
+             f".lib {MODELS}/cornerRES.lib res_typ",
+             f".lib {MODELS}/cornerCAP.lib cap_typ",
+             f".lib {MODELS}/cornerHBT.lib hbt_typ",
+             ".temp 27",
+             cells,
+             "VDD   vdd   0  3.3",
+             "VBIAS vbias 0  3.3",
+             f"IBA   vbias iba  {SCHEMATIC_IBA!r}",
+             f"IBB   vbias ibb  {SCHEMATIC_IBB!r}",
+             "IREF  vbias iref 10u",
+             "VOIP  oip 0 1.6",
+             "VOIN  oin 0 1.6",
+             "VOQP  oqp 0 1.6",
+             "VOQN  oqn 0 1.6",
+             ".param qph=-90",
+             "IIP   iip 0 dc 0 ac 0.5 0",
+             "IIN   iin 0 dc 0 ac 0.5 180",
+             "IQP   iqp 0 dc 0 ac 0.5 {qph}",
+             "IQN   iqn 0 dc 0 ac 0.5 {qph+180}",
+             "XDUT  iip iin iqp iqn oip oin oqp oqn iba ibb iref vdd 0 lf4",
+             ".nodeset " + " ".join(f"v({net}{side})=1.6" for net in z for side in "pn"),
+             ".control",
+             "set num_threads = 1",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "option numdgt = 10",
+             "op"]
+    for index, net in enumerate(z):
+        lines += [f"let dz{index} = v({net}p) - v({net}n)", f"print dz{index}"]
+    for run, phase in (("a", -90), ("b", 90)):
+        lines += [f"alterparam qph = {phase}", "reset", "ac lin 600 1e6 150e6",
+                  "let yi = i(voip) - i(voin)", "let yq = i(voqp) - i(voqn)", f"wrdata ac_{run}.dat yi yq"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+@pytest.fixture(scope="module")
+def offset_run():
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    folder = RUNS / "lf4_offset"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / ".spiceinit", folder)
+    (folder / "offset.sp").write_text(offset_deck(lf4.draft(), "XQKBIP", OFFSET))
+    result = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=300, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(log)
+    values = dict(re.findall(r"^dz(\d) = (\S+)", log, re.MULTILINE))
+    if result.returncode != 0 or len(values) != 8:
+        raise RuntimeError(f"{folder}: ngspice returned {result.returncode} with {sorted(values)}")
+    pair = measure.read_pair(folder, "ac")
+    band = measure.passband(pair.frequency, measure.to_db(measure.positive_response(pair.yi_a, pair.yq_a)))
+    irr = measure.irr_db(pair.yi_a, pair.yq_a, pair.yi_b, pair.yq_b)
+    return (np.array([float(values[str(index)]) for index in range(8)]),
+            measure.irr_min_db(pair.frequency, irr, band.f_lo, band.f_hi))
+
+
+@pytest.fixture(scope="module")
+def draft_offsets():
+    return mismatch.evaluate_offsets(lf4.draft())
+
+
+def offset_irr(offsets, errors_by_key):
+    evaluation = offsets.evaluation
+    frequency = np.linspace(evaluation.figures.f_lo, evaluation.figures.f_hi, mismatch.BAND_POINTS)
+    _, ratio = mismatch.offset_state(offsets.network, errors_by_key)
+    return mismatch.irr_db(evaluation.terms, frequency, {key: value - 1.0 for key, value in ratio.items()}).min()
+
+
+def test_z_node_dc_against_ngspice(offset_run, draft_offsets):
+    measured, _ = offset_run
+    voltage, _ = mismatch.offset_state(draft_offsets.network, {(1, "I", "cross"): OFFSET})
+    large = np.abs(measured) > 1e-3
+    assert large.sum() == 3
+    np.testing.assert_allclose(voltage[large], measured[large], rtol=0.1)
+    assert np.all(np.abs(voltage[~large] - measured[~large]) < 0.2e-3)
+
+
+def test_offset_irr_against_ngspice(offset_run, draft_offsets):
+    _, measured = offset_run
+    key = (1, "I", "cross")
+    assert offset_irr(draft_offsets, {key: OFFSET}) == pytest.approx(measured, abs=AGREE_DB)
+    assert abs(offset_irr(draft_offsets, {key: 2.0 * OFFSET}) - measured) > AGREE_DB
+    assert abs(offset_irr(draft_offsets, {(2, "I", "cross"): OFFSET}) - measured) > AGREE_DB
+
+
+@pytest.mark.parametrize("larger, shown", [("I", "Q"), ("Q", "I")])
+def test_worst_output_follows_the_larger_error(larger, shown):
+    terms = lossy_terms()
+    network = mismatch.dc_network(terms, fake_pairs(terms), fake_loads(), mismatch.coefficients())
+    smaller = "Q" if larger == "I" else "I"
+    result = mismatch.irr_offsets(terms, {(1, larger, "cross"): 0.02, (1, smaller, "cross"): 0.001},
+                                  network, *BAND)
+    assert result.output == shown
+    assert result.irr_db < mismatch.irr_offsets(terms, 0.001, network, *BAND).irr_db - 3.0
+
+
+def test_draft_lf4_offset_path():
+    offsets = mismatch.evaluate_offsets(lf4.draft())
+    result = offsets.result
+    assert result.share[0] > 0.9
+    assert result.source_share[0] > result.source_share[1] > result.source_share[2]
+    assert result.cause_share["npn area"] > result.cause_share["loads"] > result.cause_share["tail split"]
+    assert result.irr_db < result.rms_db < result.nominal_db
+    assert all(0.003 < value < 0.006 for value in result.z_sigma.values())
+
+
+def test_loads_at_a_point_match_the_evaluation():
+    block = lf4.draft()
+    offsets = mismatch.evaluate_offsets(block)
+    evaluation = offsets.evaluation
+    point = model.from_tables(block.sections[0], evaluation.corner, evaluation.iba, evaluation.ibb,
+                              bias=block.bias)
+    assert mismatch.load_sigmas(block, point) == offsets.loads
+    # the input pins' DC sink adds to section 1's load alone
+    heavier = mismatch.load_sigmas(block, point, input_dc=5e-6)
+    assert heavier[1][0] == pytest.approx(offsets.loads[1][0] + 5e-6)
+    assert heavier[2] == offsets.loads[2]

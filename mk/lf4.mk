@@ -1,0 +1,32 @@
+# ============================================================================
+# lf4.mk  lf4 sized, its views renewed and signed off on the schematic
+# ============================================================================
+
+PYTHON ?= python3
+
+LF4_REQUEST := --order 4 --proto butterworth --fc 50MHz --bw 22MHz --irr 35dB --minimise area
+LF4_BUILD   := build/lf4
+LF4_VIEWS   := views/lf4
+LF4_BENCHES := benches/lf4
+
+.PHONY: lf4 lf4-size lf4-views lf4-compare
+
+lf4-size:
+	$(PYTHON) -m bidpoly size $(LF4_REQUEST) --out $(LF4_BUILD)
+
+# committed views renewed from the size command, after a change to the sizing
+lf4-views: lf4-size
+	rm -f $(LF4_VIEWS)/* $(LF4_BENCHES)/*.sp
+	mkdir -p $(LF4_VIEWS) $(LF4_BENCHES)
+	cp $(LF4_BUILD)/*.sch $(LF4_BUILD)/*.sym $(LF4_BUILD)/lf4.spice $(LF4_BUILD)/sizes.toml \
+	  $(LF4_BUILD)/synthesis.toml $(LF4_BUILD)/report.md $(LF4_VIEWS)/
+	cp $(LF4_BUILD)/benches/*.sp $(LF4_BENCHES)/
+
+# the committed views; signoff holds them equal to what lf4-size wrote
+lf4:
+	$(SIGNOFF) run signoff/lf4.toml
+
+# the sizing report's predictions beside the figures of the last lf4 run
+lf4-compare:
+	$(PYTHON) -m bidpoly.compare $(LF4_VIEWS)/sizes.toml build/signoff/lf4 doc/sizing_results.rst \
+	  $(if $(COMMIT),--commit "$(COMMIT)")

@@ -10,19 +10,27 @@ that passes the kit's DRC and LVS and is simulated after extraction.
 
 ## 1. Fresh machine
 
-The two commands below are run from the repository root. The first builds
-cs1 (schematic, netlist, testbenches and layout) and runs its sign-off. The
-second installs what the package and its tests import and runs the tests.
-Both run the package from the repository root.
+The two commands below are run from the repository root. The first installs
+the package with its `bidpoly` command, sizes lf4 for least area (writing
+build/lf4) and signs off the committed lf4 views, which signoff holds equal
+to what the size command wrote. The second installs what the package and its
+tests import and runs the tests.
 
-    make cs1
-    python3 -m pip install numpy sympy jinja2 klayout pytest && make test
+    python3 -m pip install -e . && bidpoly size --order 4 --proto butterworth --fc 50MHz --bw 22MHz --irr 35dB --minimise area && make lf4
+    python3 -m pip install numpy sympy jinja2 klayout pytest && python3 -m pip install -e . && make test
+
+The editable install builds the package with setuptools, the build backend
+that pyproject.toml names, which pip fetches for the build. `python3 -m
+bidpoly` is the same program as `bidpoly`. `make cs1` builds and signs off
+the first section, cs1.
 
 CI runs `bash .ci/run`, which installs what it uses, runs the tests, builds
-every view and layout from source, checks the primitive and section variant
-cells (DRC, LVS, common-mode loop margins after extraction, symmetry, area
-model, parasitic balance), runs the whole sign-off of cs1 with its planted
-faults and prints signoff/pending.
+every view and layout from source (the size command among them), checks the
+primitive and section variant cells (DRC, LVS, common-mode loop margins
+after extraction, symmetry, area model, parasitic balance), runs the whole
+sign-off of cs1 with its planted faults and of lf4 on its schematic, prints
+the sizing report's predictions beside the lf4 figures, and prints
+signoff/pending.
 
 ## 2. Tools
 
@@ -35,7 +43,7 @@ $PDK_ROOT. PDK must be ihp-sg13g2, which the Makefile sets.
 | ngspice 45 | testbenches and tests |
 | xschem 3.4 | schematic and the netlist that LVS compares |
 | KLayout 0.30 | layout generators (klayout.db with the kit's SG13_dev PCells) |
-| Python 3.11 | the bidpoly package (numpy, sympy, jinja2, klayout; pytest for the tests) |
+| Python 3.11 | the bidpoly package (numpy, sympy, jinja2, klayout; pytest for the tests; setuptools to install it) |
 
 signoff is the project's sign-off. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
@@ -48,12 +56,12 @@ The folders below hold the project.
 
 | Folder | Contents |
 |---|---|
-| bidpoly/ | the Python package: leapfrog synthesis and mapping (`python3 -m bidpoly size`), device tables (`make tables`) and the non-ideal model, sizes record and circuit with its loop compensation, schematic, bench and datasheet writers, IRR, balance, loop-gain and settling measurement |
+| bidpoly/ | the Python package: leapfrog synthesis and mapping, device tables (`make tables`) and the non-ideal model, least-area sizing (`bidpoly size`), mismatch and loop models, sizes record and circuit with its loop compensation, schematic, bench and datasheet writers, IRR, balance, loop-gain and settling measurement |
 | bidpoly/layout/ | layout primitives, the section generator, its area model and the symmetry check |
 | bidpoly/templates/ | Jinja2 testbench templates |
-| views/cs1/ | committed schematic and netlist of cs1 (generated) |
+| views/cs1/, views/lf4/ | committed schematics and netlists of cs1 and lf4, lf4's sizes record and sizing report (generated) |
 | views/prims/, views/sections/ | netlists of the primitive and section variant test cells (generated) |
-| benches/cs1/, benches/sections/ | committed testbenches of cs1 and of the section variant cells (generated) |
+| benches/cs1/, benches/lf4/, benches/sections/ | committed testbenches of cs1, lf4 and the section variant cells (generated); bench_*.py time the generators |
 | mk/ | make rules of the test cells |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, with tests/cases, tests/fixtures and the planted faults in tests/faults |
