@@ -50,12 +50,15 @@ Z_ERROR_MAX    = 0.045
 
 # Against the loop-gain benches of the section variants the loop model read
 # the phase margin up to 0.9 deg high and the gain margin 0.2 to 0.9 dB low
-# (tests/test_cm_model.py), so the phase margin row is held with 1 deg more
-# and the gain margin row as it stands. The error bound keeps 5 mV of the
-# 50 mV row for the model's spread against the op bench. The section
-# variants lost up to 12.8 deg and 4.3 dB from the schematic to the
-# extracted layout, which the lf4 layout has to answer (signoff/pending).
-PM_MIN         = 45.0 + 1.0
+# (tests/test_cm_model.py). The phase margin is held for the common-mode
+# overshoot rows (0.2) rather than for the 45 deg row: a second-order loop
+# needs 48.2 deg for 0.2, and two lf4 schematics read 0.249 at a model margin
+# of 47.1 deg and 0.191 at 50.05 deg (doc/sizing.rst), so 51 deg is held.
+# The error bound keeps 5 mV of the 50 mV row for the model's spread against
+# the op bench. The section variants lost up to 12.8 deg and 4.3 dB from the
+# schematic to the extracted layout, which the lf4 layout has to answer
+# (signoff/pending).
+PM_MIN         = 51.0
 GM_MIN         = 10.0
 
 # crossings of the common-mode loop tried per section, least first

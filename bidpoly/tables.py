@@ -49,7 +49,7 @@ SWEEP = {
     "frequency": 1e6,
     "npn": {
         "model": "npn13G2",
-        "ic":    [0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 50e-6,
+        "ic":    [0.2e-6, 0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 50e-6,
                   100e-6, 200e-6, 500e-6, 1e-3],
         "vce":   [0.4, 0.7, 1.0, 1.5],
         "nx":    [1, 2, 3, 4],
@@ -86,7 +86,7 @@ EXTENSIVE = {"id", "gm", "gds", "cgg", "cgd", "cdd", "cdb"}
 BIAS_TOLERANCE = 1e-3
 
 # bias steps of the npn points, with the kit's nf and RE of one emitter
-ITERATIONS = 16
+ITERATIONS = 20
 NF = 1.018
 RE_NX1 = 28.52
 

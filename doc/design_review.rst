@@ -53,8 +53,10 @@ The table below gives each finding, its failing case, its fix and its cover.
        IBB runs from 5 to 80 uA.
      - The range bench at every corner in the cs1 sign-off (rows
        fc_tune_low and fc_tune_high), and the op bench at both ends of
-       both ranges. The sizing test that rejects a low G ceiling is not
-       written yet, because the size command is not built.
+       both ranges. tests/test_size.py gives the inner Kb pair of the sized
+       lf4 an RE 0.1 % above the 2/RE ceiling of the slow 70 MHz need with
+       the model's 30 % margin, which the sizing refuses, and 0.1 % under
+       it, which it does not refuse for the ceiling.
    * - R3
      - high
      - Each collector drives its own grounded capacitor, so a node
@@ -114,18 +116,19 @@ The table below gives each finding, its failing case, its fix and its cover.
      - The tune command accepted requests with no tuning solution.
      - Requests past the slow-corner reach of G(I) or below --irr at the
        lower band edge are refused.
-     - The size command (python3 -m bidpoly size, steps 1 and 2) refuses a
+     - The size command (bidpoly size) refuses a
        bandwidth whose prototype image rejection at the lower band edge is
        below --irr with one line and writes nothing. For the fourth-order
        Butterworth at fc = 50 MHz and 35 dB the limit is 50.17 MHz, and
-       tests/test_synth.py tries 1 % on each side of it, the review's case
-       (fc = 35.4 MHz, bw = 50 MHz, 18.1 dB) and 34 malformed requests.
+       tests/test_synth.py tries 1 % on each side of it and the review's
+       case (fc = 35.4 MHz, bw = 50 MHz, 18.1 dB), and tests/test_size.py
+       the command with 35 malformed requests and objectives.
        The command also refuses an fc or bandwidth that G(I) cannot reach
        at the slow corner with a margin of 30 %, or that needs a negative
        tail current (bidpoly/model.py, check_reach). The margin comes from
        the extracted cs1 (doc/model.rst). tests/test_model.py tries each
-       limit just past and just inside, and tests/test_synth.py the command
-       at 73.5 and 74.5 MHz. The tune command does not exist yet.
+       limit just past and just inside, and tests/test_size.py the command's
+       check at 73.5 and 74.5 MHz. The tune command does not exist yet.
    * - R7
      - low
      - R_Z left out the base current G / beta of the pairs that read a
@@ -254,7 +257,10 @@ The table below gives each with its present cover.
      - cs1's IBA to IBB ratio leaves lf4's bandwidth under 20 MHz after
        extraction.
      - The tune command solves IBA and IBB from the model.
-     - Not covered yet: the tune command and lf4 do not exist.
+     - Partly: the sizing step takes the device capacitance of every Z
+       node out of its MIM and trims the coupling G for 22 MHz at typ, and
+       the lf4 schematic reads 21.07 to 21.98 MHz (doc/sizing_results.rst).
+       The tune command and the extracted lf4 do not exist yet.
 
 4. Findings of the review of the step to lf4
 --------------------------------------------
@@ -293,20 +299,28 @@ doc/sections_results.rst.
        step (overshoot within 0.08 and ring frequency within 10 % of the
        second-order relation), tests/test_settling.py and
        tests/test_tran_bench.py the tran figures. The [[fault]] cm_unsized
-       fails cm_phase_margin with 36.4 degrees. lf4's tran rows on the
-       extracted block are not written yet, because lf4 is not built.
+       fails cm_phase_margin with 36.4 degrees. For lf4 the loop model of
+       bidpoly/cm_model.py, held against the variants' benches within
+       1 degree and 1 dB, lets the sizing choose each section's crossing
+       and hold 51 degrees. The lf4 schematic reads at least 53.2 degrees
+       and 12.5 dB with every tran row met at every corner
+       (doc/sizing_results.rst). The extracted lf4 does not exist yet.
    * - R13
      - low
      - The supply budget of the plan was about three times low.
      - The sizing step takes its current from the circuit it writes.
-     - Not written yet: the sizing step and lf4's idd50 row belong to the
-       next issue. cs1 draws 0.49 mA at most at 3.3 V (row idd50).
+     - bidpoly/size.py adds every branch of the written circuit by its
+       mirror ratio. For lf4 it predicts 1.05 to 1.73 mA, and the schematic
+       draws 1.12 to 1.80 mA (idd50, within 6.1 %). cs1 draws 0.49 mA at
+       most at 3.3 V.
    * - R14
      - low
      - A transient of the extracted lf4 overruns its CI budget.
      - The tran bench gets its own budget, and margins come from the cheap
        loop-gain bench.
-     - Not written yet for lf4. The whole cs1 sign-off with its nine faults
+     - The lf4 tran bench on the schematic took 64 to 69 s per corner and
+       the whole lf4 run on the schematic, with 40 samples, about 5 minutes
+       on 8 cores. The extracted lf4 does not exist yet. The whole cs1 sign-off with its nine faults
        took 3 min 20 s on 8 cores (about 18 core-minutes, the spec check
        124 s and the faults 83 s of it) at commits 2579147 and 4e3a425, and
        make sections-check about 1 minute.
@@ -316,11 +330,19 @@ doc/sections_results.rst.
        starves.
      - The sizing step spends matching area on sections 1 and 2, and the
        layout gives them its best matching.
-     - Not written yet: the sizing step and the lf4 layout.
+     - The mismatch model (bidpoly/mismatch.py) with the kit's coefficients
+       and the npn offsets puts 99.8 % of the IRR variance of the sized lf4
+       in section 1. At 3 sigma the image stays 40.6 dB down with the
+       smallest tails, so the sizing chose no extra matching area; the
+       schematic's worst of 40 samples is 45.5 dB. The layout that gives
+       sections 1 and 2 its best matching is not drawn yet.
    * - R16
      - medium
      - The lf4 operating point failed to converge in one mismatch sample.
      - Every lf4 bench sets a .nodeset of the sixteen Z nodes.
-     - Not written yet: the lf4 benches. The cs1 and variant benches
-       converge without nodesets in every run of the sign-off.
+     - Every lf4 bench sets the nodesets at the Z common mode that the
+       sizing predicts (tests/test_lf4_benches.py). Every operating point of
+       the lf4 schematic runs still takes gmin stepping, and none of them,
+       the 40 samples included, failed to converge. The cs1 and variant
+       benches converge without nodesets.
 

@@ -20,7 +20,7 @@ GOOD = ["--order", "4", "--proto", "butterworth", "--fc", "50MHz", "--bw", "22MH
         "--minimise", "area"]
 
 # the least-area candidate of the full grid at the commit of this test
-ONE = {"c0": (0.7e-12,), "degeneration_b": (0.35,), "ibb_nom": (15e-6,), "matching": ((1.0, 1.0, 1.0, 1.0),)}
+ONE = {"c0": (0.8e-12,), "degeneration_b": (0.35,), "ibb_nom": (18e-6,), "matching": ((1.0, 1.0, 1.0, 1.0),)}
 
 
 def request(fc=50e6, bw=22e6):
@@ -310,7 +310,7 @@ def test_size_writes_the_block(tmp_path, monkeypatch, capsys):
     report = (out / "report.md").read_text()
     assert "Binding constraint" in report and "Runner-up" not in report
     synthesis = tomllib.loads((out / "synthesis.toml").read_text())
-    assert synthesis["request"]["c0_f"] == pytest.approx(0.7e-12)
+    assert synthesis["request"]["c0_f"] == pytest.approx(0.8e-12)
     progress = capsys.readouterr().out.splitlines()
     assert [line.split()[1] for line in progress[:4]] == ["tables", "trims", "area", "search"]
 
