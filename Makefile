@@ -67,13 +67,14 @@ cs1: views layout
 tables:
 	$(PYTHON) -m bidpoly.tables
 
-# result tables of the datasheets from the last sign-off runs of cs1 and of the
-# section variants (make sections-check), COMMIT naming their commit
+# result tables of the datasheets from the last sign-off runs of cs1, of the
+# section variants (make sections-check) and of lf4, COMMIT naming their commit
 datasheet:
 	$(PYTHON) -m bidpoly.datasheet signoff/cs1.toml $(BUILD)/signoff/cs1 doc/cs1_results.rst \
 	  $(if $(COMMIT),--commit "$(COMMIT)")
 	$(PYTHON) -m bidpoly.datasheet signoff/sections.toml $(BUILD)/signoff/sections doc/sections_results.rst \
 	  $(if $(COMMIT),--commit "$(COMMIT)")
+	$(MAKE) lf4-compare LF4_COMPARE=doc/sizing_results.rst
 
 # result tables of the crossing-corner runs of cs1 and of the section variants,
 # which are made outside CI after make sections-check

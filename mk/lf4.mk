@@ -26,7 +26,10 @@ lf4-views: lf4-size
 lf4:
 	$(SIGNOFF) run signoff/lf4.toml
 
-# the sizing report's predictions beside the figures of the last lf4 run
+# the sizing report's predictions beside the figures of the last lf4 run;
+# make datasheet writes the same table into doc/sizing_results.rst
+LF4_COMPARE ?= build/sizing_results.rst
+
 lf4-compare:
-	$(PYTHON) -m bidpoly.compare $(LF4_VIEWS)/sizes.toml build/signoff/lf4 doc/sizing_results.rst \
+	$(PYTHON) -m bidpoly.compare $(LF4_VIEWS)/sizes.toml build/signoff/lf4 $(LF4_COMPARE) \
 	  $(if $(COMMIT),--commit "$(COMMIT)")
