@@ -20,7 +20,7 @@ scratch=$$(mktemp -d) && TMPDIR=$$scratch PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -r
   status=$$?; rm -rf $$scratch; exit $$status
 endef
 
-.PHONY: all views views-update layout symmetry cs1 tables datasheet crossings-datasheet test clean
+.PHONY: all views cs1-views views-update layout symmetry cs1 tables datasheet crossings-datasheet test clean
 
 all: views layout
 
@@ -28,12 +28,14 @@ all: views layout
 # Views: schematic, netlist and testbenches
 # ----------------------------------------------------------------------------
 
-views:
-	$(PYTHON) -m bidpoly.views $(BUILD)/views/cs1
-	$(PYTHON) -m bidpoly size $(LF4_REQUEST) --out $(BUILD)/lf4
+views: cs1-views lf4-size
 
-# committed views renewed from the generators, after a change to the circuit
-views-update: views
+cs1-views:
+	$(PYTHON) -m bidpoly.views $(BUILD)/views/cs1
+
+# committed cs1 views renewed from the generators, after a change to the
+# circuit; make lf4-views renews lf4's
+views-update: cs1-views
 	cp $(BUILD)/views/cs1/cs1.sch $(BUILD)/views/cs1/cs1.spice views/cs1/
 	cp $(BUILD)/views/cs1/benches/*.sp benches/cs1/
 

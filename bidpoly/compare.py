@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +12,10 @@ from . import datasheet, record
 
 GENERATOR = "bidpoly.compare"
 CORNERS = ("typ", "slow", "fast")
-PENDING_KEY = "sizing:compare"
+# misses are listed as compare:ROW/CORNER in the reason of this pending row,
+# whose key is on the locked list
+PENDING_ROW = "bidpoly:proof"
+MISS = re.compile(r"\bcompare:(\w+/\w+)")
 
 
 @dataclass(frozen=True)
@@ -69,7 +73,7 @@ class Comparison:
         return None
 
     def key(self):
-        return f"{PENDING_KEY}:{self.figure.name}/{self.corner}"
+        return f"compare:{self.figure.name}/{self.corner}"
 
     def difference_text(self):
         if self.figure.relative is not None:
@@ -116,11 +120,17 @@ def comparisons(sizes_path, run):
 
 
 def pending_keys(path):
+    """The misses compare:ROW/CORNER listed in the reason of PENDING_ROW."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise CompareError(f"{path}: {error.strerror}") from None
-    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
+    found = set()
+    for line in lines:
+        fields = line.split(maxsplit=1)
+        if fields and fields[0] == PENDING_ROW and len(fields) > 1:
+            found |= {f"compare:{item}" for item in MISS.findall(fields[1])}
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -170,14 +180,15 @@ def main(argv=None):
     status = 0
     for item in items:
         if item.within is False:
-            state = "listed" if item.key() in listed else "NOT LISTED in signoff/pending"
+            state = "listed" if item.key() in listed else f"NOT LISTED under {PENDING_ROW} in signoff/pending"
             print(f"compare: {item.figure.name} at {item.corner}: predicted {item.predicted:.4g}, "
                   f"schematic {item.measured:.4g} {item.figure.unit} ({item.difference_text()}, "
                   f"tolerance {item.figure.tolerance()}), {state}")
             status |= item.key() not in listed
     outside = {item.key() for item in items if item.within is False}
-    for key in sorted(key for key in listed if key.startswith(PENDING_KEY + ":") and key not in outside):
-        print(f"compare: {key} is listed in signoff/pending but is within its tolerance; remove the row")
+    for key in sorted(listed - outside):
+        print(f"compare: {key} is listed under {PENDING_ROW} in signoff/pending but is within its tolerance; "
+              "take it out")
         status = 1
     return status
 

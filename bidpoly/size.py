@@ -196,7 +196,7 @@ def _support(sizes, scale, iba, ibb, unity):
     return section.compensate(sized, unity=unity)
 
 
-def targets(request, candidate, parasitics=None):
+def targets(request, candidate):
     g = tuple(request["g"])
     c_total = tuple(value * candidate.c0 for value in g)
     g_a = math.pi * request["bw"] * candidate.c0
@@ -478,7 +478,11 @@ def sized(request, candidate):
     if isinstance(found, Exception):
         raise found
     block = design(request, candidate, found.ka, found.coupling, found.parasitics, found.unity)
-    iba, ibb = block.iba_nom * found.scale, block.ibb_nom * found.scale
+    # IBB rounded to 1 pA, and the predicted figures to six digits, because a
+    # clean clone's run differed from the committed record in the 13th digit
+    # and the record must rebuild equal
+    ibb = round(block.ibb_nom * found.scale, 12)
+    iba = RATIO * ibb
     vz = z_common_mode(block, "typ", iba, ibb)
     return replace(block, iba_nom=iba, ibb_nom=ibb, vz=tuple(round(value, 3) for value in vz))
 
@@ -791,7 +795,7 @@ def _trim_key(arguments):
         return electrical(candidate), SizeError(str(error))
 
 
-def prepare(request, candidates, jobs=None, progress=None):
+def prepare(request, candidates, jobs=None):
     """Trims of every electrical key, spread over the cores."""
     import concurrent.futures
     import os
@@ -829,15 +833,6 @@ def _judge(request, candidate):
     return evaluate(request, candidate)
 
 
-def candidate_area(request):
-    def area(candidate):
-        found = _TRIMS.get(electrical(candidate))
-        if isinstance(found, SizeError):
-            raise found
-        return block_area(sized(request, candidate)).area
-    return area
-
-
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
@@ -860,7 +855,7 @@ def predictions(evaluation):
         for check in evaluation.checks:
             if check.corner == corner and check.name in names:
                 row[names[check.name]] = check.value
-        tables[f"predicted_{corner}"] = row
+        tables[f"predicted_{corner}"] = {key: float(f"{value:.6g}") for key, value in row.items()}
     return tables
 
 

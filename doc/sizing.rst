@@ -231,9 +231,10 @@ the last ``signoff run signoff/lf4.toml`` on the schematic, with the
 tolerances fc 3 % (at both ends of the IBB range, where the pin currents
 are fixed), bandwidth 5 %, supply current 10 % and IRR 3 dB. The loop
 margins are shown without a tolerance. A comparison outside its tolerance is
-printed in CI and must be listed in signoff/pending under
-sizing:compare:ROW/CORNER, and a listed one that comes back inside fails
-the step.
+printed in CI and must be named as compare:ROW/CORNER, with its figures, in
+the bidpoly:proof row of signoff/pending, whose key is on the locked list. A
+named one that comes back inside fails the step, and so does one that is
+outside and not named.
 
 .. include:: sizing_results.rst
 

@@ -81,16 +81,21 @@ def test_outside_must_be_listed(files, tmp_path, capsys):
     assert run_main(files, tmp_path) == 1
     assert "NOT LISTED" in capsys.readouterr().out
 
-    pending.write_text("\n".join(f"sizing:compare:bw50/{corner}  model wide" for corner in compare.CORNERS) + "\n")
+    pending.write_text("bidpoly:proof  model wide: " + ", ".join(f"compare:bw50/{corner}" for corner in compare.CORNERS)
+                       + "\nbidpoly:other  compare:irr50/typ is not read from another row\n")
     assert run_main(files, tmp_path) == 0
     assert capsys.readouterr().out.count("listed") == 3
+
+    # one corner left out of the row is a miss that is not listed
+    pending.write_text("bidpoly:proof  model wide: compare:bw50/typ, compare:bw50/slow\n")
+    assert run_main(files, tmp_path) == 1
 
 
 def test_listed_but_within_must_go(files, tmp_path, capsys):
     _, _, pending = files
-    pending.write_text("sizing:compare:bw50/typ  was wide\n")
+    pending.write_text("bidpoly:proof  was wide (compare:bw50/typ)\n")
     assert run_main(files, tmp_path) == 1
-    assert "remove the row" in capsys.readouterr().out
+    assert "take it out" in capsys.readouterr().out
 
 
 def test_sign_of_the_difference(tmp_path):
