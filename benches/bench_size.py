@@ -41,7 +41,7 @@ def main(argv=None):
             print("bench_size: signoff is not on PATH", file=sys.stderr)
             return 1
         start = time.perf_counter()
-        result = subprocess.run(["signoff", "sim", "signoff/lf4.toml", "fc50", "--schematic", "--corner", "typ",
+        result = subprocess.run(["signoff", "sim", "signoff/lf4.toml", "fc50", "--schematic", "--corner", "typ", "--samples", "0",
                                  "-D", f"netlist={out / 'lf4.spice'}", "-D", f"benches={out / 'benches'}"],
                                 cwd=ROOT, capture_output=True, text=True)
         bench = time.perf_counter() - start

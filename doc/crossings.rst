@@ -142,3 +142,28 @@ corner (107 mV against at least 100 mV), where a fast process at 85 C and
 3.0 V leaves the Kb tails the least Vds. The stretch row z_cm_shift, which
 gates nothing, spans 70 to 98 mV, because the Z target follows the Ka
 pair's Vbe over the IBA range.
+
+4. lf4 on its schematic
+-----------------------
+
+The sized lf4 was run on its schematic at the same nine corners with
+``signoff run signoff/lf4_crossings.toml`` at commit eb047de, outside CI.
+That configuration holds the corners of cs1_crossings.toml, the benches of
+signoff/lf4.toml and copies of the locked rows that the schematic can show
+and of lf4's own rows. Every run is the nominal circuit. No mismatch sample
+was drawn, and the layout rows are not part of it. A first run of the set
+lost the cm_loop bench at typ, whose ngspice was killed for memory with
+eight benches at once. The deck now drops every sweep once it is written,
+and the set was run again whole.
+
+.. include:: lf4_crossings_results.rst
+
+Every row was met at every crossing corner except cm_overshoot_low at
+fast_hot_low, which reads 0.2048 against at most 0.2 (0.169 at the fast
+corner). The loop of the first section has the least margin there, at the
+lowest IBB. The case is listed in signoff/pending under bidpoly:crossings.
+Raising the phase margin that the sizing holds is the mend, at the cost of
+area. The next tightest are the Z common-mode error (47.0 mV at
+slow_hot_high against 50 mV) and tail_margin (113.7 mV at fast_hot_low
+against 100 mV).
+

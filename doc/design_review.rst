@@ -318,9 +318,10 @@ doc/sections_results.rst.
      - A transient of the extracted lf4 overruns its CI budget.
      - The tran bench gets its own budget, and margins come from the cheap
        loop-gain bench.
-     - The lf4 tran bench on the schematic took 64 to 69 s per corner and
-       the whole lf4 run on the schematic, with 40 samples, about 5 minutes
-       on 8 cores. The extracted lf4 does not exist yet. The whole cs1 sign-off with its nine faults
+     - The lf4 tran bench on the schematic took 64 to 69 s per corner, and
+       the spec check of the whole lf4 run on the schematic, with 40
+       samples, 286 s on 8 cores and 382 s in CI at commit fade8a2, where
+       all of .ci/run took 19.2 minutes. The extracted lf4 does not exist yet. The whole cs1 sign-off with its nine faults
        took 3 min 20 s on 8 cores (about 18 core-minutes, the spec check
        124 s and the faults 83 s of it) at commits 2579147 and 4e3a425, and
        make sections-check about 1 minute.

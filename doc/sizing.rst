@@ -243,4 +243,27 @@ outside and not named.
 
 benches/bench_size.py prints the sizing time with the tables cached, the
 number of candidates judged and the time of one fc50 bench of the written
-block at typ through signoff sim, so that the ratio can be read.
+block at typ through signoff sim, so that the ratio can be read. A run on
+8 cores at commit eb047de, with the tables cached and no other job on the
+machine, gave the figures below. The sizing is far from the seconds that
+the plan foresaw, because each of the 45 electrical candidates takes about
+6 core-seconds of model solves for its trims, and each judged candidate
+about 20 more for its loop and mismatch figures at three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Seconds (wall)
+   * - trims of 45 electrical candidates
+     - 36.2
+   * - area of 315 candidates
+     - 6.7
+   * - judging 12 candidates
+     - 29.3
+   * - sizing in all
+     - 72.3
+   * - one fc50 bench at typ, no mismatch samples
+     - 29.7
+
+The sizing takes 2.4 times one fc50 bench of the block.
