@@ -95,17 +95,21 @@ def _tails(circuit):
     return tails
 
 
-def render_cs1(out_dir, bias=None):
-    out_dir = Path(out_dir)
+def _render(out_dir, prefix, names, context):
+    """Render PREFIX_NAME.sp.j2 into out_dir/NAME.sp for every name."""
     out_dir.mkdir(parents=True, exist_ok=True)
     templates = environment()
-    context = cs1_context(bias)
     written = []
-    for bench in CS1_BENCHES:
-        text = templates.get_template(f"cs1_{bench}.sp.j2").render(context)
-        path = out_dir / f"{bench}.sp"
-        path.write_text(text)
+    for name in names:
+        path = out_dir / f"{name}.sp"
+        path.write_text(templates.get_template(f"{prefix}_{name}.sp.j2").render(context))
         written.append(path)
+    return written
+
+
+def render_cs1(out_dir, bias=None):
+    out_dir = Path(out_dir)
+    written = _render(out_dir, "cs1", CS1_BENCHES, cs1_context(bias))
     path = out_dir / "cm_loop.sp"
     path.write_text(cm_loop.render(section.CS1, bias))
     written.append(path)
@@ -214,14 +218,4 @@ def lf4_context(block, bias=None):
 
 def render_lf4(out_dir, block):
     """Write the lf4 decks for the block; returns their paths."""
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    templates = environment()
-    context = lf4_context(block)
-    written = []
-    for bench in LF4_BENCHES:
-        text = templates.get_template(f"lf4_{bench}.sp.j2").render(context)
-        path = out_dir / f"{bench}.sp"
-        path.write_text(text)
-        written.append(path)
-    return written
+    return _render(Path(out_dir), "lf4", LF4_BENCHES, lf4_context(block))

@@ -15,6 +15,7 @@ CORNERS = ("typ", "slow", "fast")
 # misses are listed as compare:ROW/CORNER in the reason of this pending row,
 # whose key is on the locked list
 PENDING_ROW = "bidpoly:proof"
+CONFIG = Path(__file__).resolve().parents[1] / "signoff" / "lf4.toml"
 MISS = re.compile(r"\bcompare:(\w+/\w+)")
 
 
@@ -86,24 +87,31 @@ class Comparison:
 # ----------------------------------------------------------------------------
 
 def nominal(values, row, corner):
-    """The run's value of a row at a corner, samples left out; the worst where a
-    row is printed more than once there (min over a min row and so on)."""
-    found = [value for where, value in values.get(row, [])
+    """The run's value of a spec row (a dict of the configuration) at a corner,
+    samples left out; the one nearest the row's bound where it is printed
+    more than once there, as the datasheet takes it."""
+    name = row["name"]
+    found = [(where, value) for where, value in values.get(name, [])
              if where == corner or where.startswith(f"{corner} ") and "sample" not in where]
     if not found:
-        raise CompareError(f"the run has no value of {row} at {corner}")
-    return min(found) if row in ("cm_phase_margin", "cm_gain_margin", "irr50", "fc_tune_high") else max(found)
+        raise CompareError(f"the run has no value of {name} at {corner}")
+    return datasheet.worst(row, found)
 
 
-def comparisons(sizes_path, run):
+def comparisons(sizes_path, run, config=CONFIG):
     try:
         _, tables = record.read(sizes_path)
     except record.RecordError as error:
         raise CompareError(str(error)) from None
     try:
         values = datasheet.read_values(run)
+        # the configuration names its includes from the project root
+        rows = {row["name"]: row for row in datasheet.read_rows(Path(config), Path(config).resolve().parents[1])}
     except datasheet.DatasheetError as error:
         raise CompareError(str(error)) from None
+    missing = [figure.name for figure in FIGURES if figure.name not in rows]
+    if missing:
+        raise CompareError(f"{config}: no spec row {missing[0]}")
     result = []
     for corner in CORNERS:
         predicted = tables.get(f"predicted_{corner}")
@@ -115,7 +123,7 @@ def comparisons(sizes_path, run):
             value = predicted[figure.predicted]
             if not isinstance(value, (int, float)) or isinstance(value, bool):
                 raise CompareError(f"{sizes_path}: [predicted_{corner}] {figure.predicted} is not a number")
-            result.append(Comparison(figure, corner, float(value), nominal(values, figure.name, corner)))
+            result.append(Comparison(figure, corner, float(value), nominal(values, rows[figure.name], corner)))
     return result
 
 
@@ -166,9 +174,10 @@ def main(argv=None):
     parser.add_argument("out")
     parser.add_argument("--commit")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--config", default=CONFIG, help="configuration that gives the rows' bounds")
     arguments = parser.parse_args(argv)
     try:
-        items = comparisons(arguments.sizes, arguments.run)
+        items = comparisons(arguments.sizes, arguments.run, arguments.config)
         verdict = datasheet.read_verdict(arguments.run)
         listed = pending_keys(arguments.pending)
         commit = arguments.commit or datasheet.commit_of(Path("."))

@@ -604,13 +604,15 @@ def irr_3sigma(terms, sigmas, f_lo, f_hi, points=BAND_POINTS):
                   worst=circuit.keys[worst], worst_db=float(least[worst]), leaks=leaks)
 
 
-def sample(terms, sigmas, seed, count, f_lo=None, f_hi=None, points=BAND_POINTS):
-    """Worst-in-band IRR of count draws of every element's error. The band
-    defaults to the nominal -3 dB band of model.figures."""
+def _check_draw(seed, count):
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise MismatchError(f"count {count!r} is not a whole number of 1 or more")
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
         raise MismatchError(f"seed {seed!r} is not a whole number of 0 or more")
+
+
+def _default_band(terms, f_lo, f_hi):
+    """The band, each missing edge taken from the nominal -3 dB band of model.figures."""
     if f_lo is None or f_hi is None:
         try:
             figures = model.figures(terms)
@@ -618,6 +620,14 @@ def sample(terms, sigmas, seed, count, f_lo=None, f_hi=None, points=BAND_POINTS)
             raise MismatchError(str(error)) from None
         f_lo = figures.f_lo if f_lo is None else f_lo
         f_hi = figures.f_hi if f_hi is None else f_hi
+    return f_lo, f_hi
+
+
+def sample(terms, sigmas, seed, count, f_lo=None, f_hi=None, points=BAND_POINTS):
+    """Worst-in-band IRR of count draws of every element's error. The band
+    defaults to the nominal -3 dB band of model.figures."""
+    _check_draw(seed, count)
+    f_lo, f_hi = _default_band(terms, f_lo, f_hi)
     circuit = Filter(terms, _band(f_lo, f_hi, points))
     sigma = sigma_vector(circuit.keys, sigmas)
     draws = np.random.default_rng(seed).standard_normal((count, len(circuit.keys))) * sigma
@@ -1013,24 +1023,11 @@ def z_voltages(network, seed, count):
     return _draw_sources(network, np.random.default_rng(seed), count) @ network.voltage.T
 
 
-def _check_draw(seed, count):
-    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        raise MismatchError(f"count {count!r} is not a whole number of 1 or more")
-    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
-        raise MismatchError(f"seed {seed!r} is not a whole number of 0 or more")
-
-
 def sample_offsets(terms, sigmas, network, seed, count, f_lo=None, f_hi=None, points=BAND_POINTS):
     """Worst-in-band IRR of count draws with the offset path, each pair at
     its exact large-signal G."""
     _check_draw(seed, count)
-    if f_lo is None or f_hi is None:
-        try:
-            figures = model.figures(terms)
-        except model.ModelError as error:
-            raise MismatchError(str(error)) from None
-        f_lo = figures.f_lo if f_lo is None else f_lo
-        f_hi = figures.f_hi if f_hi is None else f_hi
+    f_lo, f_hi = _default_band(terms, f_lo, f_hi)
     circuit = Filter(terms, _band(f_lo, f_hi, points))
     _check_network(network, circuit)
     sigma = sigma_vector(circuit.keys, sigmas)

@@ -262,10 +262,8 @@ def from_tables(sizes, corner, iba, ibb, tables=None, bias=None, vz=Z_VOLTAGE):
         for role in model.roles:
             pair = sizes.pair(role)
             current = tail_current(sizes, role, iba, ibb, bias)
-            vce = 0.75
-            for _ in range(2):
-                values = tables.npn(name, current, vce, sizes.nx)
-                vce = values["vbe"]
+            values = npn_self_biased(tables, name, current, sizes.nx)
+            vce = values["vbe"]
             tail = finger_values(tables, name, "nmos", pair.tail_w, pair.tail_l, pair.tail_ng,
                                  vz - vce, current)
             devices.append((role, Npn(gm=values["gm"], go=values["go"], beta=values["beta"],
@@ -277,6 +275,16 @@ def from_tables(sizes, corner, iba, ibb, tables=None, bias=None, vz=Z_VOLTAGE):
     except tables.TablesError as error:
         raise ModelError(f"{sizes.name} at {name}: {error}") from None
     return Point(record, iba, ibb, tuple(devices), load_gds=load["gds"], load_cdb=load["cdb"])
+
+
+def npn_self_biased(tables, corner, current, nx):
+    """npn table values with the collector on the base, so that Vce is the
+    npn's own Vbe (two passes settle it)."""
+    vce = 0.75
+    for _ in range(2):
+        values = tables.npn(corner, current, vce, nx)
+        vce = values["vbe"]
+    return values
 
 
 # MOS table values that add up over fingers

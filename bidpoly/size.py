@@ -14,6 +14,7 @@ from pathlib import Path
 
 from . import cs1, lf4, model, section, synth
 from .common import Parser, RequestError, quantity, whole
+from .section import _grid
 
 GENERATOR = "bidpoly.size"
 
@@ -103,12 +104,7 @@ def _tables():
 
 def npn_values(corner, current, nx=1):
     """npn13G2 values at its own Vbe as Vce, as model.from_tables takes them."""
-    tables = _tables()
-    vce = 0.75
-    for _ in range(2):
-        values = tables.npn(corner, current, vce, nx)
-        vce = values["vbe"]
-    return values
+    return model.npn_self_biased(_tables(), corner, current, nx)
 
 
 def current_for(g, degeneration, corner="typ", nx=1):
@@ -124,10 +120,6 @@ def current_for(g, degeneration, corner="typ", nx=1):
         else:
             high = middle
     return math.sqrt(low * high), degeneration * vt / math.sqrt(low * high)
-
-
-def _grid(value):
-    return section._grid(value)
 
 
 def pair_for(current, re, pin, master_w, master_l, scale, re_w):

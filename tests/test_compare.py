@@ -111,17 +111,18 @@ def test_worst_of_repeated_values_in_both_orders(tmp_path):
         run = write_run(tmp_path / "run", extra=[f"cm_phase_margin,typ,{order[0]},deg,schematic",
                                                  f"cm_phase_margin,typ,{order[1]},deg,schematic"])
         values = compare.datasheet.read_values(run)
-        assert compare.nominal(values, "cm_phase_margin", "typ") == 40.0
+        assert compare.nominal(values, {"name": "cm_phase_margin", "min": 45}, "typ") == 40.0
+        assert compare.nominal(values, {"name": "cm_phase_margin", "max": 60}, "typ") == 50.0
 
 
 def test_samples_are_left_out(tmp_path):
     run = write_run(tmp_path / "run", extra=["irr50,typ_sample3,30.0,dB,schematic"])
     values = compare.datasheet.read_values(run)
-    assert compare.nominal(values, "irr50", "typ") == 69.0
+    assert compare.nominal(values, {"name": "irr50", "min": 35}, "typ") == 69.0
 
 
 @pytest.mark.parametrize("damage", ["no_values", "no_row", "garbled_value", "no_predicted", "no_key",
-                                    "no_sizes", "no_pending", "no_verdict"])
+                                    "no_sizes", "no_pending", "no_verdict", "no_config_row"])
 def test_missing_or_garbled_input_fails(files, tmp_path, capsys, damage):
     sizes, run, pending = files
     if damage == "no_values":
@@ -138,6 +139,13 @@ def test_missing_or_garbled_input_fails(files, tmp_path, capsys, damage):
         sizes.unlink()
     elif damage == "no_pending":
         pending.unlink()
+    elif damage == "no_config_row":
+        config = tmp_path / "signoff" / "lf4.toml"
+        config.parent.mkdir()
+        config.write_text('[[spec]]\nname = "bw50"\nfigure = "fc50.bw_mhz"\nmin = 20\n')
+        assert run_main(files, tmp_path, "--config", str(config)) == 1
+        assert "no spec row" in capsys.readouterr().err
+        return
     else:
         (run / "report.json").write_text("{}")
     assert run_main(files, tmp_path) == 1

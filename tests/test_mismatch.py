@@ -238,19 +238,25 @@ def kit_deck(seed, vgs):
         ""])
 
 
-def run_kit(folder, seed, vgs):
+def run_deck(folder, name, text, timeout):
+    """Run one deck with ngspice in folder beside the kit's .spiceinit; (status, log)."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / ".spiceinit", folder)
-    (folder / "draw.sp").write_text(kit_deck(seed, vgs))
-    result = subprocess.run(["ngspice", "-b", "draw.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=60, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    (folder / name).write_text(text)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                            timeout=timeout, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
     log = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(log)
+    return result.returncode, log
+
+
+def run_kit(folder, seed, vgs):
+    status, log = run_deck(folder, "draw.sp", kit_deck(seed, vgs), 60)
     values = dict(re.findall(r"^(tail|resistor|pair) = (\S+)", log, re.MULTILINE))
-    if result.returncode != 0 or len(values) != 3:
-        raise RuntimeError(f"{folder}: ngspice returned {result.returncode} with {sorted(values)}")
+    if status != 0 or len(values) != 3:
+        raise RuntimeError(f"{folder}: ngspice returned {status} with {sorted(values)}")
     return {name: float(value) for name, value in values.items()}
 
 
@@ -549,19 +555,11 @@ def pair_dc_deck(current):
 
 @pytest.fixture(scope="module")
 def pair_sweep():
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
     folder = RUNS / "pair_dc"
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / ".spiceinit", folder)
-    (folder / "pair.sp").write_text(pair_dc_deck(MC_CURRENT))
-    result = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=60, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(log)
+    status, log = run_deck(folder, "pair.sp", pair_dc_deck(MC_CURRENT), 60)
     values = {name: float(value) for name, value in re.findall(r"^((?:split|g)\d) = (\S+)", log, re.MULTILINE)}
-    if result.returncode != 0 or len(values) != 2 * len(DC_STEPS):
-        raise RuntimeError(f"{folder}: ngspice returned {result.returncode} with {sorted(values)}")
+    if status != 0 or len(values) != 2 * len(DC_STEPS):
+        raise RuntimeError(f"{folder}: ngspice returned {status} with {sorted(values)}")
     return values
 
 
@@ -764,19 +762,11 @@ def offset_deck(block, device, volts):
 
 @pytest.fixture(scope="module")
 def offset_run():
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
     folder = RUNS / "lf4_offset"
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / ".spiceinit", folder)
-    (folder / "offset.sp").write_text(offset_deck(lf4.draft(), "XQKBIP", OFFSET))
-    result = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=300, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(log)
+    status, log = run_deck(folder, "offset.sp", offset_deck(lf4.draft(), "XQKBIP", OFFSET), 300)
     values = dict(re.findall(r"^dz(\d) = (\S+)", log, re.MULTILINE))
-    if result.returncode != 0 or len(values) != 8:
-        raise RuntimeError(f"{folder}: ngspice returned {result.returncode} with {sorted(values)}")
+    if status != 0 or len(values) != 8:
+        raise RuntimeError(f"{folder}: ngspice returned {status} with {sorted(values)}")
     pair = measure.read_pair(folder, "ac")
     band = measure.passband(pair.frequency, measure.to_db(measure.positive_response(pair.yi_a, pair.yq_a)))
     irr = measure.irr_db(pair.yi_a, pair.yq_a, pair.yi_b, pair.yq_b)
