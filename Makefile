@@ -28,7 +28,7 @@ all: views layout
 # Views: schematic, netlist and testbenches
 # ----------------------------------------------------------------------------
 
-views: cs1-views lf4-size
+views: cs1-views lf4-cases
 
 cs1-views:
 	$(PYTHON) -m bidpoly.views $(BUILD)/views/cs1
@@ -76,6 +76,8 @@ datasheet:
 	  $(if $(COMMIT),--commit "$(COMMIT)")
 	$(PYTHON) -m bidpoly.datasheet signoff/sections.toml $(BUILD)/signoff/sections doc/sections_results.rst \
 	  $(if $(COMMIT),--commit "$(COMMIT)")
+	$(PYTHON) -m bidpoly.datasheet signoff/lf4.toml $(BUILD)/signoff/lf4 doc/tune_results.rst \
+	  --rows 'wide_if_*,low_if_*' $(if $(COMMIT),--commit "$(COMMIT)")
 	$(MAKE) lf4-compare LF4_COMPARE=doc/sizing_results.rst
 
 # result tables of the crossing-corner runs of cs1 and of the section variants,

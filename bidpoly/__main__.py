@@ -4,8 +4,8 @@
 
 import sys
 
-COMMANDS = ("size",)
-USAGE = "bidpoly size ... (only the size command is built so far)"
+COMMANDS = ("size", "tune", "bench")
+USAGE = "bidpoly {size,tune,bench} ... (bidpoly COMMAND --help for each)"
 
 
 def main(argv=None):
@@ -18,8 +18,15 @@ def main(argv=None):
         print(f"bidpoly: {given}, usage: {USAGE}", file=sys.stderr)
         return 2
 
+    command, rest = argv[0], argv[1:]
+    if command == "tune":
+        from . import tune
+        return tune.tune_main(rest)
+    if command == "bench":
+        from . import bench
+        return bench.bench_main(rest)
     from . import size
-    return size.size_main(argv[1:])
+    return size.size_main(rest)
 
 
 if __name__ == "__main__":

@@ -122,7 +122,14 @@ def render_cs1(out_dir, bias=None):
 # The block is hierarchical: a net inside section k is xdut.xsK.NET in a
 # deck, and a section pin is the block net that lf4.section_nets gives it.
 
-LF4_BENCHES = ("fc50", "range", "op", "tran", "cm_loop")
+LF4_BENCHES = ("fc50", "range", "op", "tran", "cm_loop", "tuning")
+
+# IBB points of the tuning bench, log-spaced over the datasheet range
+TUNING_POINTS = 9
+
+# common scale of a case's currents searched by its bench; the first step is
+# the case's own point, and the range covers the slow and fast corners
+CASE_SCALE = {"lo": 0.4, "hi": 2.5, "steps": 9}
 
 
 def _block_devices(block, top):
@@ -206,6 +213,12 @@ def lf4_context(block, bias=None):
                                ("high", ends[1]["iba"], ends[1]["ibb"])):
             points.append({"name": f"{name}_{idc_name}", "iba": iba, "ibb": ibb, "idc": idc})
 
+    tuning = []
+    for index in range(TUNING_POINTS):
+        ibb = bias.ibb_min * (bias.ibb_max / bias.ibb_min) ** (index / (TUNING_POINTS - 1))
+        tuning.append({"name": f"p{index + 1}", "iba": spice_number(ratio * ibb), "ibb": spice_number(ibb),
+                       "ibb_value": spice_number(ibb)})
+
     last = sections[-1]["z"]
     tran = dict(LF4_TRAN, i_cm=values["idc_max"], i_dm=spice_number(bias.idc_max / 10),
                 dm=f"v({last[0]}) - v({last[1]})")
@@ -213,9 +226,60 @@ def lf4_context(block, bias=None):
             "ratio": f"{ratio:.10g}", "sweep": SWEEP, "nodes": nodes, "nodesets": nodesets,
             "npns": npns, "tails": _block_tails(devices), "sections": sections,
             "points": points, "nominal_point": "nom_nodc", "ends": ends, "tran": tran,
-            "loop_sweep": cm_loop.SWEEP}
+            "loop_sweep": cm_loop.SWEEP, "tuning": tuning, "scale": CASE_SCALE}
 
 
 def render_lf4(out_dir, block):
     """Write the lf4 decks for the block; returns their paths."""
     return _render(Path(out_dir), "lf4", LF4_BENCHES, lf4_context(block))
+
+
+# ----------------------------------------------------------------------------
+# Tuning cases
+# ----------------------------------------------------------------------------
+# A case's bench starts from the currents that the tune command wrote and
+# searches a common scale of both for the requested fc, as the
+# frequency-tuning loop of the next release will.
+
+def render_case(out_dir, case, block=None):
+    """Write CASE_NAME.sp for a tuned case of the tune command; returns its path."""
+    from . import record, tune
+
+    values = tune.tuned_currents(case)
+    if block is None:
+        block = record.read(tune.record_path(case.block))[0]
+    context = lf4_context(block)
+    context["nominal"] = {"iba": spice_number(values["iba_a"]), "ibb": spice_number(values["ibb_a"])}
+    context["case"] = {"name": case.name, "fc_hz": f"{values['fc_hz']:.10g}",
+                       "fc_mhz": f"{values['fc_hz'] / 1e6:g}", "ibb": spice_number(values["ibb_a"])}
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"{case.name}.sp"
+    path.write_text(environment().get_template("lf4_case.sp.j2").render(context))
+    return path
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    from . import tune
+
+    parser = argparse.ArgumentParser(prog="python3 -m bidpoly.benches",
+                                     description="Render the testbench of each tuned case into a folder.")
+    parser.add_argument("cases", nargs="+", help="tuned case files")
+    parser.add_argument("--out", required=True, help="folder of the decks")
+    arguments = parser.parse_args(argv)
+    try:
+        for name in arguments.cases:
+            print(f"benches: wrote {render_case(arguments.out, tune.read_case(name))}")
+    except (tune.TuneError, ValueError, OSError) as error:
+        print(f"benches: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.exit(main())

@@ -4,6 +4,7 @@
 
 import argparse
 import csv
+import fnmatch
 import json
 import math
 import subprocess
@@ -178,8 +179,19 @@ def commit_of(root):
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def write(config, run, out, commit=None, root=Path(".")):
+def select(rows, patterns):
+    """The rows whose names match any of the patterns, in order; a pattern that matches none fails."""
+    if not patterns:
+        return rows
+    for pattern in patterns:
+        if not any(fnmatch.fnmatchcase(row["name"], pattern) for row in rows):
+            raise DatasheetError(f"--rows: {pattern} matches no row")
+    return [row for row in rows if any(fnmatch.fnmatchcase(row["name"], pattern) for pattern in patterns)]
+
+
+def write(config, run, out, commit=None, root=Path("."), patterns=()):
     rows, corners = read_config(Path(config), Path(root))
+    rows = select(rows, patterns)
     values = read_values(run)
     verdict = read_verdict(run)
     commit = commit or commit_of(root)
@@ -198,9 +210,13 @@ def main(argv=None):
     parser.add_argument("run")
     parser.add_argument("out")
     parser.add_argument("--commit")
+    parser.add_argument("--rows", help="rows to give, with commas between them; * and ? as in file names")
     arguments = parser.parse_args(argv)
+    patterns = [] if arguments.rows is None else [pattern.strip() for pattern in arguments.rows.split(",")]
     try:
-        write(arguments.config, arguments.run, arguments.out, arguments.commit)
+        if not all(patterns) and arguments.rows is not None:
+            raise DatasheetError(f"--rows: '{arguments.rows}' holds an empty name")
+        write(arguments.config, arguments.run, arguments.out, arguments.commit, patterns=patterns)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

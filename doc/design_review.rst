@@ -128,7 +128,11 @@ The table below gives each finding, its failing case, its fix and its cover.
        tail current (bidpoly/model.py, check_reach). The margin comes from
        the extracted cs1 (doc/model.rst). tests/test_model.py tries each
        limit just past and just inside, and tests/test_size.py the command's
-       check at 73.5 and 74.5 MHz. The tune command does not exist yet.
+       check at 73.5 and 74.5 MHz. The tune command (bidpoly tune,
+       doc/tune.rst) makes both checks on the sized block and refuses with
+       one line, leaving the case unwritten. Its reach check names the
+       least-reaching section's figure, and tests/test_tune.py tries each
+       limit 0.1 % past and inside and a request far past it.
    * - R7
      - low
      - R_Z left out the base current G / beta of the pairs that read a
@@ -260,7 +264,13 @@ The table below gives each with its present cover.
      - Partly: the sizing step takes the device capacitance of every Z
        node out of its MIM and trims the coupling G for 22 MHz at typ, and
        the lf4 schematic reads 21.07 to 21.98 MHz (doc/sizing_results.rst).
-       The tune command and the extracted lf4 do not exist yet.
+       The tune command solves IBA and IBB for the wide-IF and low-IF
+       cases at typ (doc/tune.rst), and the wide_if and low_if benches
+       hold the result on the schematic, with the start point's fc and
+       bandwidth as rows of their own. The cases are solved on the
+       schematic view. The extracted Z-node wiring waits for section cells
+       drawn from the sized block, and lf4 bw50 after extraction for the
+       lf4 layout.
 
 4. Findings of the review of the step to lf4
 --------------------------------------------

@@ -105,3 +105,31 @@ def test_corner_columns_follow_the_configuration(tmp_path):
     table = rows_of(out.read_text())
     assert table[0] == ["Row", "Limit", "Unit", "typ", "slow_cold"]
     assert table[1] == ["gain", "at least 40", "dB", "45", "42"]
+
+
+def test_rows_selected_by_pattern(tmp_path):
+    out = tmp_path / "t.rst"
+    datasheet.write(CASES / "block.toml", CASES / "run", out, commit="x", root=CASES, patterns=["g*", "supply"])
+    names = [row[0] for row in rows_of(out.read_text())[1:]]
+    assert names == ["gain", "supply", "gain_mc, worst of 3 samples"]
+
+
+def test_rows_selected_leave_out_a_row_without_a_value(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "run", run)
+    values = run / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines()
+                                if not line.startswith("centre")) + "\n")
+    out = tmp_path / "t.rst"
+    datasheet.write(CASES / "block.toml", run, out, commit="x", root=CASES, patterns=["gain"])
+    assert [row[0] for row in rows_of(out.read_text())[1:]] == ["gain"]
+
+
+@pytest.mark.parametrize("rows, words", [("gain,nosuch", "nosuch matches no row"), ("gain,", "empty name")])
+def test_rows_that_match_nothing_fail(rows, words, tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(CASES)
+    status = datasheet.main([str(CASES / "block.toml"), str(CASES / "run"), str(tmp_path / "t.rst"),
+                             "--commit", "x", "--rows", rows])
+    error = capsys.readouterr().err
+    assert status == 1 and words in error and len(error.strip().splitlines()) == 1
+    assert not (tmp_path / "t.rst").exists()

@@ -17,7 +17,7 @@ from bidpoly.cm_loop import LoopError
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "lf4.toml"
 
-DECKS = ("fc50", "range", "op", "tran", "cm_loop")
+DECKS = ("fc50", "range", "op", "tran", "cm_loop", "tuning")
 PORTS = "iip iin iqp iqn oip oin oqp oqn iba ibb iref vdd 0"
 
 # unequal levels, so that a nodeset on the wrong section shows
@@ -104,6 +104,21 @@ def test_range_ends_keep_the_ratio(block, decks):
     assert [float(ibb) for _, ibb in pairs] == [5, 80]
     for iba, ibb in pairs:
         assert float(iba) == pytest.approx(ratio * float(ibb), rel=1e-5)
+
+
+def test_tuning_points_span_the_ibb_range_at_the_ratio(block, decks):
+    ratio = block.iba_nom / block.ibb_nom
+    pairs = re.findall(r"alterparam iba = (\S+)u\n  alterparam ibb = (\S+)u", decks["tuning"])
+    assert len(pairs) == benches.TUNING_POINTS
+    ibb = np.array([float(value) for _, value in pairs])
+    assert ibb[0] == pytest.approx(5) and ibb[-1] == pytest.approx(80)
+    steps = ibb[1:] / ibb[:-1]
+    assert steps == pytest.approx(np.full(len(steps), 16 ** (1 / 8)), rel=1e-5)
+    for iba, value in pairs:
+        assert float(iba) == pytest.approx(ratio * float(value), rel=1e-5)
+    for index in range(1, benches.TUNING_POINTS + 1):
+        for name in (f"ibb_p{index}_ua", f"fc_p{index}_mhz", f"edges_p{index}"):
+            assert decks["tuning"].count(f"print {name}\n") == 1
 
 
 def test_op_reads_every_device_of_every_section(block, decks):

@@ -74,3 +74,38 @@ XDUT {{ nodes | join(" ") }} {{ cell }}
   alterparam ibb = $ibb_text
   alterparam iba = $iba_text
 {%- endmacro %}
+
+{#- bisection of a common scale of IBA and IBB on a log scale, from the
+    nominal currents, until fc = target; the first step is the nominal point.
+    The search's vectors are made in the const plot, because a vector made
+    in an analysis plot is lost at the next analysis. -#}
+{% macro scale_search(target) -%}
+  setplot const
+  let lo = {{ scale.lo }}
+  let hi = {{ scale.hi }}
+  let step = 0
+  while step < {{ scale.steps }}
+    let mid = sqrt(lo * hi)
+    let mid_a = mid * {{ nominal.iba }}
+    let mid_b = mid * {{ nominal.ibb }}
+    alterparam iba = $&mid_a
+    alterparam ibb = $&mid_b
+    alterparam qph = -90
+    reset
+    ac lin {{ sweep.points }} {{ sweep.start }} {{ sweep.stop }}
+  {{ centre() }}
+    if fcs > {{ target }}
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let step = step + 1
+  end
+  let scale_found = sqrt(lo * hi)
+  let iba_found = scale_found * {{ nominal.iba }}
+  let ibb_found = scale_found * {{ nominal.ibb }}
+  set ibb_text = "$&ibb_found"
+  set iba_text = "$&iba_found"
+  alterparam ibb = $ibb_text
+  alterparam iba = $iba_text
+{%- endmacro %}
