@@ -796,7 +796,9 @@ def prepare(request, candidates, jobs=None):
     for candidate in candidates:
         keys.setdefault(electrical(candidate), candidate)
     missing = [candidate for key, candidate in keys.items() if key not in _TRIMS]
-    jobs = jobs or max(1, min(len(missing), os.cpu_count() or 1))
+    from .tables import default_jobs
+
+    jobs = jobs or max(1, min(len(missing), default_jobs()))
     if jobs > 1 and len(missing) > 1:
         with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
             found = list(pool.map(_trim_key, [(request, candidate) for candidate in missing]))
@@ -972,7 +974,7 @@ def run(request, values=None, progress=print):
     keys = prepare(request, candidates, request.get("jobs"))
     stage("trims", f"{keys} electrical candidates trimmed at typ (Ka, C_Z, bandwidth)")
 
-    jobs = request.get("jobs") or os.cpu_count() or 1
+    jobs = request.get("jobs") or tables.default_jobs()
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         areas = dict(zip(candidates, pool.map(_area_of, [(request, item) for item in candidates],
                                               chunksize=8)))
@@ -1029,7 +1031,7 @@ def write(request, winner, text):
 
 
 def size_main(argv=None):
-    from . import record
+    from . import record, tables
     try:
         request = size_request(argv)
         check_reach(request)
@@ -1038,6 +1040,9 @@ def size_main(argv=None):
     except (RequestError, model.ModelError) as error:
         print(f"bidpoly size: {error}", file=sys.stderr)
         return 2
+    except tables.TablesError as error:
+        print(f"bidpoly size: {error}", file=sys.stderr)
+        return 1
     try:
         out = write(request, winner, text)
     except (OSError, RuntimeError, record.RecordError) as error:

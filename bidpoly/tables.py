@@ -4,6 +4,7 @@
 
 import argparse
 import concurrent.futures
+import fcntl
 import hashlib
 import itertools
 import json
@@ -483,25 +484,112 @@ def cache_path(out, corner):
     return Path(out) / f"{corner.name}.json"
 
 
-def read_cache(path, key):
-    """The cached data if the file is whole and made under this key, else None."""
+def lock_path(out, corner):
+    return Path(out) / f"{corner.name}.lock"
+
+
+def damaged(path, reason):
+    return TablesError(f"{path}: damaged table ({reason}); delete it to rebuild")
+
+
+def read_cache(path, key, sweep):
+    """The cached data if the file was made under this key, None if it is
+    missing or stale. A damaged file is refused, not rebuilt."""
     try:
-        document = json.loads(Path(path).read_text())
-        if document["key"] != key:
-            return None
-        if digest(document["data"]) != document["checksum"]:
-            return None
-        return document["data"]
-    except (OSError, ValueError, KeyError, TypeError):
+        text = Path(path).read_bytes()
+    except FileNotFoundError:
         return None
+    except OSError as error:
+        raise TablesError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        document = json.loads(text)
+    except ValueError:
+        raise damaged(path, "not whole JSON") from None
+    if not isinstance(document, dict) or "key" not in document:
+        raise damaged(path, "no key")
+    if document["key"] != key:
+        return None
+
+    for name in ("checksum", "data"):
+        if name not in document:
+            raise damaged(path, f"no {name}")
+    data = document["data"]
+    if digest(data) != document["checksum"]:
+        raise damaged(path, "checksum does not match its data")
+    for kind in KINDS:
+        shape = tuple(len(sweep[kind][axis]) for axis in AXES[kind])
+        for quantity in QUANTITIES[kind]:
+            try:
+                values = np.asarray(data[kind][quantity], dtype=float)
+            except (KeyError, TypeError, ValueError):
+                raise damaged(path, f"no {kind} {quantity}") from None
+            if values.shape != shape:
+                raise damaged(path, f"{kind} {quantity} is not {'x'.join(map(str, shape))}")
+    return data
 
 
 def write_cache(path, key, corner, sweep, data):
     document = {"key": key, "corner": corner.definition(), "sweep": sweep,
                 "checksum": digest(data), "data": data}
     temporary = Path(f"{path}.tmp{os.getpid()}.{threading.get_ident()}")
-    temporary.write_text(json.dumps(document))
-    os.replace(temporary, path)
+    try:
+        # flushed to disk before the rename, so that a crash leaves the old table or the new one whole
+        with open(temporary, "w") as handle:
+            handle.write(json.dumps(document))
+            handle.flush()
+            os.fsync(handle.fileno())
+        os.replace(temporary, path)
+    except OSError as error:
+        temporary.unlink(missing_ok=True)
+        raise TablesError(f"{path}: cannot write ({error.strerror})") from None
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
+
+
+# ----------------------------------------------------------------------------
+# Builds
+# ----------------------------------------------------------------------------
+
+def take_lock(path, wait):
+    """An open lock file holding its exclusive flock, or None if another
+    build holds it and wait is false."""
+    try:
+        handle = open(path, "a")
+    except OSError as error:
+        raise TablesError(f"{path}: cannot open the lock ({error.strerror})") from None
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX if wait else fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return None
+    except BaseException:
+        handle.close()
+        raise
+    return handle
+
+
+def take_locks(out, missing, progress):
+    """The locks of the missing corners that no other build holds; when all
+    are held elsewhere, the first of them, waited for."""
+    locks = {}
+    for corner, _ in missing:
+        handle = take_lock(lock_path(out, corner), wait=False)
+        if handle is not None:
+            locks[corner.name] = handle
+    if not locks:
+        corner = missing[0][0]
+        _report(progress, f"{corner.name:<16} waiting for another build ({lock_path(out, corner)})")
+        locks[corner.name] = take_lock(lock_path(out, corner), wait=True)
+    return locks
+
+
+def default_jobs():
+    """Cores that this process may run on."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
 
 
 def build(corners=None, out=OUT, sweep=SWEEP, jobs=None, kit=None, progress=sys.stderr):
@@ -515,7 +603,7 @@ def build(corners=None, out=OUT, sweep=SWEEP, jobs=None, kit=None, progress=sys.
     tables, missing = {}, []
     for corner in chosen:
         key = cache_key(corner, sweep, version)
-        data = read_cache(cache_path(out, corner), key)
+        data = read_cache(cache_path(out, corner), key, sweep)
         if data is None:
             missing.append((corner, key))
         else:
@@ -526,11 +614,40 @@ def build(corners=None, out=OUT, sweep=SWEEP, jobs=None, kit=None, progress=sys.
     if shutil.which("ngspice") is None:
         raise TablesError("ngspice is not on PATH")
 
-    workers = jobs or os.cpu_count() or 1
-    results = {corner.name: {} for corner, _ in missing}
+    # Each round builds the corners whose locks it could take and leaves the
+    # rest to a later round. A round waits for a lock only while it holds
+    # none, so two builds can never wait on each other.
+    workers = jobs or default_jobs()
+    while missing:
+        locks = take_locks(out, missing, progress)
+        try:
+            todo = []
+            for corner, key in missing:
+                if corner.name not in locks:
+                    continue
+                data = read_cache(cache_path(out, corner), key, sweep)
+                if data is None:
+                    todo.append((corner, key))
+                else:
+                    locks.pop(corner.name).close()
+                    tables[corner.name] = Table(corner, sweep, data)
+                    _report(progress, f"{corner.name:<16} cached")
+            if todo:
+                build_corners(todo, locks, sweep, root, out, workers, tables, progress)
+        finally:
+            for handle in locks.values():
+                handle.close()
+        missing = [(corner, key) for corner, key in missing if corner.name not in tables]
+    return {corner.name: tables[corner.name] for corner in chosen}
+
+
+def build_corners(todo, locks, sweep, root, out, workers, tables, progress):
+    """ngspice runs of the corners in todo, each corner's lock let go once
+    its table is in place."""
+    results = {corner.name: {} for corner, _ in todo}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(build_kind, corner, kind, sweep, root, out): (corner, key, kind)
-                   for corner, key in missing for kind in KINDS}
+                   for corner, key in todo for kind in KINDS}
         try:
             for future in concurrent.futures.as_completed(futures):
                 corner, key, kind = futures[future]
@@ -538,6 +655,7 @@ def build(corners=None, out=OUT, sweep=SWEEP, jobs=None, kit=None, progress=sys.
                 if len(results[corner.name]) == len(KINDS):
                     data = {name: table for name, (table, _) in results[corner.name].items()}
                     write_cache(cache_path(out, corner), key, corner, sweep, data)
+                    locks.pop(corner.name).close()
                     tables[corner.name] = Table(corner, sweep, data)
                     times = ", ".join(f"{name} {results[corner.name][name][1]:.1f} s" for name in KINDS)
                     _report(progress, f"{corner.name:<16} built ({times})")
@@ -545,7 +663,6 @@ def build(corners=None, out=OUT, sweep=SWEEP, jobs=None, kit=None, progress=sys.
             for pending in futures:
                 pending.cancel()
             raise
-    return {corner.name: tables[corner.name] for corner in chosen}
 
 
 def _report(stream, line):
@@ -668,7 +785,8 @@ def positive_jobs(text):
 def main(argv=None):
     parser = Parser(prog="python3 -m bidpoly.tables")
     parser.add_argument("--corners", help="comma-separated corner names, default all")
-    parser.add_argument("-j", dest="jobs", type=positive_jobs, help="parallel ngspice runs, default the cores")
+    parser.add_argument("-j", "--jobs", dest="jobs", type=positive_jobs,
+                        help="parallel ngspice runs, default the cores this process may run on")
     parser.add_argument("--out", default=str(OUT), help="cache folder, default build/tables")
     try:
         arguments = parser.parse_args(argv)

@@ -57,8 +57,13 @@ signoff/cs1_crossings.toml, and caches one file per corner under
 build/tables. The key holds the kit's version, taken from its CHANGELOG
 heading and a hash of its model files, and hashes of the sweep and the
 corner, and a checksum covers the data, so a second run makes no ngspice
-call and a damaged file is built again. Each ngspice run uses one thread,
-and the runs are spread over the cores. The tables hold the values below.
+call. A table made under another key is built again, while a damaged file
+(not whole JSON, or its checksum wrong) is refused with one line and must be
+deleted. A build takes a lock per corner (CORNER.lock beside the table) and
+writes the table under a temporary name that it then renames, so a second
+build of the same corner waits and reuses the table, and a reader never
+sees half a table. Each ngspice run uses one thread, and the runs are
+spread over the cores that the process may use. The tables hold the values below.
 
 .. list-table::
    :header-rows: 1

@@ -117,8 +117,22 @@ def test_size_refuses_a_file_as_folder(tmp_path, capsys):
 
 
 def test_unknown_command(capsys):
-    assert bidpoly_main(["tune", "cases/wide_if.toml"]) == 2
+    assert bidpoly_main(["resize", "build/lf4"]) == 2
     assert len(capsys.readouterr().err.splitlines()) == 1
+
+
+def test_damaged_table_fails_with_one_line(tmp_path, capsys, monkeypatch):
+    from bidpoly import tables
+
+    def damaged(*arguments, **options):
+        raise tables.TablesError("build/tables/typ.json: damaged table (not whole JSON); delete it to rebuild")
+
+    monkeypatch.setattr(tables, "load", damaged)
+    out = tmp_path / "lf4"
+    assert bidpoly_main(["size", *GOOD, "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "damaged table" in error
+    assert not out.exists()
 
 
 def test_bw_limit_of_the_prototype_through_the_module(tmp_path):

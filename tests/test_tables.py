@@ -2,6 +2,8 @@
 # test_tables.py  Tests of the device tables and their cache
 # ============================================================================
 
+import fcntl
+import io
 import json
 import math
 import os
@@ -9,6 +11,8 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -285,10 +289,15 @@ def damage_key(path):
     path.write_text(json.dumps(document))
 
 
-@pytest.mark.parametrize("damage", [damage_checksum, damage_truncate, damage_key])
-def test_damaged_cache_is_rebuilt(built, tmp_path, counted, damage):
+def damage_data(path):
+    document = json.loads(path.read_text())
+    del document["data"]
+    path.write_text(json.dumps(document))
+
+
+def test_stale_cache_is_rebuilt(built, tmp_path, counted):
     out = copy_of(built, tmp_path)
-    damage(out / "typ.json")
+    damage_key(out / "typ.json")
     again = tables.build(["typ", "slow"], out=out, sweep=SWEEP, progress=None)
     assert sorted(counted) == ["typ_nmos", "typ_npn", "typ_pmos"]
     assert again["typ"].npn(5e-6, 0.7, 1) == built[1]["typ"].npn(5e-6, 0.7, 1)
@@ -298,12 +307,109 @@ def test_damaged_cache_is_rebuilt(built, tmp_path, counted, damage):
     assert counted == []
 
 
+@pytest.mark.parametrize("damage, reason", [
+    (damage_truncate, "not whole JSON"),
+    (damage_checksum, "checksum does not match its data"),
+    (damage_data,     "no data"),
+])
+def test_damaged_cache_is_refused(built, tmp_path, counted, damage, reason):
+    out = copy_of(built, tmp_path)
+    path = out / "typ.json"
+    damage(path)
+    text = path.read_text()
+    with pytest.raises(TablesError) as raised:
+        tables.build(["typ", "slow"], out=out, sweep=SWEEP, progress=None)
+    assert str(raised.value) == f"{path}: damaged table ({reason}); delete it to rebuild"
+    assert counted == []
+    assert path.read_text() == text
+
+
 def test_changed_sweep_is_rebuilt(built, tmp_path, counted):
     out = copy_of(built, tmp_path)
     changed = json.loads(json.dumps(SWEEP))
     changed["npn"]["vce"] = [0.7, 1.2]
     tables.build(["typ"], out=out, sweep=changed, progress=None)
     assert sorted(counted) == ["typ_nmos", "typ_npn", "typ_pmos"]
+
+
+# ----------------------------------------------------------------------------
+# Builds at the same time
+# ----------------------------------------------------------------------------
+
+def test_build_waits_for_a_held_lock_and_reuses_the_table(built, tmp_path, counted):
+    out = copy_of(built, tmp_path)
+    path = out / "typ.json"
+    text = path.read_text()
+    path.unlink()
+    progress = io.StringIO()
+    result = {}
+
+    with open(out / "typ.lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        waiting = threading.Thread(target=lambda: result.update(
+            tables.build(["typ", "slow"], out=out, sweep=SWEEP, progress=progress)))
+        waiting.start()
+        deadline = time.monotonic() + 30
+        while "waiting for another build" not in progress.getvalue():
+            assert waiting.is_alive() and time.monotonic() < deadline, progress.getvalue()
+            time.sleep(0.05)
+        path.write_text(text)
+    waiting.join(timeout=30)
+
+    assert not waiting.is_alive()
+    assert counted == []
+    assert re.search(r"typ +cached", progress.getvalue())
+    assert result["typ"].npn(5e-6, 0.7, 1) == built[1]["typ"].npn(5e-6, 0.7, 1)
+
+
+def test_two_builds_of_one_corner_end_with_one_table(tmp_path, counted):
+    out = tmp_path / "out"
+    variables = dict(os.environ, PDK="ihp-sg13g2", PYTHONPATH=str(ROOT))
+    command = [sys.executable, "-m", "bidpoly.tables", "--out", str(out), "--corners", "typ"]
+    runs = [subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                             env=variables, cwd=ROOT) for _ in range(2)]
+    outputs = [run.communicate(timeout=300) for run in runs]
+
+    assert [run.returncode for run in runs] == [0, 0], outputs
+    built_by = [stderr for _, stderr in outputs if re.search(r"typ +built \(npn", stderr)]
+    cached_by = [stderr for _, stderr in outputs if re.search(r"typ +cached", stderr)]
+    assert len(built_by) == 1 and len(cached_by) == 1, outputs
+    assert "waiting for another build" in cached_by[0]
+    assert [stdout for stdout, _ in outputs] == [f"{out / 'typ.json'}\n"] * 2
+
+    assert sorted(path.name for path in out.iterdir()) == ["runs", "typ.json", "typ.lock"]
+    again = tables.build(["typ"], out=out, progress=None)
+    assert counted == []
+    assert again["typ"].npn(10e-6, 1.0, 1)["gm"] > 0
+
+
+# ----------------------------------------------------------------------------
+# Worker count
+# ----------------------------------------------------------------------------
+
+def test_default_jobs_follow_the_affinity(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 2, 5}, raising=False)
+    monkeypatch.setattr(os, "cpu_count", lambda: 64)
+    assert tables.default_jobs() == 3
+    monkeypatch.delattr(os, "sched_getaffinity")
+    assert tables.default_jobs() == 64
+    monkeypatch.setattr(os, "cpu_count", lambda: None)
+    assert tables.default_jobs() == 1
+
+
+def test_build_runs_as_many_threads_as_the_affinity(tmp_path, monkeypatch):
+    sizes = []
+
+    class Pool(tables.concurrent.futures.ThreadPoolExecutor):
+        def __init__(self, max_workers):
+            sizes.append(max_workers)
+            super().__init__(max_workers=max_workers)
+
+    monkeypatch.setattr(tables.concurrent.futures, "ThreadPoolExecutor", Pool)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {3, 4}, raising=False)
+    monkeypatch.setattr(os, "cpu_count", lambda: 64)
+    tables.build(["typ"], out=tmp_path / "out", sweep=SWEEP, progress=None)
+    assert sizes == [2]
 
 
 # ----------------------------------------------------------------------------
@@ -363,6 +469,16 @@ def test_kit_nokit_is_refused(tmp_path):
 
 def test_unknown_corner_fails_with_one_line(tmp_path):
     one_line_error(cli(tmp_path, "--corners", "typ,hot"), "unknown corner 'hot'")
+
+
+def test_truncated_table_fails_with_one_line(built, tmp_path):
+    source, _ = built
+    path = tmp_path / "out" / "typ.json"
+    path.parent.mkdir()
+    text = (source / "typ.json").read_text()
+    path.write_text(text[:len(text) // 2])
+    one_line_error(cli(tmp_path, "--corners", "typ"), f"{path}: damaged table (not whole JSON); delete it to rebuild")
+    assert path.read_text() == text[:len(text) // 2]
 
 
 def fake_ngspice(folder, script):
