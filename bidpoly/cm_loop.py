@@ -9,13 +9,14 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from . import cs1, section, wrdata
 from .netlist import Device, spice_number
+from .record import RecordError
 
 GENERATOR = "bidpoly.cm_loop"
 
@@ -83,8 +84,8 @@ def _incoming(sizes):
     return copies
 
 
-def _master_lines(bias=None):
-    circuit = section.build_bias(bias)
+def _master_lines(cell_bias=None):
+    circuit = section.build_bias(cell_bias)
     lines = []
     for device in circuit.devices:
         nets = {pin: ("0" if net == "VSS" else net.lower()) for pin, net in device.pins.items()}
@@ -95,7 +96,9 @@ def _master_lines(bias=None):
     return lines
 
 
-def context(sizes, bias=None):
+def context(sizes, bias=None, cell_bias=None):
+    """Bench context of one cell: bias gives the pin currents and their
+    ranges, cell_bias the masters' sizes."""
     section.check(sizes)
     bias = bias or cs1.Bias()
     values = {name: spice_number(value) if isinstance(value, float) else value
@@ -114,17 +117,42 @@ def context(sizes, bias=None):
             if has_inputs(sizes) else []
         z_pins = {section.z_node(path, side) for path in section.PATHS for side in section.SIDES}
         held = [pin for pin in pins if pin not in z_pins and pin not in names and pin != "VDD"]
-        outputs, masters, incoming = [], _master_lines(), _incoming(sizes)
+        outputs, masters, incoming = [], _master_lines(cell_bias), _incoming(sizes)
     return {"generator": GENERATOR, "cell": sizes.name, "block": block, "bias": values,
             "nodes": nodes, "inputs": inputs, "outputs": outputs, "held": held,
             "masters": masters, "incoming": incoming, "probes": probes(sizes),
             "points": points(sizes, bias), "sweep": SWEEP}
 
 
-def render(sizes, bias=None):
+def render(sizes, bias=None, cell_bias=None):
     from .benches import environment
 
-    return environment().get_template("cm_loop.sp.j2").render(context(sizes, bias))
+    return environment().get_template("cm_loop.sp.j2").render(context(sizes, bias, cell_bias))
+
+
+def block_pins(block):
+    """Pin currents of a sized block: its own nominal point in cs1's ranges."""
+    return replace(cs1.Bias(), iba_nom=block.iba_nom, ibb_nom=block.ibb_nom)
+
+
+def render_variants(folder, path=None):
+    """The deck of every section variant cell, the lf4 sections at the sized
+    block's own currents and with its masters; returns {deck: sense options}."""
+    from .layout import section as drawn
+
+    block = drawn.lf4_block(path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = {}
+    for sizes in drawn.variants(path):
+        if sizes.place == "single":
+            text = render(sizes)
+        else:
+            text = render(sizes, block_pins(block), block.bias)
+        deck = folder / f"{sizes.name}_cm_loop.sp"
+        deck.write_text(text)
+        written[deck] = " ".join(f"--sense {item['path']}:{item['net']}" for item in probes(sizes))
+    return written
 
 
 # ----------------------------------------------------------------------------
@@ -439,19 +467,15 @@ def main(argv=None):
     running.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     rendering = commands.add_parser("render", help="write the cm_loop deck of every section variant cell")
     rendering.add_argument("folder")
+    rendering.add_argument("--sizes", help="lf4 sizes file of the variant cells (default build/lf4/sizes.toml)")
     reading = commands.add_parser("read", help="read the sweeps that a cm_loop deck wrote")
     reading.add_argument("deck")
     reading.add_argument("folder")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "render":
-            from .layout import section as drawn
-            folder = Path(arguments.folder)
-            folder.mkdir(parents=True, exist_ok=True)
-            for sizes in drawn.variants():
-                (folder / f"{sizes.name}_cm_loop.sp").write_text(render(sizes))
-                senses = " ".join(f"--sense {item['path']}:{item['net']}" for item in probes(sizes))
-                print(f"cm_loop: {folder / (sizes.name + '_cm_loop.sp')} ({senses})")
+            for deck, senses in render_variants(arguments.folder, arguments.sizes).items():
+                print(f"cm_loop: {deck} ({senses})")
             return 0
         if arguments.command == "run":
             for name in ("netlist", "header", "dir"):
@@ -473,7 +497,7 @@ def main(argv=None):
                 raise LoopError(f"{arguments.deck}: cannot read ({error.strerror})") from None
             results = read_folder(arguments.folder, deck_text)
         print("\n".join(report(results)), flush=True)
-    except LoopError as error:
+    except (LoopError, RecordError) as error:
         print(f"cm_loop: {error}", file=sys.stderr)
         return 1
     return 0

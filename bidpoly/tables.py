@@ -569,6 +569,11 @@ def take_lock(path, wait):
     return handle
 
 
+# Progress goes to the stderr of the moment by default, not to the stream
+# that was open at import, which pytest's capture may since have closed.
+STDERR = object()
+
+
 def take_locks(out, missing, progress):
     """The locks of the missing corners that no other build holds; when all
     are held elsewhere, the first of them, waited for."""
@@ -592,7 +597,7 @@ def default_jobs():
         return os.cpu_count() or 1
 
 
-def build(corners=None, out=OUT, sweep=SWEEP, jobs=None, kit=None, progress=sys.stderr):
+def build(corners=None, out=OUT, sweep=SWEEP, jobs=None, kit=None, progress=STDERR):
     """Tables of the named corners, from the cache where its key still holds."""
     root = kit_root(kit)
     version = kit_version(root)
@@ -666,6 +671,8 @@ def build_corners(todo, locks, sweep, root, out, workers, tables, progress):
 
 
 def _report(stream, line):
+    if stream is STDERR:
+        stream = sys.stderr
     if stream is not None:
         print(f"tables: {line}", file=stream, flush=True)
 

@@ -20,11 +20,9 @@ CORNER = "typ"
 CASE_KEYS = {"block": str, "irr_db": (int, float), "view": str}
 VIEWS = ("schematic", "extracted")
 
-# The extracted section cells of make sections-check. The last section has
-# no cell of its own and takes the first one's wiring, its mirror in the
-# ladder.
+# extracted section cells of make sections-check
 EXTRACTED_FOLDER = Path("build/extracted")
-EXTRACTED_CELLS = {"first": "sec_lf4_first", "inner": "sec_lf4_inner", "last": "sec_lf4_first"}
+EXTRACTED_CELLS = {"first": "sec_lf4_first", "inner": "sec_lf4_inner", "last": "sec_lf4_last"}
 EXTRACTED_NETS = ("ZIP", "ZIN", "ZQP", "ZQN")
 
 # Newton steps on the logarithms of IBA and IBB

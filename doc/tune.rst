@@ -32,12 +32,12 @@ The Z-node wiring of the case's view is added to the model's Z-node
 capacitance of each section (review finding R11). The schematic view has
 none. The extracted view reads each section's differential-mode Z-node
 capacitance from the extracted section cells of ``make sections-check``
-(build/extracted/sec_lf4_first.spice and sec_lf4_inner.spice), less the
-cap_cmim plates, averaged over the I and Q paths, and the last section uses
-the first section's cell. Both cases are tuned on the schematic view today.
-The section cells are drawn from draft records at C0 = 0.7 pF, not from the
-sized block, so their wiring would not be the block's (signoff/pending,
-bidpoly:tune).
+(build/extracted/sec_lf4_first.spice, sec_lf4_inner.spice and
+sec_lf4_last.spice), less the cap_cmim plates, averaged over the I and Q
+paths. The section cells are drawn from the sized block's own records.
+Both cases are tuned on the schematic view today, because ``make views``
+tunes them before ``make sections-check`` has extracted the cells
+(signoff/pending, bidpoly:tune).
 
 2. Case file
 ------------

@@ -9,7 +9,8 @@ SECTIONS_KIT   := ihp-sg13g2
 SECTIONS_BUILD := build/sections
 SECTIONS_VIEWS := views/sections
 SECTIONS_BENCHES := benches/sections
-SECTIONS_CELLS := sec_cs1 sec_lf4_first sec_lf4_inner
+SECTIONS_CELLS := sec_cs1 sec_lf4_first sec_lf4_inner sec_lf4_last
+SECTIONS_SIZES := build/lf4/sizes.toml
 
 .PHONY: sections sections-views sections-check sections-balance
 
@@ -17,9 +18,13 @@ SECTIONS_CELLS := sec_cs1 sec_lf4_first sec_lf4_inner
 # Variant cells and their schematics
 # ----------------------------------------------------------------------------
 # KLayout itself runs the script, because the npn13G2 comes from the kit's
-# SG13_dev PCell library.
+# SG13_dev PCell library. The lf4 cells are the distinct sections that the
+# size command wrote.
 
-sections:
+$(SECTIONS_SIZES):
+	$(MAKE) lf4-size
+
+sections: $(SECTIONS_SIZES)
 	$(call klayout_run,bidpoly/layout/sections_top.py -rd out=$(SECTIONS_BUILD))
 	rm -rf $(SECTIONS_BUILD)/benches
 	$(PYTHON) -m bidpoly.cm_loop render $(SECTIONS_BUILD)/benches

@@ -11,6 +11,7 @@ import pytest
 
 from tests.cases.section_layout import records
 
+from bidpoly import lf4
 from bidpoly import section as sec
 from bidpoly.layout import area
 from bidpoly.layout import section as layout
@@ -36,7 +37,7 @@ def agreement(gds, sizes):
 # Model against the drawn box
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("sizes", layout.variants(), ids=lambda sizes: sizes.name)
+@pytest.mark.parametrize("sizes", layout.variants(layout.COMMITTED_SIZES), ids=lambda sizes: sizes.name)
 def test_model_agrees_with_the_drawn_box(drawn, sizes):
     error, _ = agreement(drawn, sizes)
     assert abs(error) <= AGREEMENT_PCT
@@ -79,7 +80,7 @@ def test_added_array_row_raises_the_model_by_at_most_a_unit_pitch():
 # ----------------------------------------------------------------------------
 
 def test_plan_picks_the_least_area_shape():
-    sizes = sec.lf4_section("inner", 1.8478, layout.LF4_C0)
+    sizes = sec.lf4_section("inner", 1.8478, lf4.DRAFT_C0)
     areas = {}
     for shape in layout.array_shapes(sizes.cap_units):
         try:
@@ -94,7 +95,7 @@ def test_plan_picks_the_least_area_shape():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_least_area_does_not_depend_on_candidate_order(monkeypatch, order):
-    sizes = sec.lf4_section("inner", 1.8478, layout.LF4_C0)
+    sizes = sec.lf4_section("inner", 1.8478, lf4.DRAFT_C0)
     shapes = layout.array_shapes(sizes.cap_units)
     monkeypatch.setattr(layout, "array_shapes", lambda units: shapes[::order])
     layout.cached_plan.cache_clear()
@@ -148,9 +149,9 @@ def test_command_fails_past_the_agreement_limit(drawn, monkeypatch, capsys):
         return result
 
     monkeypatch.setattr(area, "model", inflated)
-    assert area.main([str(drawn)]) == 1
+    assert area.main([str(drawn), "--sizes", str(layout.COMMITTED_SIZES)]) == 1
     errors = [float(value) for value in re.findall(r"([+-]\d+\.\d+) %$", capsys.readouterr().out, re.M)]
-    assert len(errors) == 3 and all(value > AGREEMENT_PCT for value in errors)
+    assert len(errors) == 4 and all(value > AGREEMENT_PCT for value in errors)
 
 
 def test_command_passes_just_inside_the_limit(drawn, monkeypatch):
@@ -163,4 +164,10 @@ def test_command_passes_just_inside_the_limit(drawn, monkeypatch):
         return result
 
     monkeypatch.setattr(area, "model", inflated)
-    assert area.main([str(drawn)]) == 0
+    assert area.main([str(drawn), "--sizes", str(layout.COMMITTED_SIZES)]) == 0
+
+
+def test_command_refuses_a_missing_sizes_file(tmp_path, capsys):
+    assert area.main(["--sizes", str(tmp_path / "sizes.toml")]) == 2
+    error = capsys.readouterr().err
+    assert "sizes.toml: no such file" in error and error.count("\n") == 1

@@ -322,6 +322,29 @@ def test_stems_of_the_rendered_deck():
     assert {tag for _, tag in written} == {"i", "q"}
 
 
+def test_variant_decks_take_the_sized_block(tmp_path):
+    from bidpoly import record
+    from bidpoly.layout import section as drawn
+
+    block = record.read(drawn.COMMITTED_SIZES)[0]
+    written = cm_loop.render_variants(tmp_path, drawn.COMMITTED_SIZES)
+    assert sorted(deck.name for deck in written) == [
+        "sec_cs1_cm_loop.sp", "sec_lf4_first_cm_loop.sp", "sec_lf4_inner_cm_loop.sp", "sec_lf4_last_cm_loop.sp"]
+
+    last = (tmp_path / "sec_lf4_last_cm_loop.sp").read_text()
+    assert f"iba={cm_loop.spice_number(block.iba_nom)} ibb={cm_loop.spice_number(block.ibb_nom)}" in last
+    master_b = f"w={cm_loop.spice_number(block.bias.master_b_w / 2)} l={cm_loop.spice_number(block.bias.master_l)}"
+    assert master_b in last
+    assert written[tmp_path / "sec_lf4_last_cm_loop.sp"] == "--sense I:MKAI --sense Q:MKAQ"
+    assert "iba=10u ibb=22u" in (tmp_path / "sec_cs1_cm_loop.sp").read_text()
+
+
+def test_render_refuses_a_missing_sizes_file(tmp_path, capsys):
+    assert cm_loop.main(["render", str(tmp_path / "decks"), "--sizes", str(tmp_path / "sizes.toml")]) == 1
+    errors = capsys.readouterr().err.splitlines()
+    assert len(errors) == 1 and "sizes.toml: no such file" in errors[0]
+
+
 def test_deck_without_sweeps_fails():
     with pytest.raises(LoopError, match="writes no loop-gain sweep"):
         cm_loop.stems("* cm_loop\n.control\n  ac dec 40 10k 10g\n.endc\n.end\n")

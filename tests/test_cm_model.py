@@ -10,9 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bidpoly import cm_loop, cm_model, section
+from bidpoly import cm_loop, cm_model, lf4, section
 from bidpoly.cm_model import CmModelError
-from bidpoly.layout import section as drawn
 
 FIXTURES = Path(__file__).parent / "fixtures" / "cm_loop"
 CORNERS = ("typ", "slow", "fast")
@@ -26,7 +25,11 @@ ERROR_TOLERANCE = 0.10
 
 
 def cells():
-    return {sizes.name: sizes for sizes in drawn.variants()}
+    """The cells that the fixtures were run on: cs1, and the draft lf4 sections
+    at C0 = 0.7 pF with the Butterworth values, before the sizing step."""
+    return {"sec_cs1": replace(section.CS1, name="sec_cs1"),
+            "sec_lf4_first": section.lf4_section("first", 0.7654, lf4.DRAFT_C0, name="sec_lf4_first"),
+            "sec_lf4_inner": section.lf4_section("inner", 1.8478, lf4.DRAFT_C0, name="sec_lf4_inner")}
 
 
 # ----------------------------------------------------------------------------

@@ -18,7 +18,7 @@ from bidpoly.layout.tech import LAYERS
 from tests.cases.section_layout import records
 
 ROOT = Path(__file__).resolve().parent.parent
-VARIANTS = layout.variants()
+VARIANTS = layout.variants(layout.COMMITTED_SIZES)
 
 
 @pytest.fixture(scope="module")

@@ -39,9 +39,9 @@ view   = "{view}"
 """
 
 # Z-node wiring of the section cells in CASES, worked out by hand in their
-# headers: sec_lf4_first 19 fF, sec_lf4_inner 33 fF; the last section takes
-# the first one's
-HAND_WIRING = (19e-15, 33e-15, 33e-15, 19e-15)
+# headers: sec_lf4_first 19 fF, sec_lf4_inner 33 fF, sec_lf4_last 23 fF
+HAND_WIRING = (19e-15, 33e-15, 33e-15, 23e-15)
+EXTRACTED = ("sec_lf4_first", "sec_lf4_inner", "sec_lf4_last")
 
 
 def sized_block(folder):
@@ -425,7 +425,7 @@ def solved(tmp_path_factory):
     # the extracted view reads build/extracted below the working folder
     extracted = base / "build" / "extracted"
     extracted.mkdir(parents=True)
-    for cell in ("sec_lf4_first", "sec_lf4_inner"):
+    for cell in EXTRACTED:
         shutil.copy(CASES / f"{cell}.spice", extracted)
 
     found = {}
@@ -504,7 +504,8 @@ def test_more_wiring_needs_more_current(solved):
     assert extracted["ibb_a"] > schematic["ibb_a"]
 
 
-@pytest.mark.parametrize("present, missing", [((), "sec_lf4_first"), (("sec_lf4_first",), "sec_lf4_inner")])
+@pytest.mark.parametrize("present, missing", [((), "sec_lf4_first"), (("sec_lf4_first",), "sec_lf4_inner"),
+                                              (("sec_lf4_first", "sec_lf4_inner"), "sec_lf4_last")])
 def test_missing_section_netlist_is_refused(present, missing, lf4_model, tmp_path):
     for cell in present:
         shutil.copy(CASES / f"{cell}.spice", tmp_path)
@@ -524,7 +525,8 @@ def test_extracted_case_without_netlists_is_refused(lf4, tmp_path, capsys, monke
 
 
 def test_garbled_section_netlist_is_refused(lf4_model, tmp_path):
-    shutil.copy(CASES / "sec_lf4_inner.spice", tmp_path)
+    for cell in EXTRACTED[1:]:
+        shutil.copy(CASES / f"{cell}.spice", tmp_path)
     text = (CASES / "sec_lf4_first.spice").read_text().replace("Cw4 ZIP ZIN 3f", "Cw4 ZIP ZIN 3x")
     (tmp_path / "sec_lf4_first.spice").write_text(text)
     with pytest.raises(tune.TuneError, match=r"sec_lf4_first\.spice:\d+: '3x' is not a number") as refusal:
@@ -534,7 +536,7 @@ def test_garbled_section_netlist_is_refused(lf4_model, tmp_path):
 
 def test_section_cells_are_read_by_balance():
     kit = balance.read_kit()
-    for cell in ("sec_lf4_first", "sec_lf4_inner"):
+    for cell in EXTRACTED:
         extraction = balance.read_netlist(CASES / f"{cell}.spice", cell, kit)
         assert balance.balance(extraction, tune.EXTRACTED_NETS).nets == tune.EXTRACTED_NETS
 

@@ -181,9 +181,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bidpoly.layout.area",
                                      description="area of the section variants, modelled and drawn")
     parser.add_argument("gds", nargs="?", help="drawn variants to measure against the model")
+    parser.add_argument("--sizes", help="lf4 sizes file of the variant cells (default build/lf4/sizes.toml)")
     arguments = parser.parse_args(argv)
     status = 0
-    for sizes in gen.variants():
+    try:
+        cells = gen.variants(arguments.sizes)
+    except ValueError as error:
+        print(f"area: {error}", file=sys.stderr)
+        return 2
+    for sizes in cells:
         try:
             result = model(sizes)
         except (ValueError, gen.LayoutError) as error:

@@ -8,6 +8,7 @@ import re
 import sys
 from dataclasses import dataclass, field, replace
 from functools import lru_cache
+from pathlib import Path
 
 import klayout.db as db
 
@@ -1531,7 +1532,9 @@ def __getattr__(name):
     """SIDE_EXEMPT for cs1, and SIDE_EXEMPT_<CELL> for cs1 and each variant cell."""
     if name == "SIDE_EXEMPT":
         return exempt_for(sec.CS1)
-    for sizes in (sec.CS1,) + variants():
+    if not name.startswith("SIDE_EXEMPT_"):
+        raise AttributeError(name)
+    for sizes in variants():
         if name == "SIDE_EXEMPT_" + sizes.name.upper():
             return exempt_for(sizes)
     raise AttributeError(name)
@@ -1540,17 +1543,44 @@ def __getattr__(name):
 # ----------------------------------------------------------------------------
 # Variant cells held to DRC and LVS
 # ----------------------------------------------------------------------------
-# cs1 as a block, and an end and an inner section of lf4 at C0 = 0.7 pF with
-# the Butterworth values 0.7654 and 1.8478.
+# cs1 as a block, and every distinct section of the sized lf4. The make flow
+# draws them from the size command's output; the tests read the committed
+# copy, which the lf4 sign-off holds equal to it.
 
-LF4_C0 = 0.7e-12
+ROOT = Path(__file__).resolve().parents[2]
+LF4_SIZES = ROOT / "build" / "lf4" / "sizes.toml"
+COMMITTED_SIZES = ROOT / "views" / "lf4" / "sizes.toml"
+
+VARIANT_NAMES = {"first": "sec_lf4_first", "inner": "sec_lf4_inner", "last": "sec_lf4_last"}
 
 
-def variants():
+def lf4_block(path=None):
+    """The sized lf4 block of a sizes file, by default the size command's."""
+    from .. import record
+
+    return record.read(path or LF4_SIZES)[0]
+
+
+def lf4_variants(block):
+    """One cell per distinct section of the block, named by its place.
+
+    Sections of one place must be equal but for their names, as the inner
+    sections of a ladder with a symmetric prototype are.
+    """
+    cells = {}
+    for sizes in block.sections:
+        if sizes.place not in VARIANT_NAMES:
+            raise ValueError(f"{block.name}: section {sizes.name} has no variant cell for place {sizes.place}")
+        named = replace(sizes, name=VARIANT_NAMES[sizes.place])
+        if cells.setdefault(sizes.place, named) != named:
+            raise ValueError(f"{block.name}: the {sizes.place} sections differ, so one variant cell "
+                             f"can't stand for them")
+    return tuple(cells[place] for place in VARIANT_NAMES if place in cells)
+
+
+def variants(path=None):
     """The variant cells, named apart from the block cells that sign-off builds."""
-    return (replace(sec.CS1, name="sec_cs1"),
-            sec.lf4_section("first", 0.7654, LF4_C0, name="sec_lf4_first"),
-            sec.lf4_section("inner", 1.8478, LF4_C0, name="sec_lf4_inner"))
+    return (replace(sec.CS1, name="sec_cs1"),) + lf4_variants(lf4_block(path))
 
 
 def schematic(sizes, bias=None):
@@ -1582,8 +1612,13 @@ def main(argv=None):
                                      description="symmetry check of every section variant cell")
     parser.add_argument("gds")
     arguments = parser.parse_args(argv)
+    try:
+        cells = variants()
+    except ValueError as error:
+        print(f"section: {error}", file=sys.stderr)
+        return 2
     worst = 0
-    for sizes in variants():
+    for sizes in cells:
         options = [arguments.gds] + symmetry_args(sizes)
         print(f"section: python3 -m bidpoly.layout.symmetry {' '.join(options)}", flush=True)
         worst = max(worst, symmetry.main(options))

@@ -21,7 +21,7 @@ def narrow():
 
 
 def drawn():
-    return layout.variants() + past_a_row() + narrow()
+    return layout.variants(layout.COMMITTED_SIZES) + past_a_row() + narrow()
 
 
 def draw(folder, root, environment):
