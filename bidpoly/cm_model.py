@@ -454,12 +454,12 @@ def _cdg(values):
     return values["cgd"] + CDG_SHARE * (values["cgg"] - 2 * values["cgd"])
 
 
-def _amplifier(point, s):
+def _amplifier(point, s, wiring=None):
     """Z node current and the cut gate's admittance, per volt at the gate.
 
     Every device is stamped with its Y parameters from the tables, source
     on its bulk but for the error pair, whose bulk is at VDD. The Z nodes
-    are held.
+    are held. The capacitors of wiring, a checked Wiring, are stamped too.
     """
     d = point.devices
     index = {name: k for k, name in enumerate(AMPLIFIER)}
@@ -504,6 +504,14 @@ def _amplifier(point, s):
     load = d["load"]
     add("PG", "PG", 2 * s * load["cgg"])
 
+    # drawn wiring
+    if wiring is not None:
+        for node, value in wiring.ground.items():
+            add(node, node, s * value)
+        for (one, other), value in wiring.coupling.items():
+            for row, column, sign in ((one, one, 1), (other, other, 1), (one, other, -1), (other, one, -1)):
+                add(row, column, sign * s * value)
+
     voltages = np.linalg.solve(matrix, source[..., None])[..., 0]
     nodes = {name: voltages[:, k] for k, name in enumerate(AMPLIFIER)}
     sensed = d["sensed"]
@@ -511,18 +519,19 @@ def _amplifier(point, s):
     return (-load["gm"] + s * _cdg(load)) * nodes["PG"], y_gate, nodes
 
 
-def response(sizes, corner, point, c_extra=0.0, frequency=FREQUENCY):
+def response(sizes, corner, point, c_extra=0.0, frequency=FREQUENCY, wiring=None):
     """T(f) of one path at an operating point, the Z node's admittance and
     the Z node's current per volt at the error pair's gate."""
     record = _corner(corner)
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     roles = sizes.roles()
     sense = next(role for role in section.SENSE if role in roles)
-    into_z, y_gate, _ = _amplifier(point, s)
+    wiring = check_wiring(sizes, wiring)
+    into_z, y_gate, _ = _amplifier(point, s, wiring)
 
-    # Z node: MIM, load, the collectors on it and the bases that read it
+    # Z node: MIM, load, wiring, the collectors on it and the bases that read it
     load = point.devices["load"]
-    y_z = load["gds"] + s * (record.array(sizes) + c_extra + load["cdd"])
+    y_z = load["gds"] + s * (record.array(sizes) + c_extra + wiring.ground.get("Z", 0.0) + load["cdd"])
     follow = None
     for role in roles:
         values = point.pairs[role]
@@ -536,7 +545,9 @@ def response(sizes, corner, point, c_extra=0.0, frequency=FREQUENCY):
             y_z = y_z + npn["go"] + s * (npn["ccs"] + 2 * npn["cbc"]) + drawn
             continue
         on_z = role == "loss"
-        drawn, share = _base(npn, tail_values, re_half, c_end, on_z, y_gate / 2 if role == sense else 0.0, s)
+        # the sense line's wiring is shared by the two sides of its pair
+        middle = (y_gate + s * wiring.ground.get("M", 0.0)) / 2 if role == sense else 0.0
+        drawn, share = _base(npn, tail_values, re_half, c_end, on_z, middle, s)
         y_z = y_z + drawn + s * (npn["ccs"] if on_z else npn["cbc"])
         if role == sense:
             follow = share
@@ -555,15 +566,68 @@ def _check_extra(sizes, c_extra):
         raise CmModelError(f"{sizes.name}: c_extra = {c_extra!r} must be a capacitance of at least 0")
 
 
-def _read(sizes, corner, point, c_extra):
+# ----------------------------------------------------------------------------
+# Drawn wiring on the loop's nodes
+# ----------------------------------------------------------------------------
+# Z is one Z node, M the sense line and the rest the error amplifier's nodes
+# of one path. A capacitor to a supply, a bias net, the other path or Z
+# counts as grounded. Coupling between two amplifier nodes is kept as such,
+# because the mirror nodes move apart and the gain to PG multiplies it.
+
+WIRING_NODES = ("Z", "M") + AMPLIFIER
+
+
+@dataclass(frozen=True)
+class Wiring:
+    """Drawn capacitance of one path's loop, farads: ground per node, and
+    coupling per pair of amplifier nodes."""
+
+    ground:    dict
+    coupling:  dict
+
+
+NO_WIRING = Wiring({}, {})
+
+
+def _capacitance(sizes, what, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < 1e-9:
+        raise CmModelError(f"{sizes.name}: wiring on {what} = {value!r} must be a capacitance from 0 to 1 nF")
+    return float(value)
+
+
+def check_wiring(sizes, wiring):
+    """A Wiring from None, a Wiring, or a mapping of node or (node, node) to farads."""
+    if wiring is None:
+        return NO_WIRING
+    if isinstance(wiring, Wiring):
+        items = list(wiring.ground.items()) + list(wiring.coupling.items())
+    elif isinstance(wiring, dict):
+        items = list(wiring.items())
+    else:
+        raise CmModelError(f"{sizes.name}: wiring must map loop nodes to farads, not {type(wiring).__name__}")
+    ground, coupling = {}, {}
+    for key, value in items:
+        if isinstance(key, str) and key in WIRING_NODES:
+            ground[key] = ground.get(key, 0.0) + _capacitance(sizes, key, value)
+        elif (isinstance(key, tuple) and len(key) == 2 and all(node in AMPLIFIER for node in key)
+              and key[0] != key[1]):
+            pair = tuple(sorted(key))
+            coupling[pair] = coupling.get(pair, 0.0) + _capacitance(sizes, "-".join(pair), value)
+        else:
+            raise CmModelError(f"{sizes.name}: wiring on {key!r}, which is no node of the loop "
+                               f"({', '.join(WIRING_NODES)}, or a pair of {', '.join(AMPLIFIER)})")
+    return Wiring(ground, coupling)
+
+
+def _read(sizes, corner, point, c_extra, wiring=None):
     """Loop figures and the Z error at one operating point."""
-    gain, y_z, into_z = response(sizes, corner, point, c_extra)
+    gain, y_z, into_z = response(sizes, corner, point, c_extra, wiring=wiring)
     try:
         read = cm_loop.margins(FREQUENCY, gain)
     except cm_loop.LoopError as error:
         raise CmModelError(f"{sizes.name} at {corner}, IBA {point.iba * 1e6:.4g} uA, "
                            f"IBB {point.ibb * 1e6:.4g} uA: {error}") from None
-    _, y_dc, into_dc = response(sizes, corner, point, c_extra, frequency=np.array([1.0]))
+    _, y_dc, into_dc = response(sizes, corner, point, c_extra, frequency=np.array([1.0]), wiring=wiring)
     transconductance, conductance = float(-into_dc[0].real), float(y_dc[0].real)
     figures = Loop(dc_gain_db=read.dc_gain_db, unity_hz=read.unity_hz, phase_deg=read.phase_deg,
                    gain_db=read.gain_db, c_z=float(y_z[0].imag / (2 * np.pi * FREQUENCY[0])),
@@ -571,10 +635,11 @@ def _read(sizes, corner, point, c_extra):
     return figures, (point.balanced - point.need) / (transconductance + conductance)
 
 
-def loop(sizes, corner, iba, ibb, idc=0.0, bias=None, c_extra=0.0):
+def loop(sizes, corner, iba, ibb, idc=0.0, bias=None, c_extra=0.0, wiring=None):
     """Loop gain of one path and its figures, read as bidpoly.cm_loop reads the bench."""
     _check_extra(sizes, c_extra)
-    return _read(sizes, corner, operating(sizes, corner, iba, ibb, idc, bias), c_extra)[0]
+    wiring = check_wiring(sizes, wiring)
+    return _read(sizes, corner, operating(sizes, corner, iba, ibb, idc, bias), c_extra, wiring)[0]
 
 
 def z_error(sizes, corner, iba, ibb, idc, bias=None):
@@ -614,12 +679,15 @@ def points(sizes, pins=None):
             for point in cm_loop.points(sizes, pins or cs1.Bias())]
 
 
-def margins(sizes, corner, bias=None, pins=None, c_extra=0.0):
-    """Figures of every point of cm_loop.points, and the worst of each."""
+def margins(sizes, corner, bias=None, pins=None, c_extra=0.0, wiring=None):
+    """Figures of every point of cm_loop.points, and the worst of each.
+    wiring is the drawn capacitance on the loop's nodes, such as
+    bidpoly.layout.wiring.estimate(sizes); none by default."""
     _check_extra(sizes, c_extra)
+    wiring = check_wiring(sizes, wiring)
     rows = []
     for name, iba, ibb, idc in points(sizes, pins):
-        figures, error = _read(sizes, corner, operating(sizes, corner, iba, ibb, idc, bias), c_extra)
+        figures, error = _read(sizes, corner, operating(sizes, corner, iba, ibb, idc, bias), c_extra, wiring)
         rows.append((name, figures.unity_hz, figures.phase_deg, figures.gain_db, error))
     return summarise(corner, rows)
 
