@@ -2,10 +2,8 @@
 # wiring.py  Drawn capacitance on the common-mode loop's nodes
 # ============================================================================
 
-import argparse
 import math
 import re
-import sys
 from collections import defaultdict
 from pathlib import Path
 
@@ -148,10 +146,11 @@ def loaded(sizes, capacitors, block=None):
     The Z node's twin moves with it and is left out; every other net but
     the amplifier's counts as ground.
     """
+    block = sizes.place == "single" if block is None else block
     nets = loop_nets(sizes, block)
     node_of = {net.lower(): node for node, net in nets.items()}
     twin = sec.z_node("I", "N")
-    twin = (sec.BLOCK_NETS.get(twin, twin) if (sizes.place == "single" if block is None else block) else twin).lower()
+    twin = (sec.BLOCK_NETS.get(twin, twin) if block else twin).lower()
     missing = [net for net in nets.values() if not any(net.lower() in pair for pair in capacitors)]
     if missing:
         raise WiringError(f"{sizes.name}: no capacitor on {', '.join(missing)}")
