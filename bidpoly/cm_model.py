@@ -3,7 +3,7 @@
 # ============================================================================
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 
 import numpy as np
@@ -107,6 +107,7 @@ def _mos(corner, kind, w, l, ng, vgs, vds):
     if vds > top:
         values["id"] += values["gds"] * (vds - top)
     values["vgs"], values["vds"] = vgs, vds
+    values["kind"], values["w"] = kind, w
     return values
 
 
@@ -425,12 +426,13 @@ class Loop:
     gain:        np.ndarray
 
 
-def _base(npn, tail, re_half, c_end, collector_on_z, middle_load, s):
+def _base(npn, tail, re_half, c_end, collector_on_z, middle_load, s, c_emitter=0.0):
     """One side of a pair whose base is on Z: the admittance that it draws
-    from Z and the share of v_z that reaches its RE midpoint."""
+    from Z and the share of v_z that reaches its RE midpoint. c_emitter is
+    the drawn wiring on the emitter."""
     y_series = 1.0 / re_half
     y_middle = s * c_end + middle_load
-    y_ground = (tail["gds"] + s * (tail["cdd"] + c_end) + y_series * y_middle / (y_series + y_middle)
+    y_ground = (tail["gds"] + s * (tail["cdd"] + c_end + c_emitter) + y_series * y_middle / (y_series + y_middle)
                 + (0.0 if collector_on_z else npn["go"]))
     y_emitter = npn["gm"] * (1 + 1 / npn["beta"]) + s * npn["cbe"] + (npn["go"] if collector_on_z else 0.0)
     y_base = y_emitter if collector_on_z else npn["gm"] / npn["beta"] + s * npn["cbe"]
@@ -452,6 +454,38 @@ CDG_SHARE = 0.31
 
 def _cdg(values):
     return values["cgd"] + CDG_SHARE * (values["cgg"] - 2 * values["cgd"])
+
+
+# The kit's hv devices carry an estimate of their own layout's overlap and
+# fringe capacitance unless pre_layout = 0, which is how an extracted netlist
+# gives them, since the drawn wiring then holds that capacitance. The tables
+# are taken at pre_layout = 1, so a drawn cell's devices lose these amounts,
+# F per metre of total width. Fitted to ngspice's Y parameters of both
+# settings over W = 2 to 8 um, L = 0.5 to 8 um, Vgs = 0.9 to 1.4 V and
+# Vds = 0.6 to 1.6 V at typ; slow and fast differ by under 5 %, and Vgs and
+# Vds move them by under 8 % (pmos cgg) and 25 % of a smaller amount (cgd
+# in the triode region).
+PRE_LAYOUT = {
+    # kind     cgg        cgd        cdd
+    "nmos":   (0.330e-9,  0.163e-9,  0.165e-9),
+    "pmos":   (0.570e-9,  0.123e-9,  0.124e-9),
+}
+
+
+def _drawn(values):
+    """Table values of a MOS device as an extracted netlist gives it."""
+    cgg, cgd, cdd = (share * values["w"] for share in PRE_LAYOUT[values["kind"]])
+    return dict(values, cgg=values["cgg"] - cgg, cgd=values["cgd"] - cgd, cdd=values["cdd"] - cdd)
+
+
+def drawn_point(point):
+    """An operating point with its MOS devices as drawn, pre_layout = 0."""
+    devices = {name: ({key: _drawn(entry) for key, entry in values.items()} if name == "feed"
+                      else _drawn(values) if isinstance(values, dict) and "kind" in values else values)
+               for name, values in point.devices.items()}
+    pairs = {role: (dict(values, tail=_drawn(values["tail"])) if "tail" in values else values)
+             for role, values in point.pairs.items()}
+    return replace(point, devices=devices, pairs=pairs)
 
 
 def _amplifier(point, s, wiring=None):
@@ -527,6 +561,8 @@ def response(sizes, corner, point, c_extra=0.0, frequency=FREQUENCY, wiring=None
     roles = sizes.roles()
     sense = next(role for role in section.SENSE if role in roles)
     wiring = check_wiring(sizes, wiring)
+    if wiring.drawn:
+        point = drawn_point(point)
     into_z, y_gate, _ = _amplifier(point, s, wiring)
 
     # Z node: MIM, load, wiring, the collectors on it and the bases that read it
@@ -539,15 +575,16 @@ def response(sizes, corner, point, c_extra=0.0, frequency=FREQUENCY, wiring=None
         pair = sizes.pair(role)
         re_half = record.re_sheet * pair.re_l / pair.re_w
         c_end = _rppd_end(pair.re_w, pair.re_l)
+        c_emitter = wiring.ground.get(emitter(role), 0.0)
         if role == "cross":
             # collector on Z, base on the other path, whose own cross pair reads this Z
-            drawn, _ = _base(npn, tail_values, re_half, c_end, False, 0.0, s)
+            drawn, _ = _base(npn, tail_values, re_half, c_end, False, 0.0, s, c_emitter)
             y_z = y_z + npn["go"] + s * (npn["ccs"] + 2 * npn["cbc"]) + drawn
             continue
         on_z = role == "loss"
         # the sense line's wiring is shared by the two sides of its pair
         middle = (y_gate + s * wiring.ground.get("M", 0.0)) / 2 if role == sense else 0.0
-        drawn, share = _base(npn, tail_values, re_half, c_end, on_z, middle, s)
+        drawn, share = _base(npn, tail_values, re_half, c_end, on_z, middle, s, c_emitter)
         y_z = y_z + drawn + s * (npn["ccs"] if on_z else npn["cbc"])
         if role == sense:
             follow = share
@@ -569,24 +606,32 @@ def _check_extra(sizes, c_extra):
 # ----------------------------------------------------------------------------
 # Drawn wiring on the loop's nodes
 # ----------------------------------------------------------------------------
-# Z is one Z node, M the sense line and the rest the error amplifier's nodes
-# of one path. A capacitor to a supply, a bias net, the other path or Z
-# counts as grounded. Coupling between two amplifier nodes is kept as such,
-# because the mirror nodes move apart and the gain to PG multiplies it.
+# Z is one Z node, M the sense line, E and a pair's name (EKA, ENX) that
+# pair's emitter, and the rest the error amplifier's nodes of one path. A
+# capacitor to a supply, a bias net, the other path or Z counts as grounded.
+# Coupling between two amplifier nodes is kept as such, because the mirror
+# nodes move apart and the gain to PG multiplies it.
 
 WIRING_NODES = ("Z", "M") + AMPLIFIER
+
+
+def emitter(role):
+    """Wiring node of a pair's emitter."""
+    return "E" + section.ROLES[role][0]
 
 
 @dataclass(frozen=True)
 class Wiring:
     """Drawn capacitance of one path's loop, farads: ground per node, and
-    coupling per pair of amplifier nodes."""
+    coupling per pair of amplifier nodes. A drawn cell's devices are taken
+    at pre_layout = 0, as its extracted netlist gives them."""
 
     ground:    dict
     coupling:  dict
+    drawn:     bool = True
 
 
-NO_WIRING = Wiring({}, {})
+NO_WIRING = Wiring({}, {}, drawn=False)
 
 
 def _capacitance(sizes, what, value):
@@ -601,13 +646,16 @@ def check_wiring(sizes, wiring):
         return NO_WIRING
     if isinstance(wiring, Wiring):
         items = list(wiring.ground.items()) + list(wiring.coupling.items())
+        drawn = wiring.drawn
     elif isinstance(wiring, dict):
         items = list(wiring.items())
+        drawn = bool(items)
     else:
         raise CmModelError(f"{sizes.name}: wiring must map loop nodes to farads, not {type(wiring).__name__}")
     ground, coupling = {}, {}
+    emitters = {emitter(role) for role in sizes.roles()}
     for key, value in items:
-        if isinstance(key, str) and key in WIRING_NODES:
+        if isinstance(key, str) and (key in WIRING_NODES or key in emitters):
             ground[key] = ground.get(key, 0.0) + _capacitance(sizes, key, value)
         elif (isinstance(key, tuple) and len(key) == 2 and all(node in AMPLIFIER for node in key)
               and key[0] != key[1]):
@@ -615,8 +663,11 @@ def check_wiring(sizes, wiring):
             coupling[pair] = coupling.get(pair, 0.0) + _capacitance(sizes, "-".join(pair), value)
         else:
             raise CmModelError(f"{sizes.name}: wiring on {key!r}, which is no node of the loop "
-                               f"({', '.join(WIRING_NODES)}, or a pair of {', '.join(AMPLIFIER)})")
-    return Wiring(ground, coupling)
+                               f"({', '.join(WIRING_NODES + tuple(sorted(emitters)))}, "
+                               f"or a pair of {', '.join(AMPLIFIER)})")
+    if not isinstance(drawn, bool):
+        raise CmModelError(f"{sizes.name}: wiring's drawn = {drawn!r} must be true or false")
+    return Wiring(ground, coupling, drawn)
 
 
 def _read(sizes, corner, point, c_extra, wiring=None):

@@ -14,7 +14,8 @@ from .. import section as sec
 from . import section as gen
 from .tech import DBU, METALS, RULES
 
-# loop node: net of the I path in the section circuit
+# loop node: net of the I path in the section circuit; Z, the sense line
+# and each pair's emitter (EKA, ENX) are added per cell
 NETS = {"CS": "CSI", "NE": "NEI", "ND": "NDI", "PD": "PDI", "PG": "PGI"}
 
 
@@ -98,6 +99,7 @@ def loop_nets(sizes, block=None):
     roles = sizes.roles()
     sense = next(role for role in sec.SENSE if role in roles)
     nets = dict(NETS, Z=sec.z_node("I", "P"), M=f"M{sec.ROLES[sense][0]}I")
+    nets.update({cm_model.emitter(role): f"{cm_model.emitter(role)}IP" for role in roles})
     if block:
         nets = {node: sec.BLOCK_NETS.get(net, net) for node, net in nets.items()}
     return nets
@@ -285,8 +287,10 @@ def half_nets(sizes):
     """{loop node: net as the half names it} of the I path."""
     roles = sizes.roles()
     sense = next(role for role in sec.SENSE if role in roles)
-    return {"Z": "ZP", "M": f"M{sec.ROLES[sense][0]}", "CS": "CS", "NE": "NE", "ND": "ND",
+    nets = {"Z": "ZP", "M": f"M{sec.ROLES[sense][0]}", "CS": "CS", "NE": "NE", "ND": "ND",
             "PD": "PD", "PG": "PG"}
+    nets.update({cm_model.emitter(role): f"{cm_model.emitter(role)}P" for role in roles})
+    return nets
 
 
 def estimate_nets(sizes, bias=None):
