@@ -8,9 +8,11 @@ import os
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import cm_model
+from .bench import RunError, verdict
 
 GENERATOR = "bidpoly.cm_wiring"
 CONFIG = Path("signoff/sections.toml")
@@ -47,9 +49,29 @@ def benches(config=CONFIG):
     return found
 
 
-def cells():
+@dataclass(frozen=True)
+class Cell:
+    """A variant cell with the pin currents and masters that its bench holds."""
+
+    sizes:  object
+    pins:   object = None
+    bias:   object = None
+
+
+def cells(path=None):
+    """{cell: Cell} of the variant cells, the lf4 sections from the sizes file
+    at path (by default the size command's), at the block's own currents."""
+    from . import cm_loop
     from .layout import section as drawn
-    return {sizes.name: sizes for sizes in drawn.variants()}
+
+    block = drawn.lf4_block(path)
+    found = {}
+    for sizes in drawn.variants(path):
+        if sizes.place == "single":
+            found[sizes.name] = Cell(sizes)
+        else:
+            found[sizes.name] = Cell(sizes, cm_loop.block_pins(block), block.bias)
+    return found
 
 
 def tree():
@@ -71,8 +93,13 @@ def run_one(bench, corner, folder, config):
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "-j", "1", "--out", str(out)]
     done = subprocess.run(command, capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
     (Path(folder) / f"{bench}_{corner}.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise WiringTableError(f"{' '.join(command)} failed; see {folder}/{bench}_{corner}.log")
+
+    # a cell that misses its margin rows still gives its figures
+    try:
+        return verdict(bench, done.returncode, done.stdout + done.stderr)
+    except RunError:
+        raise WiringTableError(f"{' '.join(command)} failed (exit {done.returncode}); "
+                               f"see {folder}/{bench}_{corner}.log") from None
 
 
 def run(folder=RUNS, config=CONFIG, corners=CORNERS):
@@ -152,15 +179,16 @@ def misses(model, bench):
     return found
 
 
-def compare(sizes, corner, measured, wiring):
+def compare(cell, corner, measured, wiring):
     """(point, model (fu, PM, GM), bench (fu, PM, GM)) of every point of the bench."""
     rows = []
-    points = cm_model.points(sizes)
+    sizes = cell.sizes
+    points = cm_model.points(sizes, cell.pins)
     if [name for name, *_ in points] != list(measured):
         raise WiringTableError(f"{sizes.name} at {corner}: the bench's points "
                                f"{', '.join(measured)} are not the model's")
     for name, iba, ibb, idc in points:
-        loop = cm_model.loop(sizes, corner, iba, ibb, idc, wiring=wiring)
+        loop = cm_model.loop(sizes, corner, iba, ibb, idc, cell.bias, wiring=wiring)
         rows.append((name, (loop.unity_hz, loop.phase_deg, loop.gain_db), measured[name]))
     return rows
 
@@ -207,7 +235,7 @@ def build_table(folder=RUNS, config=CONFIG, corners=CORNERS, out=TABLE, cases=CA
     for bench, cell in benches(config).items():
         if cell not in known:
             raise WiringTableError(f"{config}: bench {bench} holds cell {cell}, which is no variant cell")
-        sizes = known[cell]
+        sizes = known[cell].sizes
         estimate = wiring.estimate(sizes)
         netlist = run_folder(folder, bench, corners[0]) / "cells.spice"
         for node, net, drawn, extracted in per_net(sizes, netlist):
@@ -219,7 +247,7 @@ def build_table(folder=RUNS, config=CONFIG, corners=CORNERS, out=TABLE, cases=CA
         for corner in corners:
             report = run_folder(folder, bench, corner) / "command.log"
             measured = read_report(report)
-            rows = compare(sizes, corner, measured, estimate)
+            rows = compare(known[cell], corner, measured, estimate)
             errors = worst(rows)
             verdict = "held" if not any(misses(model, bench_) for _, model, bench_ in rows) else "missed"
             loop_lines.append(f"   {cell:<16} {corner:<6} {errors['pm'][0]:+7.2f} {errors['pm'][1]:<14} "
