@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import os
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -20,6 +21,8 @@ CORNERS = ("typ", "slow", "fast")
 RUNS = Path("build/cm_wiring")
 TABLE = Path("doc/cm_wiring.rst")
 CASES = Path("tests/cases/cm_wiring")
+SIZES = Path("build/lf4/sizes.toml")
+DECKS = Path("benches/sections")
 
 # model against the extracted bench, at every point
 TOLERANCE = {"pm": 2.0, "gm": 1.0, "fu": 0.10}     # deg, dB, share
@@ -102,15 +105,42 @@ def run_one(bench, corner, folder, config):
                                f"see {folder}/{bench}_{corner}.log") from None
 
 
-def run(folder=RUNS, config=CONFIG, corners=CORNERS):
-    """Every cm_loop bench of the configuration at every corner, extracted."""
+def check_decks(sizes=SIZES, decks=DECKS):
+    """Refuse committed benches that the sizes file would not render."""
+    import tempfile
+
+    from . import cm_loop
+    from .record import RecordError
+
+    with tempfile.TemporaryDirectory() as scratch:
+        try:
+            rendered = cm_loop.render_variants(scratch, sizes)
+        except (RecordError, OSError, ValueError) as error:
+            raise WiringTableError(f"{sizes}: cannot render the benches ({error})") from None
+        for deck in rendered:
+            committed = Path(decks) / deck.name
+            if not committed.is_file() or committed.read_text() != deck.read_text():
+                raise WiringTableError(f"{committed} is not the bench of {sizes}; "
+                                       f"make sections-views renders it")
+
+
+def run(folder=RUNS, config=CONFIG, corners=CORNERS, sizes=SIZES):
+    """Every cm_loop bench of the configuration at every corner, extracted.
+    The sizes file is kept with the runs, so that the table reads the cells
+    that were run."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    check_decks(sizes)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(sizes, folder / "sizes.toml")
     stamp = tree()
     jobs = [(bench, corner) for bench in benches(config) for corner in corners]
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for future in [pool.submit(run_one, bench, corner, folder, config) for bench, corner in jobs]:
-            future.result()
+        futures = [pool.submit(run_one, bench, corner, folder, config) for bench, corner in jobs]
+    failed = [str(future.exception()) for future in futures if future.exception()]
+    if failed:
+        raise WiringTableError(f"{len(failed)} of {len(jobs)} runs failed, first: {failed[0]}")
     (folder / "tree.txt").write_text(f"{stamp}\n")
     return stamp
 
@@ -208,6 +238,20 @@ def worst(rows):
 # Table
 # ----------------------------------------------------------------------------
 
+def extremes(everywhere):
+    """Lines of the largest error of each figure, high and low, from
+    (cell, corner, point, model, bench) rows."""
+    figures = (("PM deg", lambda model, bench: model[1] - bench[1], "{:+.2f}"),
+               ("GM dB", lambda model, bench: model[2] - bench[2], "{:+.2f}"),
+               ("fu %", lambda model, bench: (model[0] / bench[0] - 1) * 100, "{:+.1f}"))
+    lines = []
+    for figure, error, form in figures:
+        found = sorted(everywhere, key=lambda row: error(row[3], row[4]))
+        for cell, corner, name, model, bench in (found[-1], found[0]):
+            lines.append(f"   {figure:<6} {form.format(error(model, bench)):>6} {cell:<16} {corner:<6} {name}")
+    return lines
+
+
 def per_net(sizes, netlist):
     """(node, estimate F, extracted F) of the loop nets, each net's capacitors summed."""
     from .layout import wiring
@@ -227,11 +271,16 @@ def build_table(folder=RUNS, config=CONFIG, corners=CORNERS, out=TABLE, cases=CA
     from .layout import wiring
 
     stamp = read_tree(folder)
-    known = cells()
+    if not (Path(folder) / "sizes.toml").is_file():
+        raise WiringTableError(f"{folder}/sizes.toml: no record of the sizes that were run")
+    try:
+        known = cells(Path(folder) / "sizes.toml")
+    except ValueError as error:
+        raise WiringTableError(f"{folder}/sizes.toml: {error}") from None
     cases = Path(cases)
     cases.mkdir(parents=True, exist_ok=True)
     source = f"signoff sim {config} on the extracted cells, tree at commit {stamp}"
-    net_lines, loop_lines, point_lines = [], [], []
+    net_lines, loop_lines, point_lines, everywhere = [], [], [], []
     for bench, cell in benches(config).items():
         if cell not in known:
             raise WiringTableError(f"{config}: bench {bench} holds cell {cell}, which is no variant cell")
@@ -254,6 +303,7 @@ def build_table(folder=RUNS, config=CONFIG, corners=CORNERS, out=TABLE, cases=CA
                               f"{errors['gm'][0]:+6.2f} {errors['gm'][1]:<14} {errors['fu'][0] * 100:+6.1f} "
                               f"{errors['fu'][1]:<14} {verdict}")
             for name, model, bench_ in rows:
+                everywhere.append((cell, corner, name, model, bench_))
                 point_lines.append(f"   {cell:<16} {corner:<6} {name:<14} {model[1]:6.2f} {bench_[1]:6.2f} "
                                    f"{model[2]:6.2f} {bench_[2]:6.2f} {model[0] / 1e6:7.2f} {bench_[0] / 1e6:7.2f}")
             text = report.read_text()
@@ -268,10 +318,36 @@ def build_table(folder=RUNS, config=CONFIG, corners=CORNERS, out=TABLE, cases=CA
         "",
         "The common-mode loop model (bidpoly.cm_model) takes the capacitance that the",
         "generator draws on each node of the loop from bidpoly.layout.wiring.estimate,",
-        "which reads the section plan. The figures below come from the runs of",
-        f"{source}.",
+        "which reads the section plan: the Z node, the sense line, every pair's",
+        "emitter and the error amplifier's nodes. Given drawn wiring, the model takes",
+        "the MOS devices as the extracted netlist gives them (pre_layout = 0), without",
+        "the kit's own estimate of their overlap and fringe capacitance, because the",
+        "drawn wiring holds that capacitance. The npn's own metal is not in the",
+        "estimate. The figures below come from the runs of",
+        f"{source}, with the cells drawn from the sizes file kept as {folder}/sizes.toml.",
         "",
-        "1. Wiring per net",
+        "1. Regeneration",
+        "---------------",
+        "",
+        "The cells must be drawn and their benches committed from one sizes file",
+        "(make sections-views) before the run, which refuses benches that the sizes",
+        "file would not render. The following commands regenerate this page and the",
+        "cases in tests/cases/cm_wiring. The run takes a few minutes with three",
+        "ngspice processes. A cell that misses its margin rows still gives its figures.",
+        "",
+        "   ============================================ ==========================================",
+        "   command                                      effect",
+        "   ============================================ ==========================================",
+        "   python3 -m bidpoly.cm_wiring run             every cm_loop bench of the sections at",
+        "                                                typ, slow and fast on the extracted cells,",
+        "                                                into build/cm_wiring, then the table",
+        "   python3 -m bidpoly.cm_wiring table           the table from the runs in build/cm_wiring",
+        "   ============================================ ==========================================",
+        "",
+        "A cell and corner that the table gives as missed must be listed in MISSES of",
+        "tests/test_cm_wiring.py with its figure, and a held one must not be.",
+        "",
+        "2. Wiring per net",
         "-----------------",
         "",
         "The following table gives each loop net of path I with all its capacitors",
@@ -283,7 +359,7 @@ def build_table(folder=RUNS, config=CONFIG, corners=CORNERS, out=TABLE, cases=CA
         *net_lines,
         "   ================ ==== ====== ========= ========= =======",
         "",
-        "2. Margins against the extracted benches",
+        "3. Margins against the extracted benches",
         "----------------------------------------",
         "",
         f"The following table gives the model's largest error against the extracted",
@@ -297,7 +373,16 @@ def build_table(folder=RUNS, config=CONFIG, corners=CORNERS, out=TABLE, cases=CA
         *loop_lines,
         "   ================ ====== ======= ============== ====== ============== ====== ============== =======",
         "",
-        "3. Every point",
+        "The following table gives the largest error of each figure on each side over",
+        "every cell, corner and point. A model that reads high overstates the margin.",
+        "",
+        "   ====== ====== ================ ====== ==============",
+        "   figure error  cell             corner point",
+        "   ====== ====== ================ ====== ==============",
+        *extremes(everywhere),
+        "   ====== ====== ================ ====== ==============",
+        "",
+        "4. Every point",
         "--------------",
         "",
         "The following table gives the model's and the bench's figures at every point.",
@@ -322,12 +407,13 @@ def main(argv=None):
     parser.add_argument("--runs", default=str(RUNS))
     parser.add_argument("--out", default=str(TABLE))
     parser.add_argument("--cases", default=str(CASES))
+    parser.add_argument("--sizes", default=str(SIZES), help="lf4 sizes file of the drawn cells (run only)")
     arguments = parser.parse_args(argv)
     from .layout.wiring import WiringError
 
     try:
         if arguments.command == "run":
-            run(arguments.runs)
+            run(arguments.runs, sizes=Path(arguments.sizes))
         print(f"{GENERATOR}: wrote {build_table(arguments.runs, out=arguments.out, cases=arguments.cases)}")
     except (WiringTableError, WiringError, cm_model.CmModelError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
