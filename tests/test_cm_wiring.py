@@ -7,16 +7,18 @@ from pathlib import Path
 
 import pytest
 
-from bidpoly import cm_model, cm_wiring
+from bidpoly import cm_model, cm_wiring, lf4, section
 from bidpoly.cm_model import CmModelError
 from bidpoly.cm_wiring import TOLERANCE, WiringTableError
+from bidpoly.layout import section as drawn
 from bidpoly.layout import wiring
 from bidpoly.layout.wiring import WiringError
 
 # bench figures and extracted nets written by python3 -m bidpoly.cm_wiring,
 # each file's first line naming its run
 CASES = Path(__file__).parent / "cases" / "cm_wiring"
-BENCHES = {"cm_loop_cs1": "sec_cs1", "cm_loop_first": "sec_lf4_first", "cm_loop_inner": "sec_lf4_inner"}
+BENCHES = {"cm_loop_cs1": "sec_cs1", "cm_loop_first": "sec_lf4_first", "cm_loop_inner": "sec_lf4_inner",
+           "cm_loop_last": "sec_lf4_last"}
 CORNERS = ("typ", "slow", "fast")
 
 # Z and the load gate set the margins; the estimate must hold them
@@ -24,17 +26,28 @@ NET_TOLERANCE = 0.15
 
 # listed misses: the worst point, as doc/cm_wiring.rst gives it
 MISSES = {
-    ("cm_loop_first", "fast"):  "PM 2.31 deg low at ibamax_fulldc",
-    ("cm_loop_inner", "typ"):   "PM 2.62 deg low at ibamax_nodc",
-    ("cm_loop_inner", "fast"):  "PM 3.24 deg low at ibamax_nodc",
-    ("cm_loop_cs1", "typ"):     "PM 2.92 deg low at ibamax_nodc, GM 1.28 dB low at ibamax_fulldc",
-    ("cm_loop_cs1", "slow"):    "PM 2.06 deg low, GM 1.12 dB low at ibamax_fulldc",
-    ("cm_loop_cs1", "fast"):    "PM 3.88 deg low, GM 1.45 dB low at ibamax_nodc",
+    ("cm_loop_cs1", "fast"):    "PM 2.13 deg low at ibbmax_fulldc",
+    ("cm_loop_first", "typ"):   "PM 2.79 deg low at ibbmax_fulldc, GM 1.34 dB low at ibamin_fulldc",
+    ("cm_loop_first", "slow"):  "PM 2.02 deg low, GM 1.31 dB low at ibamin_fulldc",
+    ("cm_loop_first", "fast"):  "PM 3.61 deg low at ibbmax_nodc, GM 1.39 dB low at ibamin_fulldc",
+}
+
+# The draft lf4 sections at C0 = 0.7 pF, drawn and run before the sizing
+# step at cs1's pin currents (runs at bde6e1f), keep a second geometry.
+DRAFTS = {
+    "draft_cm_loop_first": section.lf4_section("first", 0.7654, lf4.DRAFT_C0, name="sec_lf4_first"),
+    "draft_cm_loop_inner": section.lf4_section("inner", 1.8478, lf4.DRAFT_C0, name="sec_lf4_inner"),
+}
+DRAFT_MISSES = {
+    ("draft_cm_loop_first", "typ"):   "GM 1.45 dB low at ibamin_fulldc",
+    ("draft_cm_loop_first", "slow"):  "GM 1.46 dB low at ibamin_fulldc",
+    ("draft_cm_loop_first", "fast"):  "GM 1.44 dB low at ibamin_fulldc",
 }
 
 
+@lru_cache(maxsize=None)
 def cells():
-    return cm_wiring.cells()
+    return cm_wiring.cells(drawn.COMMITTED_SIZES)
 
 
 def measured(bench, corner):
@@ -42,60 +55,69 @@ def measured(bench, corner):
 
 
 @lru_cache(maxsize=None)
-def estimated(cell):
-    return wiring.estimate(cells()[cell])
+def estimated(sizes):
+    return wiring.estimate(sizes)
 
 
 def compare(bench, corner, scale=1.0):
-    sizes = cells()[BENCHES[bench]]
-    estimate = estimated(sizes.name)
+    cell = cm_wiring.Cell(DRAFTS[bench]) if bench in DRAFTS else cells()[BENCHES[bench]]
+    estimate = estimated(cell.sizes)
     scaled = cm_model.Wiring({node: scale * value for node, value in estimate.ground.items()},
                              {pair: scale * value for pair, value in estimate.coupling.items()})
-    rows = cm_wiring.compare(sizes, corner, measured(bench, corner), scaled)
+    rows = cm_wiring.compare(cell, corner, measured(bench, corner), scaled)
     return [f"{name}: {'; '.join(found)}" for name, model, bench_ in rows
             if (found := cm_wiring.misses(model, bench_))]
+
+
+def listed(benches, misses):
+    return [pytest.param(bench, corner, marks=pytest.mark.xfail(strict=True, reason=misses[(bench, corner)]))
+            if (bench, corner) in misses else (bench, corner)
+            for bench in benches for corner in CORNERS]
 
 
 # ----------------------------------------------------------------------------
 # Against the extracted benches
 # ----------------------------------------------------------------------------
 
-def test_the_model_with_the_drawn_wiring_holds_sec_lf4_first_at_typ():
-    assert compare("cm_loop_first", "typ") == []
+def test_the_model_with_the_drawn_wiring_holds_sec_lf4_inner_at_typ():
+    assert compare("cm_loop_inner", "typ") == []
 
 
 def test_twice_the_drawn_wiring_misses_the_bench():
-    assert compare("cm_loop_first", "typ", scale=2.0)
+    assert compare("cm_loop_inner", "typ", scale=2.0)
 
 
-@pytest.mark.parametrize("bench, corner", [
-    pytest.param(bench, corner, marks=pytest.mark.xfail(strict=True, reason=MISSES[(bench, corner)]))
-    if (bench, corner) in MISSES else (bench, corner)
-    for bench in BENCHES for corner in CORNERS])
+@pytest.mark.parametrize("bench, corner", listed(BENCHES, MISSES))
 def test_every_cell_and_corner(bench, corner):
     assert compare(bench, corner) == []
 
 
-def read_nets(cell):
-    lines = (CASES / f"{cell}_nets.txt").read_text().splitlines()
+@pytest.mark.parametrize("bench, corner", listed(DRAFTS, DRAFT_MISSES))
+def test_every_draft_cell_and_corner(bench, corner):
+    assert compare(bench, corner) == []
+
+
+def read_nets(name):
+    lines = (CASES / f"{name}_nets.txt").read_text().splitlines()
     if not lines or not lines[0].startswith("# Generated by"):
-        raise ValueError(f"{cell}_nets.txt: no first line naming its run")
+        raise ValueError(f"{name}_nets.txt: no first line naming its run")
     return {net: float(value) for net, value in (line.split() for line in lines[1:])}
 
 
-@pytest.mark.parametrize("cell", sorted(BENCHES.values()))
-def test_the_estimate_follows_the_extracted_z_and_load_gate(cell):
-    sizes = cells()[cell]
-    extracted = read_nets(cell)
-    drawn = wiring.estimate_nets(sizes)
+@pytest.mark.parametrize("sizes, name", [(cells()[cell].sizes, cell) for cell in BENCHES.values()]
+                         + [(sizes, f"draft_{sizes.name}") for sizes in DRAFTS.values()],
+                         ids=lambda item: item if isinstance(item, str) else "")
+def test_the_estimate_follows_the_extracted_z_and_load_gate(sizes, name):
+    extracted = read_nets(name)
+    found = wiring.estimate_nets(sizes)
     nets = wiring.loop_nets(sizes)
     for node in ("Z", "PG"):
-        total = sum(drawn[node].values())
+        total = sum(found[node].values())
         assert abs(total / extracted[nets[node]] - 1) <= NET_TOLERANCE, node
 
 
 # ----------------------------------------------------------------------------
-# Tolerances
+# Tolerances and the drawn devices
 # ----------------------------------------------------------------------------
 
 BENCH = (30e6, 60.0, 15.0)
@@ -114,12 +136,26 @@ def test_a_figure_just_past_its_tolerance_is_a_miss(model, missed):
 
 
 def test_no_wiring_leaves_the_model_as_it_was():
-    sizes = cells()["sec_lf4_first"]
+    sizes = cells()["sec_lf4_first"].sizes
     name, iba, ibb, idc = cm_model.points(sizes)[0]
     plain = cm_model.loop(sizes, "typ", iba, ibb, idc)
     for empty in (None, {}, cm_model.NO_WIRING):
         again = cm_model.loop(sizes, "typ", iba, ibb, idc, wiring=empty)
         assert (again.phase_deg, again.gain_db, again.unity_hz) == (plain.phase_deg, plain.gain_db, plain.unity_hz)
+
+
+def test_a_drawn_cell_drops_the_kits_pre_layout_capacitance():
+    sizes = cells()["sec_lf4_inner"].sizes
+    name, iba, ibb, idc = cm_model.points(sizes)[0]
+    point = cm_model.operating(sizes, "typ", iba, ibb, idc)
+    load, as_drawn = point.devices["load"], cm_model.drawn_point(point).devices["load"]
+    cgg, cgd, cdd = cm_model.PRE_LAYOUT["pmos"]
+    assert as_drawn["cgg"] == pytest.approx(load["cgg"] - cgg * sizes.load_w)
+    assert as_drawn["cgd"] == pytest.approx(load["cgd"] - cgd * sizes.load_w)
+    assert as_drawn["gm"] == load["gm"]
+    plain = cm_model.loop(sizes, "typ", iba, ibb, idc)
+    bare = cm_model.loop(sizes, "typ", iba, ibb, idc, wiring=cm_model.Wiring({}, {}))
+    assert bare.phase_deg != plain.phase_deg
 
 
 # ----------------------------------------------------------------------------
@@ -152,15 +188,36 @@ def test_a_garbled_or_empty_netlist_is_refused(tmp_path):
         wiring.read_capacitors(tmp_path / "none.spice")
 
 
+def test_runs_without_their_record_are_refused(tmp_path):
+    with pytest.raises(WiringTableError, match="tree.txt") as error:
+        cm_wiring.build_table(tmp_path, out=tmp_path / "page.rst", cases=tmp_path / "cases")
+    assert "\n" not in str(error.value)
+    (tmp_path / "tree.txt").write_text("abc1234\n")
+    with pytest.raises(WiringTableError, match="sizes.toml"):
+        cm_wiring.build_table(tmp_path, out=tmp_path / "page.rst", cases=tmp_path / "cases")
+
+
+def test_a_bench_that_the_sizes_would_not_render_is_refused(tmp_path):
+    cm_wiring.check_decks(drawn.COMMITTED_SIZES)
+    for deck in cm_wiring.DECKS.glob("*_cm_loop.sp"):
+        (tmp_path / deck.name).write_text(deck.read_text())
+    stale = tmp_path / "sec_lf4_last_cm_loop.sp"
+    stale.write_text(stale.read_text().replace(".param iba=", ".param iba=1u ibz="))
+    with pytest.raises(WiringTableError, match="sec_lf4_last_cm_loop.sp is not the bench") as error:
+        cm_wiring.check_decks(drawn.COMMITTED_SIZES, tmp_path)
+    assert "\n" not in str(error.value)
+
+
 @pytest.mark.parametrize("given, words", [
     ({"ZQ": 1e-15}, "no node of the loop"),
     ({("PG", "PG"): 1e-15}, "no node of the loop"),
+    ({"EOU": 1e-15}, "no node of the loop"),
     ({"PG": -1e-15}, "capacitance from 0"),
     ({"PG": "70f"}, "capacitance from 0"),
     ([("PG", 1e-15)], "must map"),
 ])
 def test_wiring_that_is_no_capacitance_of_the_loop_is_refused(given, words):
-    sizes = cells()["sec_lf4_first"]
+    sizes = cells()["sec_lf4_first"].sizes
     with pytest.raises(CmModelError, match=words) as error:
         cm_model.check_wiring(sizes, given)
     assert "\n" not in str(error.value)
