@@ -54,7 +54,9 @@ class OvershootError(Exception):
 # ----------------------------------------------------------------------------
 # Margins of section 1 are taken at the tran bench's own points: each ratio-
 # held IBB end, the lesser of the levels before and after the input step.
-# The sizing's figure is what size.loop_checks holds: the least over the
+# The least over the sections leaves out a section that the model cannot
+# bias there; unbiased counts them and the table gives the reasons. The
+# sizing's figure is what size.loop_checks holds: the least over the
 # sections and over the points of the loop-gain bench.
 
 @dataclass(frozen=True)
@@ -68,6 +70,7 @@ class Row:
     gm_high:        float
     pm_sections:    float     # least over sections, both ends
     gm_sections:    float
+    unbiased:       float     # sections left out of the least
     pm_sizing:      float
     gm_sizing:      float
     overshoot_low:  float
@@ -75,7 +78,8 @@ class Row:
 
 
 COLUMNS = tuple(item.name for item in fields(Row))
-MODEL_COLUMNS = COLUMNS[3:11]
+MODEL_COLUMNS = COLUMNS[3:12]
+NOTE = "note: "
 
 
 def least(values):
@@ -131,6 +135,9 @@ def read_csv(path):
                 values[column] = math.nan
             else:
                 values[column] = _cell(text, path, number, column)
+        unbiased = values["unbiased"]
+        if not math.isnan(unbiased) and (unbiased < 0 or unbiased != int(unbiased)):
+            raise OvershootError(f"{path}:{number}: unbiased = {unbiased:g} is not a count")
         if values["factor"] <= 0:
             raise OvershootError(f"{path}:{number}: factor {values['factor']:g} must be above 0")
         rows.append(Row(corner, **values))
@@ -148,8 +155,15 @@ def _text(value):
     return "" if math.isnan(value) else f"{value:.6g}"
 
 
-def write_csv(rows, path, heading):
-    lines = [f"# {line}" for line in heading] + [",".join(COLUMNS)]
+def read_comments(path):
+    """Heading and note lines of a table that write_csv wrote."""
+    lines = [line[2:] for line in Path(path).read_text().splitlines() if line.startswith("# ")]
+    return ([line for line in lines if not line.startswith(NOTE)],
+            [line[len(NOTE):] for line in lines if line.startswith(NOTE)])
+
+
+def write_csv(rows, path, heading, notes=()):
+    lines = [f"# {line}" for line in heading] + [f"# {NOTE}{note}" for note in notes] + [",".join(COLUMNS)]
     for row in rows:
         lines.append(",".join([row.corner] + [_text(getattr(row, column)) for column in COLUMNS[1:]]))
     Path(path).write_text("\n".join(lines) + "\n")
@@ -336,30 +350,39 @@ def bench_levels(block):
 
 
 def model_figures(block, corner, options):
-    """Margins of one variant at one corner, as the Row's model columns."""
+    """Margins of one variant at one corner, as the Row's model columns, and
+    the reasons of every section that the model cannot bias at the bench."""
     from . import cm_model, cs1
 
     ends, levels = bench_levels(block)
     pins = replace(cs1.Bias(), iba_nom=block.iba_nom, ibb_nom=block.ibb_nom)
-    figures = {}
-    try:
-        everywhere = {"pm": [], "gm": []}
-        for end, iba, ibb in ends:
-            for k, sizes in enumerate(block.sections):
+    figures, everywhere, unbiased, notes = {}, {"pm": [], "gm": []}, set(), []
+    for end, iba, ibb in ends:
+        for k, sizes in enumerate(block.sections):
+            try:
                 loops = [cm_model.loop(sizes, corner, iba, ibb, idc, block.bias, **options) for idc in levels]
-                phase = least(item.phase_deg for item in loops)
-                gain = least(item.gain_db for item in loops)
+            except cm_model.CmModelError as error:
+                # section 1 is the one that the bench reads, so it must be biased
                 if k == 0:
-                    figures[f"pm_{end}"], figures[f"gm_{end}"] = phase, gain
-                everywhere["pm"].append(phase)
-                everywhere["gm"].append(gain)
-        figures["pm_sections"], figures["gm_sections"] = least(everywhere["pm"]), least(everywhere["gm"])
+                    raise OvershootError(f"{corner}, {end} end: {error}") from None
+                unbiased.add(k)
+                notes.append(f"{sizes.name} at {corner}, {end} end: {error}")
+                continue
+            phase = least(item.phase_deg for item in loops)
+            gain = least(item.gain_db for item in loops)
+            if k == 0:
+                figures[f"pm_{end}"], figures[f"gm_{end}"] = phase, gain
+            everywhere["pm"].append(phase)
+            everywhere["gm"].append(gain)
+    figures["pm_sections"], figures["gm_sections"] = least(everywhere["pm"]), least(everywhere["gm"])
+    figures["unbiased"] = float(len(unbiased))
+    try:
         held = [cm_model.margins(sizes, corner, block.bias, pins, **options) for sizes in block.sections]
     except cm_model.CmModelError as error:
         raise OvershootError(f"{corner}: {error}") from None
     figures["pm_sizing"] = least(item.phase_deg for item in held)
     figures["gm_sizing"] = least(item.gain_db for item in held)
-    return figures
+    return figures, notes
 
 
 # ----------------------------------------------------------------------------
@@ -431,7 +454,7 @@ def _simple_table(header, lines):
     return out + [rule]
 
 
-def render(rows, heading, limits, source):
+def render(rows, heading, limits, source, notes=()):
     """doc/overshoot.rst from the rows."""
     on_bench = bound(bench_points(rows), limits)
     on_sizing = bound(sizing_points(rows), limits)
@@ -440,17 +463,23 @@ def render(rows, heading, limits, source):
             "re-compensated at the sized crossing times the factor, the loop model's margins and the "
             "first section's common-mode overshoot after the tran bench's input step. Section 1's "
             "margins are taken at the bench's ratio-held IBB ends, the lesser of no input DC and full "
-            "input DC. The least over the sections is taken at the same points, and the sizing's figure "
+            "input DC. The least over the sections is taken at the same points, leaving out the sections "
+            "that the model cannot bias there (counted as unbiased), and the sizing's figure "
             "over every section and every point of the loop-gain bench, as the sizing holds it. "
-            f"The rows are {limits['low']:g} (low) and {limits['high']:g} (high).", ""]
+            + (f"Both overshoot rows allow at most {limits['low']:g}." if limits["low"] == limits["high"] else
+               f"The overshoot rows allow at most {limits['low']:g} (low end) and {limits['high']:g} (high end)."),
+            ""]
     header = ["Corner", "Factor", "S1 crossing MHz", "PM low", "GM low", "PM high", "GM high",
-              "PM sections", "PM sizing", "GM sizing", "Overshoot low", "Overshoot high"]
+              "PM sections", "Unbiased", "PM sizing", "GM sizing", "Overshoot low", "Overshoot high"]
     lines = [[row.corner, f"{row.factor:.2f}", f"{row.crossing_mhz:.1f}",
               _figure(row.pm_low), _figure(row.gm_low), _figure(row.pm_high), _figure(row.gm_high),
-              _figure(row.pm_sections), _figure(row.pm_sizing), _figure(row.gm_sizing),
+              _figure(row.pm_sections), _figure(row.unbiased, 0), _figure(row.pm_sizing), _figure(row.gm_sizing),
               f"{row.overshoot_low:.4f}", f"{row.overshoot_high:.4f}"]
              for row in sorted(rows, key=lambda row: (list(CONFIGS).index(row.corner), row.factor))]
     out += _simple_table(header, lines) + [""]
+    if notes:
+        out += ["The model could not bias the sections below at the bench's ends, for the reason given.", ""]
+        out += [f"- {note}" for note in notes] + [""]
 
     out += ["Each series of one corner and one IBB end crosses the row between the failing variant of "
             "highest margin and the next variant up, found linearly. The bound is the highest crossing, "
@@ -462,7 +491,8 @@ def render(rows, heading, limits, source):
         for item in found.crossings:
             missed = "--" if not item.below else f"{item.below[0]:.1f}, {item.below[1]:.4f}"
             met = "--" if not item.above else f"{item.above[0]:.1f}, {item.above[1]:.4f}"
-            lines.append([title, item.corner, item.end, _figure(item.margin), missed, met])
+            lines.append([title, item.corner, item.end, "met" if not item.below else _figure(item.margin),
+                          missed, met])
     out += _simple_table(header, lines) + [""]
 
     for title, found in (("Bound on section 1's margin at the bench's ends", on_bench),
@@ -531,12 +561,17 @@ def study(arguments, progress=print):
             for factor in FACTORS for corner in corners]
 
     # runs in the background while the model is read
-    start = time.perf_counter()
+    start, notes = time.perf_counter(), {}
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {job: pool.submit(run_job, job) for job in jobs}
         try:
             model = {(factor, corner): model_figures(variants[factor], corner, options)
                      for factor in FACTORS for corner in corners if corner in MODEL_CORNERS}
+            for factor, corner in list(model):
+                figures, said = model[factor, corner]
+                model[factor, corner] = figures
+                for note in said:
+                    notes.setdefault(note, []).append(name_of(factor))
         except OvershootError:
             pool.shutdown(cancel_futures=True)
             raise
@@ -565,8 +600,9 @@ def study(arguments, progress=print):
                f"{len(jobs)} runs of the lf4 {BENCH} bench through signoff sim on the schematic, "
                f"{arguments.jobs} at once, {wall / 60:.1f} min wall; loop model"
                f"{' with its wiring estimate' if options else ''} on the device tables."]
-    write_csv(rows, arguments.csv, heading)
-    Path(arguments.table).write_text(render(rows, heading, limits, arguments.sizes))
+    notes = [f"{note} ({', '.join(factors)})" for note, factors in notes.items()]
+    write_csv(rows, arguments.csv, heading, notes)
+    Path(arguments.table).write_text(render(rows, heading, limits, arguments.sizes, notes))
     return rows
 
 
@@ -575,9 +611,8 @@ def main(argv=None):
     try:
         if arguments.from_csv:
             rows = read_csv(arguments.from_csv)
-            heading = [line[2:] for line in Path(arguments.from_csv).read_text().splitlines()
-                       if line.startswith("# ")]
-            Path(arguments.table).write_text(render(rows, heading, read_limits(), arguments.sizes))
+            heading, notes = read_comments(arguments.from_csv)
+            Path(arguments.table).write_text(render(rows, heading, read_limits(), arguments.sizes, notes))
         else:
             rows = study(arguments)
         limits = read_limits()
