@@ -4,9 +4,11 @@
 
 import argparse
 import csv
+import hashlib
 import inspect
 import math
 import os
+import re
 import shlex
 import signal
 import subprocess
@@ -40,6 +42,8 @@ MODEL_CORNERS = ("typ", "slow", "fast")
 
 BENCH = "tran"
 ENDS = ("low", "high")
+ROWS = tuple(f"cm_overshoot_{end}" for end in ENDS)
+CALL_LOG = "call.log"
 LIMIT_CONFIG = "signoff/lf4.toml"
 JOBS = 3
 TIMEOUT = 1800.0
@@ -403,23 +407,76 @@ class Job:
                 "-j", "1", "--out", str(self.out), "--corner", self.corner, "--samples", "0", "--seed", "0")
 
 
+def verdict(returncode, output):
+    """Rows other than the overshoot rows that signoff could not judge, as
+    (row, reason); a call that failed, or left an overshoot row unjudged, raises.
+
+    signoff exits 1 when a row is missed or not measured. Other rows of the
+    bench (the start-up drift) do not bear on the overshoot, so they are
+    noted rather than voiding the run.
+    """
+    from . import bench
+
+    lines = output.splitlines()
+    unjudged = [match for match in (re.match(r"row (\S+), not measured: (.*)", line) for line in lines) if match]
+    faults = [line for line in lines if line.startswith(f"{BENCH} ") and ": " in line
+              and not bench.SUMMARY.fullmatch(line.split(": ", 1)[1])]
+    faults += [match[0] for match in unjudged if match[1] in ROWS]
+    if returncode not in (0, 1) or faults:
+        said = next(iter(faults), None) or next((line for line in reversed(lines) if line.strip()), "no output")
+        raise OvershootError(f"signoff sim {BENCH} failed (exit {returncode}): {said.strip()}")
+    return [(match[1], match[2]) for match in unjudged]
+
+
 def read_run(job, returncode, output):
-    """cm_overshoot_low and _high of a finished signoff sim call."""
+    """cm_overshoot_low and _high of a finished signoff sim call, and the
+    rows that it could not judge."""
     from . import bench
 
     try:
         configuration = bench.read_configuration(job.config)
-        bench.verdict(BENCH, returncode, output)
-        call = bench.Call(BENCH, 0, (job.corner,), job.out, job.out / "call.log", job.command())
+        unjudged = verdict(returncode, output)
+        call = bench.Call(BENCH, 0, (job.corner,), job.out, job.out / CALL_LOG, job.command())
         plain, drawn = bench.read_call(call, configuration.benches[BENCH], configuration.corners)
         if drawn or len(plain) != 1 or plain[0].corner != job.corner or plain[0].conditions:
             raise OvershootError(f"{job.out}: not one plain run at {job.corner}")
-        return tuple(plain[0].value(f"cm_overshoot_{end}") for end in ENDS)
-    except (bench.BenchError, bench.RunError) as error:
+        return tuple(plain[0].value(row) for row in ROWS), unjudged
+    except (bench.BenchError, bench.RunError, OvershootError) as error:
         raise OvershootError(f"{name_of(job.factor)} at {job.corner}: {error}") from None
 
 
-def run_job(job, timeout=TIMEOUT):
+def inputs_digest(job):
+    """Digest of the variant's netlist and deck, so that a reused run is the same run."""
+    digest = hashlib.sha256()
+    for path in (job.folder / "lf4.spice", job.folder / "benches" / f"{BENCH}.sp"):
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def call_text(job, returncode, output):
+    return f"$ {shlex.join(job.command())}\n# inputs {inputs_digest(job)}\n# exit {returncode}\n{output}"
+
+
+def reused(job):
+    """(returncode, output) of a finished call of the same command on the same inputs, or None."""
+    path = job.out / CALL_LOG
+    if not path.is_file():
+        return None
+    lines = path.read_text(errors="replace").splitlines(keepends=True)
+    if len(lines) < 3 or lines[0].rstrip("\n") != f"$ {shlex.join(job.command())}" \
+            or lines[1].rstrip("\n") != f"# inputs {inputs_digest(job)}":
+        return None
+    match = re.fullmatch(r"# exit (-?\d+)\n?", lines[2])
+    if not match:
+        return None
+    return int(match[1]), "".join(lines[3:])
+
+
+def run_job(job, reuse=False, timeout=TIMEOUT):
+    if reuse:
+        found = reused(job)
+        if found is not None:
+            return read_run(job, *found), 0.0
     job.out.parent.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     start = time.perf_counter()
@@ -434,7 +491,7 @@ def run_job(job, timeout=TIMEOUT):
         raise OvershootError(f"{name_of(job.factor)} at {job.corner}: no result after {timeout:.0f} s") from None
     seconds = time.perf_counter() - start
     job.out.mkdir(parents=True, exist_ok=True)
-    (job.out / "call.log").write_text(f"$ {shlex.join(job.command())}\n{output}")
+    (job.out / CALL_LOG).write_text(call_text(job, process.returncode, output))
     return read_run(job, process.returncode, output), seconds
 
 
@@ -478,7 +535,7 @@ def render(rows, heading, limits, source, notes=()):
              for row in sorted(rows, key=lambda row: (list(CONFIGS).index(row.corner), row.factor))]
     out += _simple_table(header, lines) + [""]
     if notes:
-        out += ["The model could not bias the sections below at the bench's ends, for the reason given.", ""]
+        out += ["The notes below list what the study left out, with the reason and the variants.", ""]
         out += [f"- {note}" for note in notes] + [""]
 
     out += ["Each series of one corner and one IBB end crosses the row between the failing variant of "
@@ -522,6 +579,8 @@ def parser():
     parser.add_argument("--table", default=TABLE, help=f"table written (default {TABLE})")
     parser.add_argument("--csv", default=CSV, help=f"figures written (default {CSV})")
     parser.add_argument("--wiring", action="store_true", help="the loop model with its wiring estimate")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take a finished run of the same command on the same netlist and deck")
     parser.add_argument("--from-csv", dest="from_csv", help="render the table from this CSV and run nothing")
     return parser
 
@@ -563,7 +622,7 @@ def study(arguments, progress=print):
     # runs in the background while the model is read
     start, notes = time.perf_counter(), {}
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {job: pool.submit(run_job, job) for job in jobs}
+        futures = {job: pool.submit(run_job, job, arguments.reuse) for job in jobs}
         try:
             model = {(factor, corner): model_figures(variants[factor], corner, options)
                      for factor in FACTORS for corner in corners if corner in MODEL_CORNERS}
@@ -575,23 +634,26 @@ def study(arguments, progress=print):
         except OvershootError:
             pool.shutdown(cancel_futures=True)
             raise
-        found, failures = {}, []
+        found, failures, unjudged = {}, [], {}
         for job, future in futures.items():
             try:
-                found[job] = future.result()
+                (values, rows), seconds = future.result()
             except OvershootError as error:
                 failures.append(str(error))
+                progress(f"overshoot: {error}")
                 continue
-            (low, high), seconds = found[job]
-            progress(f"overshoot: {name_of(job.factor)} at {job.corner}: low {low:.4f}, high {high:.4f} "
-                     f"({seconds:.0f} s)")
+            found[job] = values
+            for row, reason in rows:
+                unjudged.setdefault((row, job.corner), [reason, []])[1].append(name_of(job.factor))
+            progress(f"overshoot: {name_of(job.factor)} at {job.corner}: low {values[0]:.4f}, "
+                     f"high {values[1]:.4f} ({f'{seconds:.0f} s' if seconds else 'reused'})")
     if failures:
         raise OvershootError(f"{len(failures)} of {len(jobs)} runs failed; first: {failures[0]}")
     wall = time.perf_counter() - start
 
     rows = []
     for job in jobs:
-        (low, high), _ = found[job]
+        low, high = found[job]
         figures = model.get((job.factor, job.corner), dict.fromkeys(MODEL_COLUMNS, math.nan))
         rows.append(Row(job.corner, job.factor, crossings[0] * job.factor / 1e6, **figures,
                         overshoot_low=low, overshoot_high=high))
@@ -601,6 +663,8 @@ def study(arguments, progress=print):
                f"{arguments.jobs} at once, {wall / 60:.1f} min wall; loop model"
                f"{' with its wiring estimate' if options else ''} on the device tables."]
     notes = [f"{note} ({', '.join(factors)})" for note, factors in notes.items()]
+    notes += [f"signoff left {row} unjudged at {corner}, which bears on no overshoot row: {reason} "
+              f"({', '.join(factors)})" for (row, corner), (reason, factors) in unjudged.items()]
     write_csv(rows, arguments.csv, heading, notes)
     Path(arguments.table).write_text(render(rows, heading, limits, arguments.sizes, notes))
     return rows

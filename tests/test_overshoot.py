@@ -14,6 +14,8 @@ from bidpoly.overshoot import Job, OvershootError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "overshoot"
 LIMITS = {"low": 0.2, "high": 0.2}
+UNJUDGED = ("row start_settled_low, not measured: start_drift_low_mv is 0.029 against at most 1 mV, so it "
+            "seems not to be printed in mV")
 
 
 def unpack(name, tmp_path):
@@ -36,14 +38,36 @@ def job_in(folder, corner="typ"):
 def test_run_figures_read(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     folder = unpack("run", tmp_path)
-    assert overshoot.read_run(job_in(folder), 0, "") == (0.133552, 0.0478547)
+    assert overshoot.read_run(job_in(folder), 0, "") == ((0.133552, 0.0478547), [])
 
 
 def test_run_with_a_missed_row_is_read(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     folder = unpack("run", tmp_path)
     said = "row cm_overshoot_low, missed on the schematic: 0.24 (at most 0.2) at typ\n"
-    assert overshoot.read_run(job_in(folder), 1, said) == (0.133552, 0.0478547)
+    assert overshoot.read_run(job_in(folder), 1, said) == ((0.133552, 0.0478547), [])
+
+
+def test_other_row_unjudged_is_noted(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    folder = unpack("run", tmp_path)
+    said = f"{UNJUDGED}\nrow cm_overshoot_low, met on the schematic: 0.13 (at most 0.2) at typ\n"
+    values, unjudged = overshoot.read_run(job_in(folder), 1, said)
+    assert values == (0.133552, 0.0478547)
+    assert unjudged == [("start_settled_low", UNJUDGED.split(": ", 1)[1])]
+
+
+@pytest.mark.parametrize("returncode, said, message", [
+    (1, "row cm_overshoot_high, not measured: no value\n", "cm_overshoot_high, not measured"),
+    (2, "row cm_overshoot_low, met on the schematic: 0.13 (at most 0.2) at typ\n", "exit 2"),
+    (1, "tran typ: ngspice stopped: timestep too small\n", "timestep too small"),
+    (-9, "", "exit -9"),
+])
+def test_failed_verdict_refused(tmp_path, monkeypatch, returncode, said, message):
+    monkeypatch.chdir(ROOT)
+    folder = unpack("run", tmp_path)
+    with pytest.raises(OvershootError, match=message):
+        overshoot.read_run(job_in(folder), returncode, said)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -76,6 +100,26 @@ def test_empty_run_folder_refused(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     with pytest.raises(OvershootError, match="left no runs"):
         overshoot.read_run(job_in(tmp_path / "none"), 0, "")
+
+
+def test_finished_call_reused(tmp_path):
+    variant = tmp_path / "x1.00"
+    (variant / "benches").mkdir(parents=True)
+    (variant / "lf4.spice").write_text("* netlist\n")
+    (variant / "benches" / "tran.sp").write_text("* deck\n")
+    job = Job(1.0, "typ", "signoff/lf4.toml", variant, tmp_path / "runs" / "x1.00_typ")
+    job.out.mkdir(parents=True)
+    (job.out / "call.log").write_text(overshoot.call_text(job, 1, "row a, missed\n"))
+    assert overshoot.reused(job) == (1, "row a, missed\n")
+
+    # another deck, another command or no exit status is a new run
+    (variant / "benches" / "tran.sp").write_text("* deck, changed\n")
+    assert overshoot.reused(job) is None
+    (variant / "benches" / "tran.sp").write_text("* deck\n")
+    assert overshoot.reused(Job(1.0, "slow", "signoff/lf4.toml", variant, job.out)) is None
+    text = (job.out / "call.log").read_text().replace("# exit 1", "# exit one")
+    (job.out / "call.log").write_text(text)
+    assert overshoot.reused(job) is None
 
 
 # ----------------------------------------------------------------------------
