@@ -511,12 +511,12 @@ def _simple_table(header, lines):
     return out + [rule]
 
 
-def render(rows, heading, limits, source, notes=()):
+def render(rows, heading, limits, notes=()):
     """doc/overshoot.rst from the rows."""
     on_bench = bound(bench_points(rows), limits)
     on_sizing = bound(sizing_points(rows), limits)
     out = [f".. {line}" for line in heading] + [""]
-    out += [f"The table below gives, for every variant of {source} whose common-mode loops are "
+    out += ["The table below gives, for every variant of the sized block whose common-mode loops are "
             "re-compensated at the sized crossing times the factor, the loop model's margins and the "
             "first section's common-mode overshoot after the tran bench's input step. Section 1's "
             "margins are taken at the bench's ratio-held IBB ends, the lesser of no input DC and full "
@@ -666,7 +666,7 @@ def study(arguments, progress=print):
     notes += [f"signoff left {row} unjudged at {corner}, which bears on no overshoot row: {reason} "
               f"({', '.join(factors)})" for (row, corner), (reason, factors) in unjudged.items()]
     write_csv(rows, arguments.csv, heading, notes)
-    Path(arguments.table).write_text(render(rows, heading, limits, arguments.sizes, notes))
+    Path(arguments.table).write_text(render(rows, heading, limits, notes))
     return rows
 
 
@@ -676,7 +676,7 @@ def main(argv=None):
         if arguments.from_csv:
             rows = read_csv(arguments.from_csv)
             heading, notes = read_comments(arguments.from_csv)
-            Path(arguments.table).write_text(render(rows, heading, read_limits(), arguments.sizes, notes))
+            Path(arguments.table).write_text(render(rows, heading, read_limits(), notes))
         else:
             rows = study(arguments)
         limits = read_limits()
