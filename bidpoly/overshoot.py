@@ -555,8 +555,14 @@ def render(rows, heading, limits, notes=()):
     for title, found in (("Bound on section 1's margin at the bench's ends", on_bench),
                          ("Bound on the sizing's figure", on_sizing)):
         if found.corner:
-            out.append(f"- {title}: {found.margin:.1f} deg, set at {found.corner} ({found.end} end); "
-                       f"the crossings spread over {found.spread:.1f} deg.")
+            ranges = []
+            for end in ENDS:
+                margins = [item.margin for item in found.crossings if item.end == end and item.below]
+                if margins:
+                    ranges.append(f"{end} end {min(margins):.1f} to {max(margins):.1f} deg over "
+                                  f"{len(margins)} of {sum(item.end == end for item in found.crossings)} corners")
+            out.append(f"- {title}: {found.margin:.1f} deg, set at {found.corner} ({found.end} end). "
+                       f"The crossings spread over {found.spread:.1f} deg ({', '.join(ranges)}).")
         else:
             out.append(f"- {title}: no variant misses, so the row holds from the table's least margin, "
                        f"{found.least:.1f} deg.")
