@@ -257,3 +257,25 @@ def test_limits_missing_refused(tmp_path):
     config.write_text('[[spec]]\nname = "cm_overshoot_low"\nmax = 0.2\n')
     with pytest.raises(OvershootError, match="no cm_overshoot_high row"):
         overshoot.read_limits(config)
+
+
+def test_wiring_needs_the_model_argument(monkeypatch):
+    from bidpoly import cm_model
+
+    def loop(sizes, corner, iba, ibb, idc=0.0, bias=None, c_extra=0.0):
+        raise AssertionError("not called")
+
+    def margins(sizes, corner, bias=None, pins=None, c_extra=0.0, wiring=False):
+        raise AssertionError("not called")
+
+    monkeypatch.setattr(cm_model, "loop", loop)
+    monkeypatch.setattr(cm_model, "margins", margins)
+    assert overshoot.model_options(False) == {}
+    with pytest.raises(OvershootError, match="cm_model.loop has no wiring argument"):
+        overshoot.model_options(True)
+
+    def loop(sizes, corner, iba, ibb, idc=0.0, bias=None, c_extra=0.0, wiring=False):
+        raise AssertionError("not called")
+
+    monkeypatch.setattr(cm_model, "loop", loop)
+    assert overshoot.model_options(True) == {"wiring": True}
