@@ -500,7 +500,7 @@ def run_job(job, reuse=False, timeout=TIMEOUT):
 # ----------------------------------------------------------------------------
 
 def _figure(value, digits=1):
-    return "--" if math.isnan(value) else f"{value:.{digits}f}"
+    return "n/a" if math.isnan(value) else f"{value:.{digits}f}"
 
 
 def _simple_table(header, lines):
@@ -546,8 +546,8 @@ def render(rows, heading, limits, notes=()):
     lines = []
     for title, found in (("section 1 at the bench", on_bench), ("sizing's figure", on_sizing)):
         for item in found.crossings:
-            missed = "--" if not item.below else f"{item.below[0]:.1f}, {item.below[1]:.4f}"
-            met = "--" if not item.above else f"{item.above[0]:.1f}, {item.above[1]:.4f}"
+            missed = "n/a" if not item.below else f"{item.below[0]:.1f}, {item.below[1]:.4f}"
+            met = "n/a" if not item.above else f"{item.above[0]:.1f}, {item.above[1]:.4f}"
             lines.append([title, item.corner, item.end, "met" if not item.below else _figure(item.margin),
                           missed, met])
     out += _simple_table(header, lines) + [""]
