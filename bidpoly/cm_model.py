@@ -730,14 +730,15 @@ def points(sizes, pins=None):
             for point in cm_loop.points(sizes, pins or cs1.Bias())]
 
 
-def margins(sizes, corner, bias=None, pins=None, c_extra=0.0, wiring=None):
-    """Figures of every point of cm_loop.points, and the worst of each.
-    wiring is the drawn capacitance on the loop's nodes, such as
+def margins(sizes, corner, bias=None, pins=None, c_extra=0.0, wiring=None, extra=()):
+    """Figures of every point of cm_loop.points and of the extra (name, IBA,
+    IBB, input DC) points, and the worst of each. wiring is the drawn
+    capacitance on the loop's nodes, such as
     bidpoly.layout.wiring.estimate(sizes); none by default."""
     _check_extra(sizes, c_extra)
     wiring = check_wiring(sizes, wiring)
     rows = []
-    for name, iba, ibb, idc in points(sizes, pins):
+    for name, iba, ibb, idc in points(sizes, pins) + list(extra):
         figures, error = _read(sizes, corner, operating(sizes, corner, iba, ibb, idc, bias), c_extra, wiring)
         rows.append((name, figures.unity_hz, figures.phase_deg, figures.gain_db, error))
     return summarise(corner, rows)

@@ -234,6 +234,26 @@ def worst(rows):
     return found
 
 
+def least(rows):
+    """Least PM and GM over the points, as (model, bench) each: the figures
+    that the sizing and the margin rows hold."""
+    return ((min(model[1] for _, model, _ in rows), min(bench[1] for _, _, bench in rows)),
+            (min(model[2] for _, model, _ in rows), min(bench[2] for _, _, bench in rows)))
+
+
+def highest(leasts):
+    """Lines of the largest error of the least PM and GM, model less bench,
+    from (cell, corner, (pm model, pm bench), (gm model, gm bench)) rows."""
+    if not leasts:
+        raise WiringTableError("no cell and corner to take the least margins of")
+    lines = []
+    for label, index in (("least PM", 2), ("least GM", 3)):
+        cell, corner, *pairs = max(leasts, key=lambda row: row[index][0] - row[index][1])
+        model, bench = pairs[index - 2]
+        lines.append(f"   {label:<8} {model - bench:+6.2f} {cell:<16} {corner}")
+    return lines
+
+
 # ----------------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------------
@@ -281,6 +301,7 @@ def build_table(folder=RUNS, config=CONFIG, corners=CORNERS, out=TABLE, cases=CA
     cases.mkdir(parents=True, exist_ok=True)
     source = f"signoff sim {config} on the extracted cells, tree at commit {stamp}"
     net_lines, loop_lines, point_lines, everywhere = [], [], [], []
+    least_lines, leasts = [], []
     for bench, cell in benches(config).items():
         if cell not in known:
             raise WiringTableError(f"{config}: bench {bench} holds cell {cell}, which is no variant cell")
@@ -302,6 +323,10 @@ def build_table(folder=RUNS, config=CONFIG, corners=CORNERS, out=TABLE, cases=CA
             loop_lines.append(f"   {cell:<16} {corner:<6} {errors['pm'][0]:+7.2f} {errors['pm'][1]:<14} "
                               f"{errors['gm'][0]:+6.2f} {errors['gm'][1]:<14} {errors['fu'][0] * 100:+6.1f} "
                               f"{errors['fu'][1]:<14} {verdict}")
+            pm, gm = least(rows)
+            leasts.append((cell, corner, pm, gm))
+            least_lines.append(f"   {cell:<16} {corner:<6} {pm[0]:6.2f} {pm[1]:6.2f} {pm[0] - pm[1]:+6.2f} "
+                               f"{gm[0]:6.2f} {gm[1]:6.2f} {gm[0] - gm[1]:+6.2f}")
             for name, model, bench_ in rows:
                 everywhere.append((cell, corner, name, model, bench_))
                 point_lines.append(f"   {cell:<16} {corner:<6} {name:<14} {model[1]:6.2f} {bench_[1]:6.2f} "
@@ -383,6 +408,27 @@ def build_table(folder=RUNS, config=CONFIG, corners=CORNERS, out=TABLE, cases=CA
         "   ====== ====== ================ ====== ==============",
         *extremes(everywhere),
         "   ====== ====== ================ ====== ==============",
+        "",
+        "The sizing and the margin rows hold the least margin over the points of",
+        "each cell. The following table gives the least phase and gain margin of",
+        "each cell and corner, of the model and of the bench, and the model's error.",
+        "",
+        "   ================ ====== ====== ====== ====== ====== ====== ======",
+        "   cell             corner PM     PM     error  GM     GM     error",
+        "                           model  bench  deg    model  bench  dB",
+        "   ================ ====== ====== ====== ====== ====== ====== ======",
+        *least_lines,
+        "   ================ ====== ====== ====== ====== ====== ====== ======",
+        "",
+        "bidpoly/size.py raises the margin rows of each kind of lf4 section by its",
+        "own cell's highest error above over the corners, where the model reads",
+        "high. The table below gives the highest of every cell.",
+        "",
+        "   ======== ====== ================ ======",
+        "   figure   error  cell             corner",
+        "   ======== ====== ================ ======",
+        *highest(leasts),
+        "   ======== ====== ================ ======",
         "",
         "4. Every point",
         "--------------",

@@ -338,6 +338,15 @@ def model_options(wiring):
     return {"wiring": True}
 
 
+def section_options(options, sizes):
+    """The model's keyword arguments for one section, the wiring drawn for it."""
+    if not options.get("wiring"):
+        return options
+    from .size import drawn_wiring
+
+    return dict(options, wiring=drawn_wiring(sizes))
+
+
 def bench_levels(block):
     """(end, IBA, IBB) of the tran bench's ends and the input DC before and after its step."""
     from . import balance, benches
@@ -364,7 +373,8 @@ def model_figures(block, corner, options):
     for end, iba, ibb in ends:
         for k, sizes in enumerate(block.sections):
             try:
-                loops = [cm_model.loop(sizes, corner, iba, ibb, idc, block.bias, **options) for idc in levels]
+                loops = [cm_model.loop(sizes, corner, iba, ibb, idc, block.bias, **section_options(options, sizes))
+                         for idc in levels]
             except cm_model.CmModelError as error:
                 # section 1 is the one that the bench reads, so it must be biased
                 if k == 0:
@@ -381,7 +391,8 @@ def model_figures(block, corner, options):
     figures["pm_sections"], figures["gm_sections"] = least(everywhere["pm"]), least(everywhere["gm"])
     figures["unbiased"] = float(len(unbiased))
     try:
-        held = [cm_model.margins(sizes, corner, block.bias, pins, **options) for sizes in block.sections]
+        held = [cm_model.margins(sizes, corner, block.bias, pins, **section_options(options, sizes))
+                for sizes in block.sections]
     except cm_model.CmModelError as error:
         raise OvershootError(f"{corner}: {error}") from None
     figures["pm_sizing"] = least(item.phase_deg for item in held)

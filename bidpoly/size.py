@@ -49,25 +49,34 @@ IRR_3SIGMA_MIN = 30.0
 LEAK_MIN       = 40.0
 Z_ERROR_MAX    = 0.045
 
-# Against the loop-gain benches of the section variants the loop model read
-# the phase margin up to 0.9 deg high and the gain margin 0.2 to 0.9 dB low
-# (tests/test_cm_model.py). The phase margin is held for the common-mode
-# overshoot rows (0.2) rather than for the 45 deg row: a second-order loop
-# needs 48.2 deg for 0.2, and two lf4 schematics read 0.249 at a model margin
-# of 47.1 deg and 0.191 at 50.05 deg (doc/sizing.rst), so 51 deg is held.
 # The error bound keeps 5 mV of the 50 mV row for the model's spread against
-# the op bench. The section variants lost up to 12.8 deg and 4.3 dB from the
-# schematic to the extracted layout, which the lf4 layout has to answer
-# (signoff/pending).
-PM_MIN         = 51.0
-GM_MIN         = 10.0
+# the op bench.
+#
+# Loop margins (R19). The margin rows are held on the loop model with the
+# wiring that the generator draws. Its least margins over the points read
+# the extracted section cells high by the amounts below, per cell
+# (doc/cm_wiring.rst), so each section's bounds are the rows' 45 deg and
+# 10 dB raised by its own cell's error, rounded up to 0.1. The overshoot rows
+# need 50.8 deg of the model's figure without wiring against the schematic's
+# tran bench (doc/overshoot.rst), which is held as it was read.
+OVERSHOOT_PM   = 50.8
+MODEL_PM_HIGH  = {"first": 0.01, "inner": 2.53, "last": -1.07}
+MODEL_GM_HIGH  = {"first": -0.49, "inner": 0.40, "last": -0.48}
+
+
+def _raised(row, error):
+    return math.ceil(10 * (row + max(0.0, error)) - 1e-6) / 10
+
+
+PM_MIN = {place: _raised(45.0, error) for place, error in MODEL_PM_HIGH.items()}
+GM_MIN = {place: _raised(10.0, error) for place, error in MODEL_GM_HIGH.items()}
 
 # crossings of the common-mode loop tried per section, least first
-UNITIES        = (30e6, 35e6, 40e6, 45e6, 50e6, 60e6)
+UNITIES        = (25e6, 27.5e6, 30e6, 32.5e6, 35e6, 37.5e6, 40e6, 42.5e6, 45e6, 50e6, 60e6)
 
 # candidate grid of the lf4 request
 GRID = {
-    "c0":             (0.6e-12, 0.7e-12, 0.8e-12, 0.9e-12, 1.0e-12),
+    "c0":             (0.6e-12, 0.7e-12, 0.8e-12, 0.9e-12, 1.0e-12, 1.1e-12),
     "degeneration_b": (0.35, 0.5, 0.7),
     "ibb_nom":        (12e-6, 15e-6, 18e-6),
     "matching":       ((1.0, 1.0, 1.0, 1.0), (1.25, 1.0, 1.0, 1.0), (1.25, 1.25, 1.0, 1.0),
@@ -197,18 +206,21 @@ def targets(request, candidate):
     return Targets(g, c_total, g_a, g_b, ka)
 
 
-def design(request, candidate, ka=None, coupling_scale=1.0, parasitics=None, unity=None):
+def design(request, candidate, ka=None, coupling_scale=1.0, parasitics=None, unity=None, dc_mid=None):
     """The Block of a candidate.
 
     parasitics holds the device capacitance of each section's Z node at typ,
     which the MIM leaves out, so that the whole node holds g c0. ka holds the
     end sections' predistorted Ka, and coupling_scale trims every IBA pair.
+    dc_mid holds the input DC that each section's loads feed forward.
     """
     target = targets(request, candidate)
     order = len(target.g)
     ka = ka or target.ka
     parasitics = parasitics or (0.0,) * order
     unity = unity or (section.CM_UNITY,) * order
+    dc_mid = dc_mid or tuple(section.CS1.dc_mid if place in section.INPUT_PLACES else 0.0
+                             for place in lf4.places(order))
     bias = section.Bias()
     ibb = candidate.ibb_nom
     iba = RATIO * ibb
@@ -234,8 +246,7 @@ def design(request, candidate, ka=None, coupling_scale=1.0, parasitics=None, uni
                 pair = pair_for(current_a, re_a, iba, bias.master_a_w, bias.master_l, scale, RE_W_A)
             pairs.append((role, pair))
         records.append(section.Sizes(name=f"{request['name']}_s{k + 1}", place=place, cap_units=units,
-                                     cap_side=side, pairs=tuple(pairs),
-                                     dc_mid=section.CS1.dc_mid if place in section.INPUT_PLACES else 0.0))
+                                     cap_side=side, pairs=tuple(pairs), dc_mid=dc_mid[k]))
     records = lf4.incoming_widths(tuple(records))
     records = tuple(_support(sizes, candidate.matching[k], iba, ibb, unity[k])
                     for k, sizes in enumerate(records))
@@ -409,6 +420,7 @@ class Trims:
     parasitics: tuple
     scale:      float       # common scale of the pin currents for fc at typ
     unity:      tuple       # crossing of each section's common-mode loop
+    dc_mid:     tuple       # input DC fed forward by each section's loads
 
 
 def trims(request, candidate):
@@ -431,14 +443,67 @@ def trims(request, candidate):
         coupling *= request["bw"] / tuned.figures.bw
     block = design(request, base, tuple(ka), coupling, tuple(parasitics))
     tuned = tune(block, "typ", request["fc"])
-    unity = crossings(request, base, block, tuple(ka), coupling, tuple(parasitics), tuned)
-    return Trims(tuple(ka), coupling, tuple(parasitics), tuned.scale, unity)
+    fed = centred(request, base, block, tuple(ka), coupling, tuple(parasitics), tuned)
+    unity = crossings(request, base, block, tuple(ka), coupling, tuple(parasitics), tuned, fed)
+    return Trims(tuple(ka), coupling, tuple(parasitics), tuned.scale, unity, fed)
 
 
-def crossings(request, candidate, block, ka, coupling, parasitics, tuned):
+# The input DC fed forward is first set to the middle of the input range.
+# The Z error of the first section at the slow corner then swings further
+# above than below, so the feedforward is moved until the two sides match,
+# which lets the loop cross lower for the same error.
+CENTRING_STEP  = 1e-6
+CENTRING_UNITY = 35e6
+
+
+def errors(sizes, corner, bias, pins, extra):
+    """Greatest and least Z error over the points, volts."""
+    from . import cm_model
+
+    found = [cm_model.z_error(sizes, corner, iba, ibb, idc, bias)
+             for _, iba, ibb, idc in cm_model.points(sizes, pins) + list(extra)]
+    return max(found), min(found)
+
+
+def centred(request, candidate, block, ka, coupling, parasitics, tuned):
+    """dc_mid of each section, the input sections' moved to centre their Z
+    error at slow, rounded to 10 nA."""
+    pins = replace(PIN_RANGE, iba_nom=tuned.iba, ibb_nom=tuned.ibb)
+    order = block.order
+    fed = [sizes.dc_mid for sizes in block.sections]
+    for k, sizes in enumerate(block.sections):
+        if sizes.place not in section.INPUT_PLACES:
+            continue
+        sums = []
+        for value in (fed[k], fed[k] + CENTRING_STEP):
+            trial = design(request, candidate, ka, coupling, parasitics, (CENTRING_UNITY,) * order,
+                           tuple(fed[:k]) + (value,) + tuple(fed[k + 1:]))
+            high, low = errors(trial.sections[k], "slow", trial.bias, pins,
+                               low_end(trial.sections[k], tuned.iba, tuned.ibb))
+            sums.append(high + low)
+        slope = (sums[1] - sums[0]) / CENTRING_STEP
+        if slope != 0:
+            fed[k] = round(max(0.0, fed[k] - sums[0] / slope), 8)
+    return tuple(fed)
+
+
+def low_end(sizes, iba, ibb):
+    """The low end of the IBB range with IBA at the block's ratio, as the op,
+    range and tran benches run it, where the first section's Z error is
+    largest. The top end is left to the op bench, because there the model
+    reads the inner sections' Z error 18 mV above it at slow."""
+    from . import cm_loop
+
+    ratio = iba / ibb
+    levels = ((("nodc", 0.0), ("fulldc", PIN_RANGE.idc_max)) if cm_loop.has_inputs(sizes)
+              else (("nodc", 0.0),))
+    return [(f"low_{level}", ratio * PIN_RANGE.ibb_min, PIN_RANGE.ibb_min, idc) for level, idc in levels]
+
+
+def crossings(request, candidate, block, ka, coupling, parasitics, tuned, dc_mid=None):
     """The least crossing of each section's loop whose Z common-mode error at
-    the slow corner, where it is largest, stays within Z_ERROR_MAX; the
-    highest tried where none does."""
+    the slow corner, where it is largest, stays within Z_ERROR_MAX and that
+    the loop model can bias; the highest tried where none does."""
     from . import cm_model
 
     pins = replace(PIN_RANGE, iba_nom=tuned.iba, ibb_nom=tuned.ibb)
@@ -446,8 +511,13 @@ def crossings(request, candidate, block, ka, coupling, parasitics, tuned):
     for k in range(block.order):
         for unity in UNITIES:
             trial = design(request, candidate, ka, coupling, parasitics,
-                           unity=tuple(chosen) + (unity,) * (block.order - k))
-            found = cm_model.margins(trial.sections[k], "slow", trial.bias, pins)
+                           unity=tuple(chosen) + (unity,) * (block.order - k), dc_mid=dc_mid)
+            try:
+                found = cm_model.margins(trial.sections[k], "slow", trial.bias, pins,
+                                         extra=low_end(trial.sections[k], tuned.iba, tuned.ibb))
+            except cm_model.CmModelError:
+                # a weak pair on long fingers can starve its tail; try a faster loop
+                continue
             if abs(found.error_v) <= Z_ERROR_MAX:
                 break
         chosen.append(unity)
@@ -469,7 +539,7 @@ def sized(request, candidate):
     found = _TRIMS[key]
     if isinstance(found, Exception):
         raise found
-    block = design(request, candidate, found.ka, found.coupling, found.parasitics, found.unity)
+    block = design(request, candidate, found.ka, found.coupling, found.parasitics, found.unity, found.dc_mid)
     # IBB rounded to 1 pA, and the predicted figures to six digits, because a
     # clean clone's run differed from the committed record in the 13th digit
     # and the record must rebuild equal
@@ -642,6 +712,10 @@ def evaluate(request, candidate, block=None, stop=True):
         if not add(Check("reach_margin", "slow", reach_share(request, block, stages), 1.0, "max")):
             return result
 
+        # the common-mode loops at every corner, which most small candidates miss
+        if not add(*loop_checks(block, result.figures, stop)):
+            return result
+
         # supply current and device stress
         for corner in CORNERS:
             tuned = tune(block, corner, request["fc"])
@@ -669,10 +743,8 @@ def evaluate(request, candidate, block=None, stop=True):
                        Check("tail_margin", corner, worst[2] * 1e3, TAIL_MARGIN * 1e3, "min", "mV")):
                 return result
 
-        # mismatch at typ and the common-mode loops at every corner
-        if not add(*mismatch_checks(request, block, result.figures["fc50_typ"])):
-            return result
-        add(*loop_checks(block))
+        # mismatch at typ
+        add(*mismatch_checks(request, block, result.figures["fc50_typ"]))
     except (SizeError, model.ModelError, ValueError) as error:
         # MismatchError and the loop model's errors are ValueErrors too
         result.refused = str(error)
@@ -708,19 +780,58 @@ def mismatch_checks(request, block, tuned):
             Check("leak_3sigma", "typ", single.worst_db, LEAK_MIN, "min", "dB")]
 
 
-def loop_checks(block):
-    """Least phase and gain margin and largest Z error of every section's
-    common-mode loop over the points of the loop-gain bench, per corner."""
+_WIRING = {}
+
+
+def drawn_wiring(sizes):
+    """The loop nodes' wiring that the generator draws for a section, once
+    per record whatever its name."""
+    from .layout import wiring
+
+    key = replace(sizes, name="")
+    if key not in _WIRING:
+        _WIRING[key] = wiring.estimate(sizes)
+    return _WIRING[key]
+
+
+def loop_checks(block, figures=None, stop=False):
+    """Least phase and gain margin of every section's common-mode loop over
+    the points of the loop-gain bench, per corner and kind of section, and
+    the largest Z error over the same points and the low end of the IBB range.
+
+    The margin rows are held on the loop with the wiring that the generator
+    draws, and the overshoot rows on the loop as the schematic has it, which
+    is how the overshoot run read them. figures, where given, takes the
+    schematic loop's least margins per corner. With stop, the corners end
+    at the first that misses, fast first, where the margins are least.
+    """
     from . import cm_model
 
     pins = replace(PIN_RANGE, iba_nom=block.iba_nom, ibb_nom=block.ibb_nom)
+    drawn = [drawn_wiring(sizes) for sizes in block.sections]
+    ends = [low_end(sizes, block.iba_nom, block.ibb_nom) for sizes in block.sections]
+    places = [place for place in MODEL_PM_HIGH if any(sizes.place == place for sizes in block.sections)]
     checks = []
-    for corner in CORNERS:
-        found = [cm_model.margins(sizes, corner, block.bias, pins) for sizes in block.sections]
-        checks += [Check("cm_phase_margin", corner, min(item.phase_deg for item in found), PM_MIN, "min", "deg"),
-                   Check("cm_gain_margin", corner, min(item.gain_db for item in found), GM_MIN, "min", "dB"),
-                   Check("z_cm_error", corner, max(abs(item.error_v) for item in found) * 1e3,
+    for corner in sorted(CORNERS, key=lambda name: name != "fast"):
+        found = [cm_model.margins(sizes, corner, block.bias, pins, wiring=wires)
+                 for sizes, wires in zip(block.sections, drawn)]
+        plain = [cm_model.margins(sizes, corner, block.bias, pins, extra=extra)
+                 for sizes, extra in zip(block.sections, ends)]
+        for place in places:
+            kind = [item for sizes, item in zip(block.sections, found) if sizes.place == place]
+            checks += [Check(f"cm_phase_margin_{place}", corner, min(item.phase_deg for item in kind),
+                             PM_MIN[place], "min", "deg"),
+                       Check(f"cm_gain_margin_{place}", corner, min(item.gain_db for item in kind),
+                             GM_MIN[place], "min", "dB")]
+        checks += [Check("cm_overshoot_margin", corner, min(item.phase_deg for item in plain), OVERSHOOT_PM,
+                         "min", "deg"),
+                   Check("z_cm_error", corner, max(abs(item.error_v) for item in plain) * 1e3,
                          Z_ERROR_MAX * 1e3, "max", "mV")]
+        if figures is not None:
+            figures[f"loop_{corner}"] = (min(item.phase_deg for item in plain), min(item.gain_db for item in plain))
+            figures[f"drawn_{corner}"] = (min(item.phase_deg for item in found), min(item.gain_db for item in found))
+        if stop and not all(check.met for check in checks):
+            break
     return checks
 
 
@@ -845,10 +956,12 @@ def predictions(evaluation):
                "iba_ua": tuned.iba * 1e6, "ibb_ua": tuned.ibb * 1e6,
                "fc_low_mhz": ends["low"][0].fc / 1e6, "fc_high_mhz": ends["high"][0].fc / 1e6,
                "irr_ends_db": min(ends["low"][1], ends["high"][1])}
-        names = {"cm_phase_margin": "pm_deg", "cm_gain_margin": "gm_db", "z_cm_error": "z_cm_error_mv"}
         for check in evaluation.checks:
-            if check.corner == corner and check.name in names:
-                row[names[check.name]] = check.value
+            if check.corner == corner and check.name == "z_cm_error":
+                row["z_cm_error_mv"] = check.value
+        if f"loop_{corner}" in evaluation.figures:
+            row["pm_drawn_deg"], row["gm_drawn_db"] = evaluation.figures[f"drawn_{corner}"]
+            row["pm_deg"], row["gm_db"] = evaluation.figures[f"loop_{corner}"]
         tables[f"predicted_{corner}"] = {key: float(f"{value:.6g}") for key, value in row.items()}
     return tables
 
@@ -967,7 +1080,8 @@ def run(request, values=None, progress=print):
         progress(f"size: {name:<8} {text} ({stages[-1][1]:.1f} s)")
 
     from . import tables
-    tables.load(list(CORNERS))
+    # the tables' lines go with the progress, so that stderr holds a refusal alone
+    tables.load(list(CORNERS), progress=sys.stdout)
     stage("tables", f"device tables at {', '.join(CORNERS)}")
 
     candidates = list(grid(request, values))

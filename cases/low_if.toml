@@ -12,12 +12,12 @@ view   = "schematic"
 # written by bidpoly.tune (bidpoly tune); the other tables are the case's own
 fc_hz        = 35400000.0
 bw_hz        = 26100000.0
-iba_a        = 1.5069836e-05
-ibb_a        = 1.1943502e-05
+iba_a        = 1.5076537e-05
+ibb_a        = 1.1970149e-05
 corner       = "typ"
 view         = "schematic"
 c_wire_f     = [0.0, 0.0, 0.0, 0.0]
 model        = "bidpoly 0.1.0; tables format 1, sweep 42e34efccac1; kit Unreleased 2024-10-14 models:9fa9c97642dfd867"
 fc_model_hz  = 35400000.0
 bw_model_hz  = 26100000.0
-irr_model_db = 48.6199
+irr_model_db = 48.6402

@@ -12,12 +12,12 @@ view   = "schematic"
 # written by bidpoly.tune (bidpoly tune); the other tables are the case's own
 fc_hz        = 57300000.0
 bw_hz        = 22400000.0
-iba_a        = 1.227933e-05
-ibb_a        = 2.1029779e-05
+iba_a        = 1.2249493e-05
+ibb_a        = 2.1119529e-05
 corner       = "typ"
 view         = "schematic"
 c_wire_f     = [0.0, 0.0, 0.0, 0.0]
 model        = "bidpoly 0.1.0; tables format 1, sweep 42e34efccac1; kit Unreleased 2024-10-14 models:9fa9c97642dfd867"
 fc_model_hz  = 57300000.0
 bw_model_hz  = 22400000.0
-irr_model_db = 74.1823
+irr_model_db = 74.2097

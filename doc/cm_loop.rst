@@ -45,7 +45,9 @@ now compensated in two steps.
   W / L on longer fingers.
 
 The sizes that the rule gives for the variant cells of make sections-check
-are listed below. They are design values of the records, not measurements.
+are listed below, the lf4 sections as the size command wrote them, with the
+error-pair current at the block's nominal IBA and IBB. They are design
+values of the records, not measurements.
 
 .. list-table::
    :header-rows: 1
@@ -61,15 +63,20 @@ are listed below. They are design values of the records, not measurements.
      - 9.18 / 0.5 um, 6 fingers
      - 8.0 / 1 um, 2 fingers
    * - sec_lf4_first
-     - 536 fF
-     - 19.3 uA
-     - 3.0 / 0.52 um, 6 fingers
-     - 5.63 / 1 um, 2 fingers
+     - 746 fF
+     - 22.4 uA
+     - 7.8 / 0.5 um, 6 fingers
+     - 7.4 / 1 um, 2 fingers
    * - sec_lf4_inner
-     - 1294 fF
-     - 27.6 uA
-     - 13.26 / 0.5 um, 6 fingers
-     - 10.45 / 1 um, 2 fingers
+     - 1822 fF
+     - 33.3 uA
+     - 24.36 / 0.5 um, 12 fingers
+     - 13.87 / 1 um, 2 fingers
+   * - sec_lf4_last
+     - 742 fF
+     - 22.4 uA
+     - 3.18 / 0.5 um, 6 fingers
+     - 7.4 / 1 um, 2 fingers
 
 The same transconductance sets the loop's DC error. A residual current I
 at a Z node needs I / (cm_gain load_ratio gm) at the sense, which is
@@ -78,13 +85,15 @@ z_cm_error row pull C_Z and f_u in opposite directions. cs1 keeps
 10 mV of the 50 mV row (section 5). The lf4 end section has half of cs1's
 capacitance and takes the input pins' DC, whose feedforward holds only the
 middle of the 0 to 10 uA range, so its error is about twice cs1's. In
-design runs on the schematic of sec_lf4_first with the bias masters of the
-block (scripts not kept), it read about 66 mV at the slow corner when sized
-for 30 MHz, and 44 mV when sized for 45 MHz, which after extraction left it
-4 degrees short of the margin row. The first section is therefore sized for
-30 MHz like the others, and the lf4 sizing step has to settle that
-section's error with its C0 or with the share of input DC that the
-feedforward carries.
+design runs on the schematic of the draft sec_lf4_first at C0 = 0.7 pF with
+the bias masters of the block (scripts not kept), it read about 66 mV at
+the slow corner when sized for 30 MHz, and 44 mV when sized for 45 MHz,
+which after extraction left it 4 degrees short of the margin row. The lf4
+sizing settles it by choosing each section's crossing from 25 MHz up for
+the Z error and holding the margins on the loop with its drawn wiring
+(doc/sizing.rst, section 3). The sized first section crosses at 37.5 MHz
+with 746 fF per Z node, and its loads feed forward 4.73 uA of the input DC,
+which centres its error over the input range.
 
 The records of lf4's inner and last sections also lost their copy of the
 middle of the input range (dc_mid = 0). They take no input DC, and the
@@ -205,7 +214,8 @@ its sign-off run by the datasheet generator.
 
 The compensation costs no area. The shorter loads and mirrors and the
 smaller error pairs shrink the drawn boxes, as listed below (drawn by the
-section generator, before at commit 69f52ad, after at commit 4e3a425).
+section generator, before at commit 69f52ad, after at commit 4e3a425, the
+lf4 cells then being the draft records at C0 = 0.7 pF).
 
 .. list-table::
    :header-rows: 1

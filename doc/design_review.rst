@@ -302,19 +302,19 @@ doc/sections_results.rst.
      - The cm_loop bench (bidpoly/cm_loop.py, double injection at the error
        pair's gate) with the rows cm_phase_margin (45 degrees) and
        cm_gain_margin (10 dB) on cs1 after extraction at every corner
-       (52.4 and 13.1 at worst), and on the three variant cells of make
-       sections-check at their lf4 operating point (51.6 degrees and
-       11.3 dB at worst, both in sec_lf4_inner at fast). tests/test_cm_loop_reader.py holds the reader,
+       (52.4 and 13.1 at worst), and on the variant cells of make
+       sections-check, every distinct section of the sized lf4, at their
+       lf4 operating point (doc/sections_results.rst).
+       tests/test_cm_loop_reader.py holds the reader,
        tests/test_cm_loop_method.py holds the margin against a transient
        step (overshoot within 0.08 and ring frequency within 10 % of the
        second-order relation), tests/test_settling.py and
        tests/test_tran_bench.py the tran figures. The [[fault]] cm_unsized
        fails cm_phase_margin with 36.4 degrees. For lf4 the loop model of
-       bidpoly/cm_model.py, held against the variants' benches within
-       1 degree and 1 dB, lets the sizing choose each section's crossing
-       and hold 51 degrees. The lf4 schematic reads at least 53.2 degrees
-       and 12.5 dB with every tran row met at every corner
-       (doc/sizing_results.rst). The extracted lf4 does not exist yet.
+       bidpoly/cm_model.py, with the wiring that the section generator
+       draws (doc/cm_wiring.rst), lets the sizing choose each section's
+       crossing and hold the bounds of R19. The lf4 schematic's figures
+       are in doc/sizing_results.rst. The extracted lf4 does not exist yet.
    * - R13
      - low
      - The supply budget of the plan was about three times low.
@@ -357,3 +357,70 @@ doc/sections_results.rst.
        the 40 samples included, failed to converge. The cs1 and variant
        benches converge without nodesets.
 
+
+5. Findings of the review of the hand-over views and the sizing
+---------------------------------------------------------------
+
+A review of the hand-over views and of the sizing for every order raised
+R17 to R21. The table below gives each with its present cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 25 35
+
+   * - Item
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R17
+     - high
+     - The Verilog-A model would take C per Z node from sizes.toml, which
+       holds the MIM alone, and so miss the Z-node wiring.
+     - The model takes C per Z node and the wiring part of 1/R_Z from the
+       extracted netlist, where the balance bench reads them.
+     - Not written yet (signoff/pending, bidpoly:views). The tune command
+       reads the Z-node wiring of the extracted section cells in the same
+       way (doc/tune.rst).
+   * - R18
+     - medium
+     - Model and extracted block cannot agree on IRR at the 70 dB level,
+       which residual layout imbalance moves by 2 to 5 dB.
+     - The model's IRR is compared on the filter's own image, and the
+       mismatch part goes to the model's I/Q gain error.
+     - Not written yet (signoff/pending, bidpoly:proof).
+   * - R19
+     - high
+     - A phase-margin bound taken from the crossing corners cannot be
+       formed, and an overshoot-only bound could fall below the 45 degree
+       and 10 dB rows.
+     - The rows' 45 degrees and 10 dB stay the floor, raised by the loop
+       model's error against a committed loop-gain run and by what a
+       committed overshoot run needs, at typ, slow and fast.
+     - doc/cm_wiring.rst (``python3 -m bidpoly.cm_wiring``) holds the loop
+       model with the drawn wiring against the extracted section cells'
+       loop-gain benches; it read the margins at most 0.91 degrees and
+       0.30 dB high, so the sizing holds 46.0 degrees and 10.3 dB.
+       doc/overshoot.rst (``python3 -m bidpoly.overshoot``) sets the
+       overshoot of nine re-compensated lf4 schematics beside the model's
+       margin and gives 50.8 degrees for the overshoot rows. Both bounds
+       are in bidpoly/size.py and held against the two tables by
+       tests/test_size.py (doc/sizing.rst, section 3). The crossing
+       corners are reported after sign-off (doc/crossings.rst).
+   * - R20
+     - medium
+     - A 100-times speed figure for the Verilog-A model cannot be met on
+       the whole fc50 bench, which re-reads the kit's libraries at every
+       reset.
+     - The speed is the analysis time of one 500-point sweep against the
+       extracted netlist's.
+     - Not written yet (signoff/pending, bidpoly:views).
+   * - R21
+     - medium
+     - The 10 s budget did not hold for the full grid.
+     - The budget is the size command as it searches, in order of area
+       with an early stop, under 80 core-seconds, with the SPICE cost of
+       the same candidates printed beside it.
+     - benches/bench_size.py prints the sizing's wall time beside one fc50
+       bench (doc/sizing.rst, section 7), not yet its core-seconds. The
+       sizing is far above the budget (signoff/pending, bidpoly:proof).

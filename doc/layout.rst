@@ -86,12 +86,16 @@ wider than its array, by 8, 16 or 24 um. It chose the shapes below.
      - 2 x 4
    * - sec_lf4_first (g = 0.7654)
      - 3
-     - 10.86 um
+     - 12.82 um
      - 1 x 6
    * - sec_lf4_inner (g = 1.8478)
-     - 6
-     - 11.935 um
-     - 3 x 4
+     - 8
+     - 12.27 um
+     - 2 x 8
+   * - sec_lf4_last (g = 0.7654)
+     - 3
+     - 12.785 um
+     - 1 x 6
 
 Routing uses one direction per layer. Tracks run across on Metal2 in the
 four bands of the stack, every connection rises or falls to its track on a
@@ -159,7 +163,7 @@ configuration with ``--only drc,lvs``).
 
 The area by function of the drawn cells is listed below, from
 ``make sections`` and ``python3 -m bidpoly.layout.area
-build/sections/sections.gds`` at commit 4e3a425. Each point of the box
+build/sections/sections.gds`` at commit COMMIT_RESIZE. Each point of the box
 counts once, in the first function of the order bias, tails, other NMOS,
 npn, loads, capacitors, wiring, so the NMOS under the array count as
 devices. Wiring is the four track bands, and empty is what no function
@@ -172,54 +176,65 @@ covers.
      - sec_cs1
      - sec_lf4_first
      - sec_lf4_inner
+     - sec_lf4_last
    * - capacitors
      - 2,097
-     - 1,541
-     - 2,892
+     - 1,610
+     - 4,023
+     - 1,531
    * - npn and rppd
      - 802
-     - 913
-     - 860
+     - 799
+     - 772
+     - 1,075
    * - tails
      - 1,214
-     - 744
-     - 1,330
+     - 1,049
+     - 1,989
+     - 1,232
    * - other NMOS
      - 1,290
-     - 970
-     - 1,513
+     - 1,289
+     - 2,101
+     - 1,242
    * - loads and other PMOS
      - 743
-     - 691
-     - 790
+     - 730
+     - 919
+     - 711
    * - bias cell devices
      - 742
      - 0
      - 0
+     - 0
    * - wiring
      - 1,672
-     - 2,265
-     - 1,295
+     - 2,685
+     - 2,505
+     - 2,928
    * - empty
      - 3,850
-     - 6,044
-     - 3,915
+     - 5,299
+     - 6,800
+     - 4,959
    * - total
      - 12,410
-     - 13,168
-     - 12,594
+     - 13,462
+     - 19,108
+     - 13,678
    * - NMOS under the array
      - 2,310
-     - 1,436
-     - 2,577
+     - 2,156
+     - 3,681
+     - 2,220
 
 cs1 is 137.20 x 90.45 um, 12,410 um2, under its stretch row area_stretch
 of 15,000 um2 and 41 % below the hand floorplan's 21,041 um2. The empty
 third is the strips next to the devices at the ends of each row, the 3.1 um
 kept free at each side of the block axis, and the npn row, whose rppd
-halves stand 14 um tall beside npn transistors 7 um tall. sec_lf4_first is
-the widest section: no floorplan at the width of its array leaves a free
-column for every pin, so its half is drawn 8 um wider.
+halves stand 14 um tall beside npn transistors 7 um tall. sec_lf4_inner is
+the widest section, 244.72 um, as wide as its 2 x 8 array. Every half of
+the sized lf4 cells is as wide as its array.
 
 5. Area model
 -------------
@@ -244,13 +259,17 @@ box agree as listed below (``tests/test_area.py``).
      - 12,410 um2
      - -0.28 %
    * - sec_lf4_first
-     - 13,121 um2
-     - 13,168 um2
+     - 13,413 um2
+     - 13,462 um2
      - -0.36 %
    * - sec_lf4_inner
-     - 12,562 um2
-     - 12,594 um2
-     - -0.26 %
+     - 19,047 um2
+     - 19,108 um2
+     - -0.32 %
+   * - sec_lf4_last
+     - 13,629 um2
+     - 13,678 um2
+     - -0.36 %
    * - cs1 at 5 units (1 x 10)
      - 23,037 um2
      - 23,116 um2
@@ -307,21 +326,25 @@ first, because the command reads the Z nodes under their cs1 names.
      - sec_cs1
      - sec_lf4_first
      - sec_lf4_inner
+     - sec_lf4_last
      - Limit
    * - z_side_pct
-     - 0.138 %
-     - 0.197 %
-     - 0.120 %
+     - 0.155 %
+     - 0.170 %
+     - 0.098 %
+     - 0.167 %
      - 1 %
    * - z_path_pct
-     - 0.014 %
-     - 0.020 %
-     - 0.009 %
+     - 0.013 %
+     - 0.015 %
+     - 0.007 %
+     - 0.015 %
      - 1 %
    * - kb_feed_pct
      - 0.010 %
-     - 0.022 %
-     - 0.010 %
+     - 0.017 %
+     - 0.007 %
+     - 0.017 %
      - 0.5 %
 
 The feed tracks lie outside the Z tracks, in the order FP, ZP, ZN, FN.
@@ -332,17 +355,21 @@ the lf4 end section.
 7. Sign-off
 -----------
 
-``make sections-check`` draws the three variant cells into build/sections,
-signs them off with ``signoff run signoff/sections.toml --only drc,lvs``,
-runs the symmetry check, the area command and the balance. On the working
-tree of commit dbe6502 DRC found nothing in the three cells and LVS matched
-all three (116, 104 and 116 devices after merging). The schematics in
-views/sections are written by ``bidpoly/layout/sections_top.py`` from the
-circuit and renewed with ``make sections-views``.
+``make sections-check`` draws sec_cs1 and every distinct section of the
+sized lf4 (first, inner and last, from build/lf4/sizes.toml) into
+build/sections, signs them off with ``signoff run signoff/sections.toml
+--only drc,lvs,pex,spec,rebuilt``, and runs the symmetry check, the area
+command and the balance. At commit COMMIT_RESIZE DRC found nothing in the
+four cells and LVS matched all four (87, 84, 86 and 96 devices after
+merging). The schematics in views/sections are written by
+``bidpoly/layout/sections_top.py`` from the circuit and renewed with
+``make sections-views``.
 
-The same steps were run in a scratch folder on 16 more records, the four
-ladder places (first, inner, last and single) of ``lf4_section`` at C0 =
-0.4, 0.5, 0.7 and 1.0 pF. All 19 cells were clean in DRC and matched in LVS,
+Before the cells were drawn from the sized block, the same steps were run
+in a scratch folder on 16 more records, the four ladder places (first,
+inner, last and single) of ``lf4_section`` at C0 = 0.4, 0.5, 0.7 and
+1.0 pF. These and the three variant cells of that time, 19 in all, were
+clean in DRC and matched in LVS,
 every one passed the symmetry check, the model was within -0.35 % of every
 drawn box, and the worst balance figures were z_side_pct 0.351 %,
 z_path_pct 0.033 % and kb_feed_pct 0.037 %. Six of them needed a half wider

@@ -163,17 +163,18 @@ fast the start point moves with the process, as the fixed currents of a
 case must, and only the search brings fc back.
 
 The ngspice search of bidpoly/spice_tune.py, which solves IBA and IBB
-independently on the schematic, needs 5.2 % more IBA and 3.5 % more IBB than
-the tune command for the wide-IF request (tests/test_tune_spice.py), so the
-comparison misses its 5 % in IBA. The miss is listed in signoff/pending
-(bidpoly:proof). A diagnostic run of the lf4 schematic's coupling and Kb
-pairs against the model, made outside the repository and not kept, pointed
-at two terms that the model leaves out. The tail mirrors lose current to
-the narrow-width effect, which the model's W/L ratio does not see, and the
-kit's rppd resistors read above their square count because of their head
-resistance and width offset. Both make the model's G high. The committed
-run that separates the terms of G(I) is item 4 of the sizing issue, and the
-model is not changed here. benches/bench_tune.py prints the time of the tune
-command and of the ngspice search.
+independently on the schematic, needs 4.5 % more IBA and 4.1 % more IBB
+than the tune command for the wide-IF request on the block sized at
+C0 = 1.0 pF (tests/test_tune_spice.py), within the 5 % of the comparison.
+On the earlier block at C0 = 0.8 pF it needed 5.2 % more IBA and missed.
+Both currents read high in the same sense, so the model's G is high. A
+diagnostic run of that block's coupling and Kb pairs against the model,
+made outside the repository and not kept, pointed at two terms that the
+model leaves out. The tail mirrors lose current to the narrow-width effect,
+which the model's W/L ratio does not see, and the kit's rppd resistors read
+above their square count because of their head resistance and width
+offset. The committed run that separates the terms of G(I) is item 4 of the
+sizing issue, and the model is not changed here. benches/bench_tune.py
+prints the time of the tune command and of the ngspice search.
 
 .. include:: tune_results.rst

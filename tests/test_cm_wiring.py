@@ -27,9 +27,9 @@ NET_TOLERANCE = 0.15
 # listed misses: the worst point, as doc/cm_wiring.rst gives it
 MISSES = {
     ("cm_loop_cs1", "fast"):    "PM 2.13 deg low at ibbmax_fulldc",
-    ("cm_loop_first", "typ"):   "PM 2.79 deg low at ibbmax_fulldc, GM 1.34 dB low at ibamin_fulldc",
-    ("cm_loop_first", "slow"):  "PM 2.02 deg low, GM 1.31 dB low at ibamin_fulldc",
-    ("cm_loop_first", "fast"):  "PM 3.61 deg low at ibbmax_nodc, GM 1.39 dB low at ibamin_fulldc",
+    ("cm_loop_first", "fast"):  "PM 2.02 deg low at ibbmax_fulldc",
+    ("cm_loop_inner", "typ"):   "PM 2.26 deg high at ibamin_nodc",
+    ("cm_loop_inner", "slow"):  "PM 3.23 deg and GM 1.16 dB high at ibbmax_nodc",
 }
 
 # The draft lf4 sections at C0 = 0.7 pF, drawn and run before the sizing
@@ -79,12 +79,12 @@ def listed(benches, misses):
 # Against the extracted benches
 # ----------------------------------------------------------------------------
 
-def test_the_model_with_the_drawn_wiring_holds_sec_lf4_inner_at_typ():
-    assert compare("cm_loop_inner", "typ") == []
+def test_the_model_with_the_drawn_wiring_holds_sec_lf4_first_at_typ():
+    assert compare("cm_loop_first", "typ") == []
 
 
 def test_twice_the_drawn_wiring_misses_the_bench():
-    assert compare("cm_loop_inner", "typ", scale=2.0)
+    assert compare("cm_loop_first", "typ", scale=2.0)
 
 
 @pytest.mark.parametrize("bench, corner", listed(BENCHES, MISSES))
@@ -221,3 +221,23 @@ def test_wiring_that_is_no_capacitance_of_the_loop_is_refused(given, words):
     with pytest.raises(CmModelError, match=words) as error:
         cm_model.check_wiring(sizes, given)
     assert "\n" not in str(error.value)
+
+
+# ----------------------------------------------------------------------------
+# Least margins and their largest error
+# ----------------------------------------------------------------------------
+
+def test_least_takes_the_least_of_model_and_bench_apart():
+    rows = [("a", (30e6, 50.0, 12.0), (31e6, 52.0, 11.0)), ("b", (40e6, 55.0, 10.5), (41e6, 49.0, 12.5))]
+    for order in (rows, rows[::-1]):
+        assert cm_wiring.least(order) == ((50.0, 49.0), (10.5, 11.0))
+
+
+def test_highest_picks_the_largest_error_in_either_order():
+    leasts = [("x", "typ", (50.0, 48.0), (11.0, 11.5)), ("y", "slow", (51.0, 51.5), (12.0, 11.0))]
+    for order in (leasts, leasts[::-1]):
+        lines = cm_wiring.highest(order)
+        assert lines[0].split()[2:] == ["+2.00", "x", "typ"]
+        assert lines[1].split()[2:] == ["+1.00", "y", "slow"]
+    with pytest.raises(cm_wiring.WiringTableError, match="no cell and corner"):
+        cm_wiring.highest([])

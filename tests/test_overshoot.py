@@ -279,3 +279,17 @@ def test_wiring_needs_the_model_argument(monkeypatch):
 
     monkeypatch.setattr(cm_model, "loop", loop)
     assert overshoot.model_options(True) == {"wiring": True}
+
+
+def test_wiring_option_takes_each_section_its_own_estimate():
+    from bidpoly import record
+    from bidpoly.layout import section as drawn
+    from bidpoly.layout import wiring
+
+    block = record.read(drawn.COMMITTED_SIZES)[0]
+    first, inner = block.sections[0], block.sections[1]
+    assert overshoot.section_options({}, first) == {}
+    own = overshoot.section_options({"wiring": True}, first)["wiring"]
+    assert own.ground == pytest.approx(wiring.estimate(first).ground, rel=1e-9)
+    other = overshoot.section_options({"wiring": True}, inner)["wiring"]
+    assert other.ground != pytest.approx(own.ground, rel=1e-3)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from bidpoly import model, record, size, synth
+from bidpoly import model, record, section, size, synth
 from bidpoly.__main__ import main as bidpoly_main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,7 +20,7 @@ GOOD = ["--order", "4", "--proto", "butterworth", "--fc", "50MHz", "--bw", "22MH
         "--minimise", "area"]
 
 # the least-area candidate of the full grid at the commit of this test
-ONE = {"c0": (0.8e-12,), "degeneration_b": (0.35,), "ibb_nom": (18e-6,), "matching": ((1.0, 1.0, 1.0, 1.0),)}
+ONE = {"c0": (1.0e-12,), "degeneration_b": (0.35,), "ibb_nom": (18e-6,), "matching": ((1.0, 1.0, 1.0, 1.0),)}
 
 
 def request(fc=50e6, bw=22e6):
@@ -268,6 +268,19 @@ def test_candidate_just_past_each_constraint_is_rejected(winner, monkeypatch, co
     assert again.failed() == name
 
 
+@pytest.mark.parametrize("constant, place", [("PM_MIN", "first"), ("PM_MIN", "inner"), ("GM_MIN", "last")])
+def test_section_just_past_its_margin_bound_is_rejected(winner, monkeypatch, constant, place):
+    wanted, candidate, result = winner
+    name = f"cm_{'phase' if constant == 'PM_MIN' else 'gain'}_margin_{place}"
+    worst = min((check for check in result.checks if check.name == name), key=lambda check: check.value)
+    bounds = dict(getattr(size, constant), **{place: worst.value * (1.0 + 1e-4)})
+    monkeypatch.setattr(size, constant, bounds)
+    again = size.evaluate(wanted, candidate, result.block, stop=True)
+
+    assert not again.met
+    assert again.failed() == name
+
+
 def test_reach_check_refuses_re_above_the_ceiling(winner):
     """R2: an RE whose 2/RE ceiling lies below the slow 70 MHz need, with the
     model's margin, is refused; one just under it is not refused for the ceiling."""
@@ -299,10 +312,13 @@ def test_supply_current_against_a_hand_sum(winner):
     block = result.block
     total = size.supply_current(block, block.iba_nom, block.ibb_nom)
     # every tail of the block once (loads), the feedforward once more, plus
-    # the loops: bounded below by twice the tails less the output pair's
+    # the loops: bounded below by twice the tails less the output pair's, and
+    # above by six times each path's error-pair current for the loops
     tails = sum(model.tail_current(sizes, role, block.iba_nom, block.ibb_nom, block.bias) * 4
                 for sizes in block.sections for role in sizes.roles() if role != "output")
-    assert 2 * tails < total < 2 * tails + 4 * 4 * 60e-6
+    loops = sum(2 * section.error_current(sizes, block.bias, block.iba_nom, block.ibb_nom)
+                for sizes in block.sections)
+    assert 2 * tails < total < 2 * tails + 6 * loops
 
 
 # ----------------------------------------------------------------------------
@@ -324,8 +340,8 @@ def test_size_writes_the_block(tmp_path, monkeypatch, capsys):
     report = (out / "report.md").read_text()
     assert "Binding constraint" in report and "Runner-up" not in report
     synthesis = tomllib.loads((out / "synthesis.toml").read_text())
-    assert synthesis["request"]["c0_f"] == pytest.approx(0.8e-12)
-    progress = capsys.readouterr().out.splitlines()
+    assert synthesis["request"]["c0_f"] == pytest.approx(1.0e-12)
+    progress = [line for line in capsys.readouterr().out.splitlines() if line.startswith("size:")]
     assert [line.split()[1] for line in progress[:4]] == ["tables", "trims", "area", "search"]
 
 
@@ -338,3 +354,41 @@ def test_size_refuses_a_request_that_no_candidate_meets(tmp_path, monkeypatch, c
     error = capsys.readouterr().err.strip().splitlines()
     assert len(error) == 1 and "idd50" in error[0]
     assert not out.exists()
+
+
+# ----------------------------------------------------------------------------
+# Loop margin bounds from the committed runs
+# ----------------------------------------------------------------------------
+
+def model_error_high(text, figure, cell):
+    """The model's error of a cell's least margin, the highest over the
+    corners, from the least-margin table of doc/cm_wiring.rst."""
+    column = {"PM": 4, "GM": 7}[figure]
+    found = [float(line.split()[column]) for line in text.splitlines()
+             if line.split()[:1] == [cell] and len(line.split()) == 8]
+    if len(found) != 3:
+        raise ValueError(f"doc/cm_wiring.rst: {len(found)} least-margin rows of {cell}, not 3")
+    return max(found)
+
+
+def test_margin_bounds_come_from_the_committed_runs(monkeypatch):
+    from bidpoly import overshoot
+
+    monkeypatch.chdir(ROOT)
+    rows = overshoot.read_csv(ROOT / "doc" / "overshoot.csv")
+    found = overshoot.bound(overshoot.sizing_points(rows), overshoot.read_limits())
+    assert round(found.margin, 1) == size.OVERSHOOT_PM
+
+    text = (ROOT / "doc" / "cm_wiring.rst").read_text()
+    for place in ("first", "inner", "last"):
+        assert model_error_high(text, "PM", f"sec_lf4_{place}") == size.MODEL_PM_HIGH[place]
+        assert model_error_high(text, "GM", f"sec_lf4_{place}") == size.MODEL_GM_HIGH[place]
+        for bounds, row, error in ((size.PM_MIN, 45.0, size.MODEL_PM_HIGH), (size.GM_MIN, 10.0, size.MODEL_GM_HIGH)):
+            assert bounds[place] >= row + max(0.0, error[place]) > bounds[place] - 0.1
+
+
+def test_a_table_without_a_cell_s_least_margins_is_refused():
+    line = "   sec_lf4_first    typ     49.70  50.20  -0.50  11.80  12.43  -0.63\n"
+    assert model_error_high(line * 3, "PM", "sec_lf4_first") == -0.50
+    with pytest.raises(ValueError, match="2 least-margin rows of sec_lf4_first"):
+        model_error_high(line * 2, "GM", "sec_lf4_first")

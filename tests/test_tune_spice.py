@@ -19,12 +19,6 @@ FC50 = ROOT / "benches" / "lf4" / "fc50.sp"
 WIDE_IF = (57.3e6, 22.4e6)
 AGREEMENT = 0.05
 
-# The model puts fc and bw about 3 % above the schematic's at typ, and the
-# search needs that much more of each current, which takes IBA just past 5 %.
-MISS = ("the ngspice search needs IBA 12.917 uA, IBB 21.774 uA against the tune command's 12.279 uA, "
-        "21.030 uA (ratios 1.052 and 1.035); at the tune currents the schematic gives fc 55.73 MHz, "
-        "bw 21.57 MHz for 57.3 and 22.4 MHz")
-
 
 @pytest.fixture(scope="module")
 def block_folder(tmp_path_factory):
@@ -91,7 +85,6 @@ def test_search_meets_the_request(wide_if_search):
     assert wide_if_search.runs == 3 * (wide_if_search.steps + 1)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS)
 def test_search_agrees_with_the_tune_command(wide_if_search, wide_if_model):
     ratios = (wide_if_search.iba / wide_if_model.iba, wide_if_search.ibb / wide_if_model.ibb)
     print(f"\nwide IF, fc {WIDE_IF[0] / 1e6:g} MHz, bw {WIDE_IF[1] / 1e6:g} MHz")

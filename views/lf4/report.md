@@ -3,103 +3,114 @@
 
 Request: order 4 butterworth, fc 50 MHz, bw 22 MHz, prototype image rejection at the lower band edge 69.6 dB (at least 35 dB), least area.
 
-12 of 315 candidates were evaluated in order of area.
+378 of 378 candidates were evaluated in order of area.
 
 ## Winner
 
-C0 0.80 pF, Kb RE I/VT 0.35, IBB 18 uA, tails x1/1/1/1
+C0 1.00 pF, Kb RE I/VT 0.35, IBB 18 uA, tails x1/1/1/1
 
-Nominal IBA 11.956 uA and IBB 17.845 uA put the model's fc at 50 MHz at typ.
+Nominal IBA 11.983 uA and IBB 17.885 uA put the model's fc at 50 MHz at typ.
 
 The block area is the widest section times the stacked heights, with the bias cell and an estimate of 6 um of routing band between adjacent sections.
 
 | Part | Height (um) | Area (um2) |
 |---|---|---|
-| lf4_s1 | 75.83 | 13520 |
-| lf4_s2 | 96.55 | 17214 |
-| lf4_s3 | 96.55 | 17214 |
-| lf4_s4 | 77.09 | 13745 |
-| bias cell | 9.08 | 1619 |
-| routing (estimate) | 18.00 | 3209 |
-| block, 178.30 um wide | 373.09 | 66522 |
+| lf4_s1 | 68.77 | 16829 |
+| lf4_s2 | 77.83 | 19047 |
+| lf4_s3 | 77.83 | 19047 |
+| lf4_s4 | 70.03 | 17138 |
+| bias cell | 9.08 | 2222 |
+| routing (estimate) | 18.00 | 4405 |
+| block, 244.72 um wide | 321.54 | 78687 |
 
-Binding constraint: bw50 at slow, 21.34 MHz against 21 (+1.6% of the bound).
+Binding constraint: z_cm_error at slow, 44.41 mV against 45 (+1.3% of the bound).
 
-The candidates of less area failed on: C0 0.70 pF, Kb RE I/VT 0.5, IBB 15 uA, tails x1/1/1/1 (65312 um2, cm_phase_margin), C0 0.70 pF, Kb RE I/VT 0.5, IBB 15 uA, tails x1.25/1/1/1 (65623 um2, z_cm_error), C0 0.70 pF, Kb RE I/VT 0.7, IBB 15 uA, tails x1/1/1/1 (66359 um2, cm_phase_margin).
-
-## Runner-up
-
-C0 0.80 pF, Kb RE I/VT 0.5, IBB 18 uA, tails x1/1/1/1: 66880 um2, binding cm_phase_margin at fast (+2.6%).
+The candidates of less area failed on: C0 0.80 pF, Kb RE I/VT 0.7, IBB 12 uA, tails x1.25/1.25/1/1 (78503 um2, cm_phase_margin_first), C0 0.80 pF, Kb RE I/VT 0.7, IBB 18 uA, tails x1.5/1.5/1/1 (78529 um2, cm_phase_margin_first), C0 0.70 pF, Kb RE I/VT 0.5, IBB 12 uA, tails x1.25/1.25/1/1 (78592 um2, cm_phase_margin_first).
 
 ## Constraints of the winner
 
 ```
 iba_range        all         3.35 >= 3        uA   met
 iba_range        all         53.6 <= 60       uA   met
-reach_margin     slow      0.8443 <= 1             met
-bw50             typ        21.99 >= 21.78    MHz  met
-irr50            typ        69.62 >= 35       dB   met
-idd50            typ        1.367 <= 6        mA   met
-fc_tune_low      typ        15.83 <= 30       MHz  met
-fc_tune_high     typ        143.7 >= 70       MHz  met
-irr_tune_ends    typ        66.39 >= 35       dB   met
-hbt_vce          typ        0.778 <= 1.5      V    met
-hbt_vbc          typ    0.0003049 <= 0.3      V    met
-tail_margin      typ        258.6 >= 100      mV   met
-bw50             slow       21.34 >= 21       MHz  met
-irr50            slow       70.31 >= 35       dB   met
-idd50            slow       1.727 <= 6        mA   met
-fc_tune_low      slow       11.99 <= 30       MHz  met
-fc_tune_high     slow       112.1 >= 70       MHz  met
-irr_tune_ends    slow       65.98 >= 35       dB   met
+reach_margin     slow      0.8507 <= 1             met
+cm_phase_margin_first fast       45.83 >= 45.1     deg  met
+cm_gain_margin_first fast       10.86 >= 10       dB   met
+cm_phase_margin_inner fast       53.24 >= 47.6     deg  met
+cm_gain_margin_inner fast       11.87 >= 10.4     dB   met
+cm_phase_margin_last fast       58.99 >= 45       deg  met
+cm_gain_margin_last fast       14.28 >= 10       dB   met
+cm_overshoot_margin fast        55.2 >= 50.8     deg  met
+z_cm_error       fast       40.25 <= 45       mV   met
+cm_phase_margin_first typ        47.67 >= 45.1     deg  met
+cm_gain_margin_first typ        11.21 >= 10       dB   met
+cm_phase_margin_inner typ        55.18 >= 47.6     deg  met
+cm_gain_margin_inner typ         12.4 >= 10.4     dB   met
+cm_phase_margin_last typ        60.67 >= 45       deg  met
+cm_gain_margin_last typ        14.71 >= 10       dB   met
+cm_overshoot_margin typ        58.15 >= 50.8     deg  met
+z_cm_error       typ        40.22 <= 45       mV   met
+cm_phase_margin_first slow       50.12 >= 45.1     deg  met
+cm_gain_margin_first slow       11.82 >= 10       dB   met
+cm_phase_margin_inner slow       57.81 >= 47.6     deg  met
+cm_gain_margin_inner slow       13.17 >= 10.4     dB   met
+cm_phase_margin_last slow       62.77 >= 45       deg  met
+cm_gain_margin_last slow       15.38 >= 10       dB   met
+cm_overshoot_margin slow       61.08 >= 50.8     deg  met
+z_cm_error       slow       44.41 <= 45       mV   met
+bw50             typ        22.05 >= 21.78    MHz  met
+irr50            typ        69.52 >= 35       dB   met
+idd50            typ        1.606 <= 6        mA   met
+fc_tune_low      typ        15.85 <= 30       MHz  met
+fc_tune_high     typ        142.1 >= 70       MHz  met
+irr_tune_ends    typ        66.38 >= 35       dB   met
+hbt_vce          typ       0.7845 <= 1.5      V    met
+hbt_vbc          typ     0.000328 <= 0.3      V    met
+tail_margin      typ        261.1 >= 100      mV   met
+bw50             slow       21.49 >= 21       MHz  met
+irr50            slow       70.09 >= 35       dB   met
+idd50            slow       2.068 <= 6        mA   met
+fc_tune_low      slow       12.01 <= 30       MHz  met
+fc_tune_high     slow       110.8 >= 70       MHz  met
+irr_tune_ends    slow       65.97 >= 35       dB   met
 hbt_vce          slow      0.7397 <= 1.5      V    met
-hbt_vbc          slow   0.0003676 <= 0.3      V    met
-tail_margin      slow         187 >= 100      mV   met
-bw50             fast       22.48 >= 21       MHz  met
-irr50            fast       68.94 >= 35       dB   met
-idd50            fast       1.053 <= 6        mA   met
-fc_tune_low      fast       22.72 <= 30       MHz  met
-fc_tune_high     fast       194.6 >= 70       MHz  met
-irr_tune_ends    fast        66.8 >= 35       dB   met
-hbt_vce          fast      0.8386 <= 1.5      V    met
-hbt_vbc          fast     0.02547 <= 0.3      V    met
-tail_margin      fast       300.3 >= 100      mV   met
-irr_3sigma       typ        40.63 >= 30       dB   met
-leak_3sigma      typ         47.1 >= 40       dB   met
-cm_phase_margin  typ        54.66 >= 51       deg  met
-cm_gain_margin   typ        12.82 >= 10       dB   met
-z_cm_error       typ        36.03 <= 45       mV   met
-cm_phase_margin  slow       57.47 >= 51       deg  met
-cm_gain_margin   slow       13.71 >= 10       dB   met
-z_cm_error       slow       40.75 <= 45       mV   met
-cm_phase_margin  fast       52.01 >= 51       deg  met
-cm_gain_margin   fast       12.08 >= 10       dB   met
-z_cm_error       fast       36.89 <= 45       mV   met
+hbt_vbc          slow   0.0003956 <= 0.3      V    met
+tail_margin      slow       191.2 >= 100      mV   met
+bw50             fast       22.56 >= 21       MHz  met
+irr50            fast       68.82 >= 35       dB   met
+idd50            fast       1.212 <= 6        mA   met
+fc_tune_low      fast       22.75 <= 30       MHz  met
+fc_tune_high     fast       192.4 >= 70       MHz  met
+irr_tune_ends    fast       66.78 >= 35       dB   met
+hbt_vce          fast      0.8436 <= 1.5      V    met
+hbt_vbc          fast     0.03006 <= 0.3      V    met
+tail_margin      fast       302.7 >= 100      mV   met
+irr_3sigma       typ        40.83 >= 30       dB   met
+leak_3sigma      typ        47.33 >= 40       dB   met
 ```
 
 ## Sections
 
 | Section | MIM per Z node | Units | Pair | Tail W/L, fingers | RE |
 |---|---|---|---|---|---|
-| lf4_s1 | 593 fF | 3 x 11.425 um | loss | 2.61 / 8.00 um, 1 | 9.19 kOhm |
-| lf4_s1 | 593 fF | 3 x 11.425 um | next | 2.64 / 8.00 um, 1 | 9.10 kOhm |
-| lf4_s1 | 593 fF | 3 x 11.425 um | cross | 10.68 / 8.00 um, 3 | 1.51 kOhm |
-| lf4_s2 | 1453 fF | 6 x 12.655 um | prev | 2.64 / 8.00 um, 1 | 9.10 kOhm |
-| lf4_s2 | 1453 fF | 6 x 12.655 um | next | 2.64 / 8.00 um, 1 | 9.10 kOhm |
-| lf4_s2 | 1453 fF | 6 x 12.655 um | cross | 26.11 / 8.00 um, 7 | 0.62 kOhm |
-| lf4_s3 | 1453 fF | 6 x 12.655 um | prev | 2.64 / 8.00 um, 1 | 9.10 kOhm |
-| lf4_s3 | 1453 fF | 6 x 12.655 um | next | 2.64 / 8.00 um, 1 | 9.10 kOhm |
-| lf4_s3 | 1453 fF | 6 x 12.655 um | cross | 26.11 / 8.00 um, 7 | 0.62 kOhm |
-| lf4_s4 | 589 fF | 3 x 11.390 um | prev | 2.64 / 8.00 um, 1 | 9.10 kOhm |
-| lf4_s4 | 589 fF | 3 x 11.390 um | loss | 2.61 / 8.00 um, 1 | 9.20 kOhm |
-| lf4_s4 | 589 fF | 3 x 11.390 um | output | 2.64 / 8.00 um, 1 | 9.10 kOhm |
-| lf4_s4 | 589 fF | 3 x 11.390 um | cross | 10.68 / 8.00 um, 3 | 1.51 kOhm |
+| lf4_s1 | 746 fF | 3 x 12.820 um | loss | 3.27 / 8.00 um, 1 | 7.36 kOhm |
+| lf4_s1 | 746 fF | 3 x 12.820 um | next | 3.30 / 8.00 um, 1 | 7.29 kOhm |
+| lf4_s1 | 746 fF | 3 x 12.820 um | cross | 13.40 / 8.00 um, 4 | 1.20 kOhm |
+| lf4_s2 | 1822 fF | 8 x 12.270 um | prev | 3.30 / 8.00 um, 1 | 7.29 kOhm |
+| lf4_s2 | 1822 fF | 8 x 12.270 um | next | 3.30 / 8.00 um, 1 | 7.29 kOhm |
+| lf4_s2 | 1822 fF | 8 x 12.270 um | cross | 32.76 / 8.00 um, 9 | 0.49 kOhm |
+| lf4_s3 | 1822 fF | 8 x 12.270 um | prev | 3.30 / 8.00 um, 1 | 7.29 kOhm |
+| lf4_s3 | 1822 fF | 8 x 12.270 um | next | 3.30 / 8.00 um, 1 | 7.29 kOhm |
+| lf4_s3 | 1822 fF | 8 x 12.270 um | cross | 32.76 / 8.00 um, 9 | 0.49 kOhm |
+| lf4_s4 | 742 fF | 3 x 12.785 um | prev | 3.30 / 8.00 um, 1 | 7.29 kOhm |
+| lf4_s4 | 742 fF | 3 x 12.785 um | loss | 3.26 / 8.00 um, 1 | 7.37 kOhm |
+| lf4_s4 | 742 fF | 3 x 12.785 um | output | 3.30 / 8.00 um, 1 | 7.29 kOhm |
+| lf4_s4 | 742 fF | 3 x 12.785 um | cross | 13.40 / 8.00 um, 4 | 1.20 kOhm |
 
 Each section's error pair is sized for the crossing below, taken on the MIM alone at IBA 10 uA and IBB 22 uA (section.compensate); the loop model's margins are in the constraints above.
 
 | Section | Sized crossing | Error pair W/L, fingers | Loads W/L, fingers | Input DC fed forward |
 |---|---|---|---|---|
-| lf4_s1 | 45.0 MHz | 8.22 / 0.50 um, 6 | 5.91 / 1.00 um, 2 | 5 uA |
-| lf4_s2 | 30.0 MHz | 14.80 / 0.50 um, 8 | 11.06 / 1.00 um, 2 | 0 uA |
-| lf4_s3 | 30.0 MHz | 14.80 / 0.50 um, 8 | 11.06 / 1.00 um, 2 | 0 uA |
-| lf4_s4 | 30.0 MHz | 3.30 / 0.50 um, 6 | 5.91 / 1.00 um, 2 | 0 uA |
+| lf4_s1 | 37.5 MHz | 7.80 / 0.50 um, 6 | 7.40 / 1.00 um, 2 | 4.73 uA |
+| lf4_s2 | 32.5 MHz | 24.36 / 0.50 um, 12 | 13.87 / 1.00 um, 2 | 0 uA |
+| lf4_s3 | 32.5 MHz | 24.36 / 0.50 um, 12 | 13.87 / 1.00 um, 2 | 0 uA |
+| lf4_s4 | 25.0 MHz | 3.18 / 0.50 um, 6 | 7.40 / 1.00 um, 2 | 0 uA |
