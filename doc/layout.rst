@@ -163,7 +163,7 @@ configuration with ``--only drc,lvs``).
 
 The area by function of the drawn cells is listed below, from
 ``make sections`` and ``python3 -m bidpoly.layout.area
-build/sections/sections.gds`` at commit COMMIT_RESIZE. Each point of the box
+build/sections/sections.gds`` at commit 0fa52b6. Each point of the box
 counts once, in the first function of the order bias, tails, other NMOS,
 npn, loads, capacitors, wiring, so the NMOS under the array count as
 devices. Wiring is the four track bands, and empty is what no function
@@ -359,7 +359,7 @@ the lf4 end section.
 sized lf4 (first, inner and last, from build/lf4/sizes.toml) into
 build/sections, signs them off with ``signoff run signoff/sections.toml
 --only drc,lvs,pex,spec,rebuilt``, and runs the symmetry check, the area
-command and the balance. At commit COMMIT_RESIZE DRC found nothing in the
+command and the balance. At commit 0fa52b6 DRC found nothing in the
 four cells and LVS matched all four (87, 84, 86 and 96 devices after
 merging). The schematics in views/sections are written by
 ``bidpoly/layout/sections_top.py`` from the circuit and renewed with
