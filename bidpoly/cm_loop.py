@@ -467,7 +467,7 @@ def main(argv=None):
     running.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     rendering = commands.add_parser("render", help="write the cm_loop deck of every section variant cell")
     rendering.add_argument("folder")
-    rendering.add_argument("--sizes", help="lf4 sizes file of the variant cells (default build/lf4/sizes.toml)")
+    rendering.add_argument("--sizes", help="lf4 sizes file of the variant cells (default build/lf4/sizes.toml, else the committed views/lf4/sizes.toml)")
     reading = commands.add_parser("read", help="read the sweeps that a cm_loop deck wrote")
     reading.add_argument("deck")
     reading.add_argument("folder")

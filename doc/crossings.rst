@@ -147,23 +147,21 @@ pair's Vbe over the IBA range.
 -----------------------
 
 The sized lf4 was run on its schematic at the same nine corners with
-``signoff run signoff/lf4_crossings.toml`` at commit eb047de, outside CI.
-That configuration holds the corners of cs1_crossings.toml, the benches of
-signoff/lf4.toml and copies of the locked rows that the schematic can show
-and of lf4's own rows. Every run is the nominal circuit. No mismatch sample
-was drawn, and the layout rows are not part of it. A first run of the set
-lost the cm_loop bench at typ, whose ngspice was killed for memory with
-eight benches at once. The deck now drops every sweep once it is written,
-and the set was run again whole.
+``signoff run signoff/lf4_crossings.toml`` at commit 19e6835, outside CI,
+on the block re-sized with its loop margins held on the drawn wiring
+(doc/sizing.rst). That configuration holds the corners of
+cs1_crossings.toml, the benches of signoff/lf4.toml and copies of the
+locked rows that the schematic can show and of lf4's own rows. Every run is
+the nominal circuit. No mismatch sample was drawn, and the layout rows are
+not part of it. The rows that wait for the layout read as failed in its
+verdict, because this configuration lists none of them as pending.
 
 .. include:: lf4_crossings_results.rst
 
-Every row was met at every crossing corner except cm_overshoot_low at
-fast_hot_low, which reads 0.2048 against at most 0.2 (0.169 at the fast
-corner). The loop of the first section has the least margin there, at the
-lowest IBB. The case is listed in signoff/pending under bidpoly:crossings.
-Raising the phase margin that the sizing holds is the mend, at the cost of
-area. The next tightest are the Z common-mode error (47.0 mV at
-slow_hot_high against 50 mV) and tail_margin (113.7 mV at fast_hot_low
-against 100 mV).
+Every row that the schematic can show was met at every crossing corner.
+cm_overshoot_low at fast_hot_low, which the block sized at C0 = 0.8 pF
+missed with 0.2048 against at most 0.2 (commit eb047de), reads 0.092. The
+tightest are the Z common-mode error (45.2 mV at ss_passives_bcs and
+45.1 mV at slow_hot_high against 50 mV) and tail_margin (116.6 mV at
+fast_hot_low against 100 mV).
 

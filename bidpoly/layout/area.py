@@ -181,7 +181,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bidpoly.layout.area",
                                      description="area of the section variants, modelled and drawn")
     parser.add_argument("gds", nargs="?", help="drawn variants to measure against the model")
-    parser.add_argument("--sizes", help="lf4 sizes file of the variant cells (default build/lf4/sizes.toml)")
+    parser.add_argument("--sizes", help="lf4 sizes file of the variant cells (default build/lf4/sizes.toml, else the committed views/lf4/sizes.toml)")
     arguments = parser.parse_args(argv)
     status = 0
     try:

@@ -1534,6 +1534,9 @@ def __getattr__(name):
         return exempt_for(sec.CS1)
     if not name.startswith("SIDE_EXEMPT_"):
         raise AttributeError(name)
+    for sizes in (sec.CS1, replace(sec.CS1, name="sec_cs1")):
+        if name == "SIDE_EXEMPT_" + sizes.name.upper():
+            return exempt_for(sizes)
     for sizes in variants():
         if name == "SIDE_EXEMPT_" + sizes.name.upper():
             return exempt_for(sizes)
@@ -1543,9 +1546,10 @@ def __getattr__(name):
 # ----------------------------------------------------------------------------
 # Variant cells held to DRC and LVS
 # ----------------------------------------------------------------------------
-# cs1 as a block, and every distinct section of the sized lf4. The make flow
-# draws them from the size command's output; the tests read the committed
-# copy, which the lf4 sign-off holds equal to it.
+# cs1 as a block, and every distinct section of the sized lf4, drawn from
+# the size command's output. Before a build has written it, as in the tests
+# of a clean clone, the committed copy stands in, which the lf4 sign-off
+# holds equal to it.
 
 ROOT = Path(__file__).resolve().parents[2]
 LF4_SIZES = ROOT / "build" / "lf4" / "sizes.toml"
@@ -1558,7 +1562,9 @@ def lf4_block(path=None):
     """The sized lf4 block of a sizes file, by default the size command's."""
     from .. import record
 
-    return record.read(path or LF4_SIZES)[0]
+    if path is None:
+        path = LF4_SIZES if LF4_SIZES.is_file() else COMMITTED_SIZES
+    return record.read(path)[0]
 
 
 def lf4_variants(block):
