@@ -215,7 +215,8 @@ half), a table module that cannot be imported or lacks the table, an axis
 off the database grid, a path axis on the block axis, and a layout with
 nothing to compare, either once the exempt cells are removed or inside the
 span of a half. A table written for a wider section is refused for this
-reason (the pin rows of sec_lf4_first end at u = 42.88 um).
+reason (the pin rows of the draft sec_lf4_first at C0 = 0.7 pF ended at
+u = 42.88 um).
 
 4. Result on cs1
 ----------------
