@@ -85,10 +85,10 @@ SIDE_HALO = 8.0       # um, Magic's sidehalo
 FRINGE = 0.1          # um, strip past an edge that finds what the fringe lands on
 
 # Magic's fringe halo: the substrate sees 2/pi atan(k x) of an edge's fringe
-# out to x um, k being the layer's area capacitance times this factor, so a
-# shape x um away keeps the rest. The factor is Magic's FRINGE_MULT, with
-# the area capacitance in aF/um2 and x in um; the per-net check against the
-# extracted cells holds it.
+# out to x um, k being the layer's area capacitance (aF/um2) times this
+# factor, so a shape x um away keeps the rest. The factor was not read from
+# Magic's source. Of 0.02, 0.2 and 2, 0.02 follows the extracted cells best,
+# which the per-net table of doc/cm_wiring.rst holds.
 FRINGE_FALL = 0.02
 SUBSTRATE = "substrate"
 
