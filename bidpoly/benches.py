@@ -2,7 +2,6 @@
 # benches.py  Testbench decks rendered from templates
 # ============================================================================
 
-from dataclasses import replace
 from pathlib import Path
 
 import jinja2
@@ -171,7 +170,7 @@ def lf4_context(block, bias=None):
     lf4.check(block)
     if len(block.vz) != block.order:
         raise ValueError(f"{block.name}: no Z common mode per section for the nodesets")
-    bias = replace(bias or cs1.Bias(), iba_nom=block.iba_nom, ibb_nom=block.ibb_nom)
+    bias = cm_loop.block_pins(block, bias)
     top = lf4.build(block)
     values = {name: spice_number(value) if isinstance(value, float) else value
               for name, value in vars(bias).items()}

@@ -130,9 +130,10 @@ def render(sizes, bias=None, cell_bias=None):
     return environment().get_template("cm_loop.sp.j2").render(context(sizes, bias, cell_bias))
 
 
-def block_pins(block):
-    """Pin currents of a sized block: its own nominal point in cs1's ranges."""
-    return replace(cs1.Bias(), iba_nom=block.iba_nom, ibb_nom=block.ibb_nom)
+def block_pins(block, ranges=None):
+    """Pin currents of a sized block: its own nominal point in the given
+    ranges, by default cs1's."""
+    return replace(ranges or cs1.Bias(), iba_nom=block.iba_nom, ibb_nom=block.ibb_nom)
 
 
 def render_variants(folder, path=None):
@@ -144,7 +145,7 @@ def render_variants(folder, path=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = {}
-    for sizes in drawn.variants(path):
+    for sizes in drawn.variants_of(block):
         if sizes.place == "single":
             text = render(sizes)
         else:

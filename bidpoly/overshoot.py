@@ -365,10 +365,10 @@ def bench_levels(block):
 def model_figures(block, corner, options):
     """Margins of one variant at one corner, as the Row's model columns, and
     the reasons of every section that the model cannot bias at the bench."""
-    from . import cm_model, cs1
+    from . import cm_loop, cm_model
 
     ends, levels = bench_levels(block)
-    pins = replace(cs1.Bias(), iba_nom=block.iba_nom, ibb_nom=block.ibb_nom)
+    pins = cm_loop.block_pins(block)
     figures, everywhere, unbiased, notes = {}, {"pm": [], "gm": []}, set(), []
     for end, iba, ibb in ends:
         for k, sizes in enumerate(block.sections):

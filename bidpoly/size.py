@@ -805,24 +805,27 @@ def loop_checks(block, figures=None, stop=False):
     schematic loop's least margins per corner. With stop, the corners end
     at the first that misses, fast first, where the margins are least.
     """
-    from . import cm_model
+    from . import cm_loop, cm_model
 
-    pins = replace(PIN_RANGE, iba_nom=block.iba_nom, ibb_nom=block.ibb_nom)
-    drawn = [drawn_wiring(sizes) for sizes in block.sections]
+    pins = cm_loop.block_pins(block, PIN_RANGE)
     ends = [low_end(sizes, block.iba_nom, block.ibb_nom) for sizes in block.sections]
     places = [place for place in MODEL_PM_HIGH if any(sizes.place == place for sizes in block.sections)]
     checks = []
     for corner in sorted(CORNERS, key=lambda name: name != "fast"):
-        found = [cm_model.margins(sizes, corner, block.bias, pins, wiring=wires)
-                 for sizes, wires in zip(block.sections, drawn)]
-        plain = [cm_model.margins(sizes, corner, block.bias, pins, extra=extra)
-                 for sizes, extra in zip(block.sections, ends)]
+        # kind by kind, the first section first, where a small candidate misses
+        found = []
         for place in places:
-            kind = [item for sizes, item in zip(block.sections, found) if sizes.place == place]
+            kind = [cm_model.margins(sizes, corner, block.bias, pins, wiring=drawn_wiring(sizes))
+                    for sizes in block.sections if sizes.place == place]
+            found += kind
             checks += [Check(f"cm_phase_margin_{place}", corner, min(item.phase_deg for item in kind),
                              PM_MIN[place], "min", "deg"),
                        Check(f"cm_gain_margin_{place}", corner, min(item.gain_db for item in kind),
                              GM_MIN[place], "min", "dB")]
+            if stop and not all(check.met for check in checks):
+                return checks
+        plain = [cm_model.margins(sizes, corner, block.bias, pins, extra=extra)
+                 for sizes, extra in zip(block.sections, ends)]
         checks += [Check("cm_overshoot_margin", corner, min(item.phase_deg for item in plain), OVERSHOOT_PM,
                          "min", "deg"),
                    Check("z_cm_error", corner, max(abs(item.error_v) for item in plain) * 1e3,

@@ -173,8 +173,9 @@ made outside the repository and not kept, pointed at two terms that the
 model leaves out. The tail mirrors lose current to the narrow-width effect,
 which the model's W/L ratio does not see, and the kit's rppd resistors read
 above their square count because of their head resistance and width
-offset. The committed run that separates the terms of G(I) is item 4 of the
-sizing issue, and the model is not changed here. benches/bench_tune.py
+offset. The committed run that separates the terms of G(I) is item 4 of
+issue 21 (the size command for every order), and the model is not changed
+here. benches/bench_tune.py
 prints the time of the tune command and of the ngspice search.
 
 .. include:: tune_results.rst

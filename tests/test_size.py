@@ -307,7 +307,7 @@ def test_reach_check_refuses_re_above_the_ceiling(winner):
 
 def test_supply_current_against_a_hand_sum(winner):
     """The written circuit's current at the nominal point against the tails,
-    feedforward and loop branches added by hand for one section."""
+    feedforward and loop branches summed in the test for one section."""
     _, _, result = winner
     block = result.block
     total = size.supply_current(block, block.iba_nom, block.ibb_nom)

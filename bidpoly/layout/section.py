@@ -1586,7 +1586,12 @@ def lf4_variants(block):
 
 def variants(path=None):
     """The variant cells, named apart from the block cells that sign-off builds."""
-    return (replace(sec.CS1, name="sec_cs1"),) + lf4_variants(lf4_block(path))
+    return variants_of(lf4_block(path))
+
+
+def variants_of(block):
+    """The variant cells of a sized lf4 block read once: cs1 and its kinds."""
+    return (replace(sec.CS1, name="sec_cs1"),) + lf4_variants(block)
 
 
 def schematic(sizes, bias=None):
