@@ -14,7 +14,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.getcwd())
 
-from bidpoly.layout import area, section
+from bidpoly.layout import area, routing, section
 from bidpoly.layout.tech import DBU
 
 
@@ -22,7 +22,7 @@ def best_of(repeat, work):
     """Least time of repeat runs, each planning afresh."""
     times = []
     for _ in range(repeat):
-        section.cached_plan.cache_clear()
+        routing.cached_plan.cache_clear()
         start = time.perf_counter()
         work()
         times.append(time.perf_counter() - start)

@@ -29,6 +29,14 @@ sections of lf4 have no bias cell.
 Every coordinate follows from the footprints below it. Nothing is placed
 at a fixed height, and a change of one size moves only what lies above it.
 
+The generator is held in three modules. ``bidpoly.layout.floorplan`` holds
+the floorplan rules, the device footprints, the stack of a half and the
+Metal3 column allocator, which the floorplan uses to clear the columns of
+the npn rows. ``bidpoly.layout.routing`` routes a floorplan, and its
+``plan`` returns the half of least area that routes, kept per record.
+``bidpoly.layout.section`` draws the half, the crossover and the bias cell
+from that plan, and holds the variant cells and their side exempt tables.
+
 2. Floorplan
 ------------
 

@@ -14,6 +14,7 @@ from tests.cases.section_layout import records
 from bidpoly import lf4
 from bidpoly import section as sec
 from bidpoly.layout import area
+from bidpoly.layout import floorplan, routing
 from bidpoly.layout import section as layout
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,9 +50,9 @@ def test_cs1_is_under_its_stretch_area(drawn):
 
 
 def test_unit_count_past_cs1_changes_the_array_and_still_agrees(drawn):
-    four = layout.plan(sec.CS1).array
-    five = layout.plan(replace(sec.CS1, cap_units=5)).array
-    six = layout.plan(replace(sec.CS1, cap_units=6)).array
+    four = routing.plan(sec.CS1).array
+    five = routing.plan(replace(sec.CS1, cap_units=5)).array
+    six = routing.plan(replace(sec.CS1, cap_units=6)).array
     assert (four.rows, four.columns) == (2, 4)
     assert (five.rows, five.columns) != (2, 4)
     assert (six.rows, six.columns) == (3, 4)
@@ -70,9 +71,9 @@ def test_added_array_row_raises_the_model_by_at_most_a_unit_pitch():
     # third unit row raises the stack by less than its pitch
     four = area.model(sec.CS1)
     six = area.model(replace(sec.CS1, cap_units=6))
-    array = layout.plan(sec.CS1).array
+    array = routing.plan(sec.CS1).array
     assert six.width == four.width
-    assert four.height < six.height <= four.height + array.side + layout.UNIT_GAP
+    assert four.height < six.height <= four.height + array.side + floorplan.UNIT_GAP
 
 
 # ----------------------------------------------------------------------------
@@ -82,25 +83,25 @@ def test_added_array_row_raises_the_model_by_at_most_a_unit_pitch():
 def test_plan_picks_the_least_area_shape():
     sizes = sec.lf4_section("inner", 1.8478, lf4.DRAFT_C0)
     areas = {}
-    for shape in layout.array_shapes(sizes.cap_units):
+    for shape in floorplan.array_shapes(sizes.cap_units):
         try:
-            plan = layout.plan(sizes, shape=shape)
-        except layout.LayoutError:
+            plan = routing.plan(sizes, shape=shape)
+        except floorplan.LayoutError:
             continue
         areas[shape] = plan.width * plan.height
     assert len(areas) >= 2
-    chosen = layout.plan(sizes)
+    chosen = routing.plan(sizes)
     assert (chosen.array.rows, chosen.array.columns) == min(areas, key=areas.get)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_least_area_does_not_depend_on_candidate_order(monkeypatch, order):
     sizes = sec.lf4_section("inner", 1.8478, lf4.DRAFT_C0)
-    shapes = layout.array_shapes(sizes.cap_units)
-    monkeypatch.setattr(layout, "array_shapes", lambda units: shapes[::order])
-    layout.cached_plan.cache_clear()
-    chosen = layout.plan(sizes)
-    layout.cached_plan.cache_clear()
+    shapes = floorplan.array_shapes(sizes.cap_units)
+    monkeypatch.setattr(routing, "array_shapes", lambda units: shapes[::order])
+    routing.cached_plan.cache_clear()
+    chosen = routing.plan(sizes)
+    routing.cached_plan.cache_clear()
     assert (chosen.array.rows, chosen.array.columns) == (3, 4)
 
 
@@ -122,7 +123,7 @@ def test_least_area_does_not_depend_on_candidate_order(monkeypatch, order):
 ], ids=["no units", "units text", "negative side", "side under MIM.a", "nx past the table",
         "unknown place", "pair missing", "odd load fingers", "pairs as lists", "not a record"])
 def test_garbled_record_fails_with_one_line(sizes):
-    with pytest.raises((ValueError, layout.LayoutError)) as caught:
+    with pytest.raises((ValueError, floorplan.LayoutError)) as caught:
         area.model(sizes)
     message = str(caught.value)
     assert message and "\n" not in message

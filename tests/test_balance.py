@@ -16,6 +16,7 @@ import pytest
 from bidpoly import balance
 from bidpoly import section as sizes
 from bidpoly.balance import BalanceError
+from bidpoly.layout import floorplan, routing
 from bidpoly.layout import section as layout
 from bidpoly.layout.draw import PAD, WIRE
 
@@ -442,9 +443,9 @@ def sidewall(plane):
 
 def crossover_boxes():
     """(metal, net, x0, y0, x1, y1) of the links, jogs and via pads, in um."""
-    tracks = layout.plan(sizes.CS1).bands["z"].tracks
+    tracks = routing.plan(sizes.CS1).bands["z"].tracks
     naming = layout.section_naming(sizes.CS1, True)
-    end = layout.EDGE_RESERVE
+    end = floorplan.EDGE_RESERVE
     boxes = []
 
     def wire(metal, net, x0, y0, x1, y1):
@@ -507,7 +508,7 @@ def test_crossover_boxes_are_the_drawn_ones():
     drawing = db.Layout()
     drawing.dbu = 0.001
     naming = layout.section_naming(sizes.CS1, True)
-    canvas = layout.crossover(drawing, layout.plan(sizes.CS1), "xover", naming)
+    canvas = layout.crossover(drawing, routing.plan(sizes.CS1), "xover", naming)
     drawn, derived = {}, {}
     for metal, box, net in canvas.tagged:
         if metal.startswith("Metal"):

@@ -12,6 +12,7 @@ import klayout.db as db
 import pytest
 
 from bidpoly import section as sec
+from bidpoly.layout import floorplan, routing
 from bidpoly.layout import section as layout
 from bidpoly.layout import symmetry
 from bidpoly.layout.tech import LAYERS
@@ -45,7 +46,7 @@ def test_variant_passes_the_symmetry_check(drawn, sizes, capsys):
 def test_unit_count_and_narrow_records_pass_the_symmetry_check(drawn):
     # these records have no module table, so the check runs on the computed one
     for sizes in records.past_a_row() + records.narrow():
-        half = layout.plan(sizes).width / 2
+        half = routing.plan(sizes).width / 2
         table = symmetry.check_table(layout.exempt_for(sizes))
         cells = [f"{sizes.name}_xover"] + ([f"{sizes.name}_bias"] if sizes.place == "single" else [])
         facts, comparisons = symmetry.check(drawn, sizes.name, 0.0, [-half, half], cells, table)
@@ -59,10 +60,10 @@ def test_shape_on_one_side_of_the_half_fails(drawn, tmp_path, capsys):
     ly = db.Layout()
     ly.read(str(changed))
     half = ly.cell(f"{sizes.name}_half")
-    plan = layout.plan(sizes)
+    plan = routing.plan(sizes)
     row = next(row for row in plan.rows if row.kind == "npn")
     # a Metal3 stub beside the npn row, on the - side only
-    x = plan.width / 2 - layout.EDGE_RESERVE - 1.0
+    x = plan.width / 2 - floorplan.EDGE_RESERVE - 1.0
     half.shapes(ly.layer(*LAYERS["Metal3"])).insert(
         db.Box(round(x * 1000), round(row.y * 1000), round((x + 0.3) * 1000), round((row.y + 1) * 1000)))
     ly.write(str(changed))
@@ -76,7 +77,7 @@ def test_exempt_table_is_valid_and_declared(drawn):
         table = symmetry.check_table(layout.exempt_for(sizes))
         names = [row.name for row in table]
         assert len(names) == len(set(names))
-        half = layout.plan(sizes).width / 2
+        half = routing.plan(sizes).width / 2
         assert all(row.u1 <= half + 1e-9 for row in table)
         kinds = {name.split("_")[0] for name in names}
         assert kinds <= {"pick", "core", "pin"}
@@ -96,7 +97,7 @@ def test_module_tables_match_the_plan():
 
 @pytest.mark.parametrize("sizes", VARIANTS, ids=lambda sizes: sizes.name)
 def test_rows_and_bands_stack_upward_without_overlap(sizes):
-    plan = layout.plan(sizes)
+    plan = routing.plan(sizes)
     spans = [(row.bottom, row.top, row.kind) for row in plan.rows]
     spans += [(band.bottom, band.top, name) for name, band in plan.bands.items() if name != "nmos"]
     spans.sort()
@@ -108,8 +109,8 @@ def test_rows_and_bands_stack_upward_without_overlap(sizes):
 def test_longer_degeneration_raises_only_what_lies_above():
     longer = replace(sec.CS1.pair("loss"), re_l=20e-6)
     pairs = tuple((role, longer if role == "loss" else pair) for role, pair in sec.CS1.pairs)
-    base = layout.plan(sec.CS1)
-    raised = layout.plan(replace(sec.CS1, pairs=pairs), shape=(base.array.rows, base.array.columns))
+    base = routing.plan(sec.CS1)
+    raised = routing.plan(replace(sec.CS1, pairs=pairs), shape=(base.array.rows, base.array.columns))
 
     def heights(plan, kind):
         return [row.y for row in plan.rows if row.kind == kind]
@@ -126,7 +127,7 @@ def test_longer_degeneration_raises_only_what_lies_above():
 
 @pytest.mark.parametrize("sizes", VARIANTS, ids=lambda sizes: sizes.name)
 def test_every_mos_width_of_the_i_path_is_drawn(sizes):
-    plan = layout.plan(sizes)
+    plan = routing.plan(sizes)
     drawn = {}
     for row in plan.rows:
         if row.kind == "npn":
@@ -144,7 +145,7 @@ def test_every_mos_width_of_the_i_path_is_drawn(sizes):
 
 @pytest.mark.parametrize("sizes", VARIANTS, ids=lambda sizes: sizes.name)
 def test_every_pair_of_the_record_is_drawn(sizes):
-    plan = layout.plan(sizes)
+    plan = routing.plan(sizes)
     tags = [pair.tag for pair in plan.pairs]
     assert tags == [sec.ROLES[role][0] for role in sizes.roles()]
     for pair in plan.pairs:
@@ -153,7 +154,7 @@ def test_every_pair_of_the_record_is_drawn(sizes):
 
 
 def test_narrow_record_widens_its_half_and_stacks_two_npn_rows():
-    plan = layout.plan(records.narrow()[0])
+    plan = routing.plan(records.narrow()[0])
     assert plan.width > plan.array.width
     rows = [row for row in plan.rows if row.kind == "npn"]
     assert len(rows) == 2
@@ -165,18 +166,18 @@ def test_narrow_record_widens_its_half_and_stacks_two_npn_rows():
 
 def test_wide_finger_is_split_into_parallel_pieces():
     sizes = replace(sec.CS1, cm_pmos_w=16e-6)
-    plan = layout.plan(sizes)
+    plan = routing.plan(sizes)
     pieces = [piece for row in plan.rows for piece in row.pieces
               if getattr(piece, "name", "") == "MPDI2"]
     assert len(pieces) >= 2
-    assert all(piece.finger <= layout.PMOS_FINGER for piece in pieces)
+    assert all(piece.finger <= floorplan.PMOS_FINGER for piece in pieces)
 
 
 def test_half_too_narrow_for_a_tail_fails_with_one_line():
     wide = replace(sec.CS1.pair("cross"), tail_w=40e-6, tail_ng=1, tail_l=80e-6)
     pairs = tuple((role, wide if role == "cross" else pair) for role, pair in sec.CS1.pairs)
-    with pytest.raises(layout.LayoutError) as caught:
-        layout.plan(replace(sec.CS1, pairs=pairs))
+    with pytest.raises(floorplan.LayoutError) as caught:
+        routing.plan(replace(sec.CS1, pairs=pairs))
     assert "\n" not in str(caught.value)
 
 

@@ -13,6 +13,7 @@ import klayout.db as db
 import pytest
 
 from bidpoly import section as sec
+from bidpoly.layout import floorplan, routing
 from bidpoly.layout import section as generator
 from bidpoly.layout import symmetry
 from bidpoly.layout.draw import PAD
@@ -34,7 +35,7 @@ def dbu(value):
 # cs1 as the generator plans it
 # ----------------------------------------------------------------------------
 
-PLAN = generator.plan(sec.CS1)
+PLAN = routing.plan(sec.CS1)
 HALF = PLAN.half
 EXEMPT = generator.exempt_for(sec.CS1)
 CS1_OPTIONS = generator.symmetry_args(sec.CS1)
@@ -69,7 +70,7 @@ def pair(tag):
 
 def pair_column(tag, what):
     """A Metal3 column of a pair, N side, as the generator routes it."""
-    return dict(generator.pair_columns(PLAN.bands, pair(tag), PLAN.height))[what]
+    return dict(floorplan.pair_columns(PLAN.bands, pair(tag), PLAN.height))[what]
 
 
 def exempt_row(u, y):
@@ -412,7 +413,7 @@ def test_nothing_left_once_exempt_cells_go(clean, tmp_path):
     (["--exempt-table", "bidpoly.layout.cs1:SIDE_EXEMPT"], "cannot import"),
     (["--exempt-table", "bidpoly.layouts.section:SIDE_EXEMPT_CS1"], "cannot import"),
     (["--exempt-table", "bidpoly.layout.section"], "not MODULE:NAME"),
-    (["--exempt-table", "bidpoly.layout.section:TRACK"], "not a tuple of rows"),
+    (["--exempt-table", "bidpoly.layout.floorplan:TRACK"], "not a tuple of rows"),
     (["--exempt-table", "bidpoly.layout.section:SIDE_EXEMPT_SEC_LF4_FIRST"], "reaches past the half"),
     (["--axis", "zero"], "not a coordinate"),
     (["--axis", "0.0005"], "off the 0.001 um grid"),

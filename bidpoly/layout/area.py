@@ -9,7 +9,9 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .. import section as sec
+from . import routing
 from . import section as gen
+from .floorplan import LayoutError
 
 FUNCTIONS = ("capacitors", "npn", "tails", "nmos", "loads", "bias", "wiring", "empty")
 
@@ -39,7 +41,7 @@ def model(sizes, bias=None, block=None):
     """Area of a section, or of the block for a single section."""
     sec.check(sizes)
     block = sizes.place == "single" if block is None else block
-    plan = gen.plan(sizes, bias)
+    plan = routing.plan(sizes, bias)
     width = 2 * plan.width
     bands = plan.bands
     rows = plan.rows
@@ -192,13 +194,13 @@ def main(argv=None):
     for sizes in cells:
         try:
             result = model(sizes)
-        except (ValueError, gen.LayoutError) as error:
+        except (ValueError, LayoutError) as error:
             print(f"area: {sizes.name}: {error}", file=sys.stderr)
             return 2
         line = f"{sizes.name}: model {result.width:.2f} x {result.height:.2f} um = {result.area:,.0f} um2"
         if arguments.gds:
             try:
-                width, height, functions = measure(arguments.gds, sizes.name, gen.plan(sizes))
+                width, height, functions = measure(arguments.gds, sizes.name, routing.plan(sizes))
             except ValueError as error:
                 print(f"area: {error}", file=sys.stderr)
                 return 2

@@ -11,6 +11,7 @@ import klayout.db as db
 
 from .. import cm_model
 from .. import section as sec
+from . import routing
 from . import section as gen
 from .tech import DBU, METALS, RULES
 
@@ -195,7 +196,7 @@ def _um(length):
 
 def shapes(sizes, bias=None):
     """{layer: {net: merged region}} of one half, nets as the half names them."""
-    plan = gen.plan(sizes, bias)
+    plan = routing.plan(sizes, bias)
     layout = db.Layout()
     layout.dbu = DBU
     half = gen.Half(layout, plan, f"{sizes.name}_wiring")
