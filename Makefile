@@ -78,6 +78,11 @@ datasheet:
 	  $(if $(COMMIT),--commit "$(COMMIT)")
 	$(PYTHON) -m bidpoly.datasheet signoff/lf4.toml $(BUILD)/signoff/lf4 doc/tune_results.rst \
 	  --rows 'wide_if_*,low_if_*' $(if $(COMMIT),--commit "$(COMMIT)")
+	$(PYTHON) -m bidpoly.datasheet signoff/lf4.toml $(BUILD)/signoff/lf4 doc/lf4_results.rst \
+	  --rows 'fc_*,fc50_*,irr*,bw50,idd50,wide_if_*,low_if_*,hbt_*,core_area*,z_*,tail_margin,cm_*,kb_feed_balance,start_*,dm_*' \
+	  $(if $(COMMIT),--commit "$(COMMIT)")
+	$(PYTHON) -m bidpoly.layout.block area $(BUILD)/lf4 doc/lf4_area.rst \
+	  --run "bidpoly layout build/lf4$(if $(COMMIT), at commit $(COMMIT))"
 	$(MAKE) lf4-compare LF4_COMPARE=doc/sizing_results.rst
 
 # result tables of the crossing-corner runs of cs1 and of the section variants,

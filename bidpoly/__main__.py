@@ -4,8 +4,8 @@
 
 import sys
 
-COMMANDS = ("size", "tune", "bench")
-USAGE = "bidpoly {size,tune,bench} ... (bidpoly COMMAND --help for each)"
+COMMANDS = ("size", "tune", "bench", "layout", "signoff")
+USAGE = "bidpoly {size,tune,bench,layout,signoff} ... (bidpoly COMMAND --help for each)"
 
 
 def main(argv=None):
@@ -25,6 +25,9 @@ def main(argv=None):
     if command == "bench":
         from . import bench
         return bench.bench_main(rest)
+    if command in ("layout", "signoff"):
+        from . import flow
+        return flow.layout_main(rest) if command == "layout" else flow.signoff_main(rest)
     from . import size
     return size.size_main(rest)
 

@@ -202,8 +202,10 @@ def _names(text, option):
 
 
 def signoff_command(config, bench, folder, block, corners, samples, seed, jobs, out):
+    """signoff sim on the extracted netlist once the folder holds the layout, else on the schematic."""
+    view = ("-D", f"layout={folder}") if (folder / f"{block}.gds").is_file() else ("--schematic",)
     return ("signoff", "sim", str(config), bench,
-            "-D", f"netlist={folder / f'{block}.spice'}", "-D", f"benches={folder / 'benches'}",
+            "-D", f"netlist={folder / f'{block}.spice'}", "-D", f"benches={folder / 'benches'}", *view,
             "-j", str(jobs), "--out", str(out), "--corner", ",".join(corners),
             "--samples", str(samples), "--seed", str(seed))
 

@@ -130,17 +130,25 @@ TUNING_POINTS = 9
 # the case's own point, and the range covers the slow and fast corners
 CASE_SCALE = {"lo": 0.4, "hi": 2.5, "steps": 9}
 
+# the fc searches of the lf4 decks: secant steps, each on a coarse sweep of
+# 1 MHz steps around the target, since every step costs an operating point
+SECANT = {"steps": 6, "points": 91, "half_span": 45e6, "tolerance": 2e-4}
 
-def _block_devices(block, top):
+
+def _inner(instance, net, flat):
+    """Deck node of a net inside a section: x1/n of the extracted netlist is x1_n."""
+    return f"xdut.{instance.name}{'_' if flat else '.'}{net.lower()}"
+
+
+def _block_devices(block, top, flat):
     """Every device of every section, with a deck node for each of its pins."""
     ports = top.ports
     found = []
     for k, instance in enumerate(top.instances[:block.order], start=1):
         pins = lf4.section_nets(block, k)
-        prefix = f"xdut.{instance.name}"
 
-        def node(net, pins=pins, prefix=prefix):
-            return _node(pins[net], ports) if net in pins else f"{prefix}.{net.lower()}"
+        def node(net, pins=pins, instance=instance):
+            return _node(pins[net], ports) if net in pins else _inner(instance, net, flat)
 
         for device in instance.cell.devices:
             found.append((k, instance, device, {pin: node(net) for pin, net in device.pins.items()}))
@@ -164,9 +172,11 @@ def _block_tails(devices):
     return tails
 
 
-def lf4_context(block, bias=None):
+def lf4_context(block, bias=None, flat=True):
     """Context of every lf4 deck. bias gives the datasheet ranges and the
-    search; its nominal currents are the block's own."""
+    search; its nominal currents are the block's own. flat names the nets
+    inside a section as the extracted netlist does, which sign-off runs once
+    the layout exists; else as in the schematic's subcircuits."""
     lf4.check(block)
     if len(block.vz) != block.order:
         raise ValueError(f"{block.name}: no Z common mode per section for the nodesets")
@@ -180,7 +190,7 @@ def lf4_context(block, bias=None):
                 for k in range(1, block.order + 1) for path in lf4.PATHS for side in lf4.SIDES]
     nodes = ["0" if port == "VSS" else port.lower() for port in top.ports]
 
-    devices = _block_devices(block, top)
+    devices = _block_devices(block, top, flat)
     npns = [{"c": pins["C"], "b": pins["B"], "e": pins["E"]}
             for _, _, device, pins in devices if device.model == "npn13G2"]
 
@@ -192,9 +202,11 @@ def lf4_context(block, bias=None):
     for k, (sizes, instance) in enumerate(zip(block.sections, top.instances), start=1):
         tag = f"s{k}"
         probes = [dict(probe, tag=f"{tag}{probe['tag']}", path_tag=probe["tag"],
-                       node=f"xdut.{instance.name}.{probe['net'].lower()}",
-                       gate_node=f"xdut.{instance.name}.{probe['gate'].lower()}",
-                       source=f"v.xdut.{instance.name}.vloop{tag}{probe['tag']}")
+                       flat_net=f"{instance.name}_{probe['net'].lower()}",
+                       node=_inner(instance, probe["net"], flat),
+                       gate_node=_inner(instance, probe["gate"], flat),
+                       source=(f"v.xdut.vloop{tag}{probe['tag']}" if flat
+                               else f"v.xdut.{instance.name}.vloop{tag}{probe['tag']}"))
                   for probe in cm_loop.probes(sizes)]
         z = [_node(lf4.z_net(k, path, side), top.ports) for path in lf4.PATHS for side in lf4.SIDES]
         sections.append({"tag": tag, "cell": sizes.name, "instance": instance.name, "z": z,
@@ -225,12 +237,13 @@ def lf4_context(block, bias=None):
             "ratio": f"{ratio:.10g}", "sweep": SWEEP, "nodes": nodes, "nodesets": nodesets,
             "npns": npns, "tails": _block_tails(devices), "sections": sections,
             "points": points, "nominal_point": "nom_nodc", "ends": ends, "tran": tran,
-            "loop_sweep": cm_loop.SWEEP, "tuning": tuning, "scale": CASE_SCALE}
+            "loop_sweep": cm_loop.SWEEP, "tuning": tuning, "scale": CASE_SCALE, "steps": SECANT, "flat": flat}
 
 
-def render_lf4(out_dir, block):
-    """Write the lf4 decks for the block; returns their paths."""
-    return _render(Path(out_dir), "lf4", LF4_BENCHES, lf4_context(block))
+def render_lf4(out_dir, block, flat=True):
+    """Write the lf4 decks for the block, for the extracted netlist unless
+    flat is false; returns their paths."""
+    return _render(Path(out_dir), "lf4", LF4_BENCHES, lf4_context(block, flat=flat))
 
 
 # ----------------------------------------------------------------------------

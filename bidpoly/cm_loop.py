@@ -411,23 +411,61 @@ def run_cuts(deck, cuts, netlist, header, folder):
     (folder / "probed.spice").write_text(probe_cells(netlist_text, cuts))
     if Path(header).resolve() != (folder / "header.spice").resolve():
         (folder / "header.spice").write_text(header_text)
-    (folder / "cm_loop.sp").write_text(deck_text)
+    parts = split_deck(deck_text)
+    for name, text in parts:
+        (folder / f"{name}.sp").write_text(text)
     for old in folder.glob("*_[a-z]_[vi].dat"):
         old.unlink()
     _spiceinit(folder)
     if shutil.which("ngspice") is None:
         raise LoopError("ngspice is not on PATH")
-    try:
-        done = subprocess.run(["ngspice", "-b", "cm_loop.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=RUN_SECONDS, env=dict(os.environ, PDK="ihp-sg13g2"))
-    except subprocess.TimeoutExpired:
-        raise LoopError(f"ngspice took more than {RUN_SECONDS} s") from None
-    (folder / "cm_loop.log").write_text(done.stdout + done.stderr)
-    error = NGSPICE_ERRORS.search(done.stdout + done.stderr)
-    if done.returncode or error:
-        reason = error.group(0).strip() if error else f"exit status {done.returncode}"
-        raise LoopError(f"ngspice: {reason}; see {folder / 'cm_loop.log'}")
+
+    # the sections' decks run side by side, each on one thread, and write
+    # sweeps of their own names into the one folder
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    runs = [(name, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                    stderr=subprocess.STDOUT, text=True, env=environment))
+            for name, _ in parts]
+    failures = []
+    for name, process in runs:
+        try:
+            output, _ = process.communicate(timeout=RUN_SECONDS)
+        except subprocess.TimeoutExpired:
+            for _, other in runs:
+                other.kill()
+            raise LoopError(f"ngspice took more than {RUN_SECONDS} s on {name}.sp") from None
+        (folder / f"{name}.log").write_text(output)
+        error = NGSPICE_ERRORS.search(output)
+        if process.returncode or error:
+            reason = error.group(0).strip() if error else f"exit status {process.returncode}"
+            failures.append(f"ngspice: {reason}; see {folder / (name + '.log')}")
+    if failures:
+        raise LoopError(failures[0])
     return read_folder(folder, deck_text)
+
+
+SECTION_MARK = re.compile(r"^\s*\* section (\w+)$")
+
+
+def split_deck(text):
+    """[(name, deck)]: one deck for each section that the control block marks
+    with a line '* section TAG', each with the common lines before the first
+    mark; the whole deck as cm_loop when nothing is marked."""
+    lines = text.splitlines()
+    marks = [number for number, line in enumerate(lines) if SECTION_MARK.match(line)]
+    if not marks:
+        return [("cm_loop", text)]
+    ends = [number for number, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(ends) != 1 or ends[0] < marks[-1]:
+        raise LoopError("a deck with section marks needs one .endc after the last of them")
+    head, tail = lines[:marks[0]], lines[ends[0]:]
+    parts = []
+    for start, stop in zip(marks, marks[1:] + [ends[0]]):
+        tag = SECTION_MARK.match(lines[start]).group(1)
+        if any(name == f"cm_loop_{tag}" for name, _ in parts):
+            raise LoopError(f"section {tag} is marked twice in the deck")
+        parts.append((f"cm_loop_{tag}", "\n".join(head + lines[start:stop] + tail) + "\n"))
+    return parts
 
 
 def _nets(values):

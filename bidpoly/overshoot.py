@@ -318,7 +318,7 @@ def write_variant(folder, block):
         raise OvershootError(f"{folder}: {error}") from None
     decks = Path(folder) / "benches"
     decks.mkdir(parents=True, exist_ok=True)
-    text = benches.environment().get_template(f"lf4_{BENCH}.sp.j2").render(benches.lf4_context(block))
+    text = benches.environment().get_template(f"lf4_{BENCH}.sp.j2").render(benches.lf4_context(block, flat=False))
     (decks / f"{BENCH}.sp").write_text(text)
 
 
@@ -351,7 +351,7 @@ def bench_levels(block):
     """(end, IBA, IBB) of the tran bench's ends and the input DC before and after its step."""
     from . import balance, benches
 
-    context = benches.lf4_context(block)
+    context = benches.lf4_context(block, flat=False)
     try:
         ends = [(end["name"], balance.number(end["iba"]), balance.number(end["ibb"])) for end in context["ends"]]
         levels = (0.0, balance.number(context["tran"]["i_cm"]))

@@ -682,7 +682,6 @@ def _report(stream, line):
 # ----------------------------------------------------------------------------
 
 def _bracket(grid, value, what, transform=lambda x: x):
-    grid = list(grid)
     low, high = grid[0], grid[-1]
     span = abs(high - low) * 1e-9
     if not (low - span <= value <= high + span):
@@ -695,11 +694,16 @@ def _bracket(grid, value, what, transform=lambda x: x):
     return [(index, 1 - fraction), (index + 1, fraction)]
 
 
-def _blend(array, brackets, logarithmic):
+def _cells(brackets):
+    """Grid points around a look-up and their weights, those of weight zero left out."""
     cells = [([], 1.0)]
     for bracket in brackets:
         cells = [(indices + [index], weight * part) for indices, weight in cells for index, part in bracket]
-    values = [(array[tuple(indices)], weight) for indices, weight in cells if weight > 0]
+    return [(tuple(indices), weight) for indices, weight in cells if weight > 0]
+
+
+def _blend(array, cells, logarithmic):
+    values = [(array[indices], weight) for indices, weight in cells]
     if logarithmic and all(value > 0 for value, _ in values):
         return math.exp(sum(weight * math.log(value) for value, weight in values))
     return float(sum(weight * value for value, weight in values))
@@ -713,6 +717,15 @@ class Table:
         self.sweep = sweep
         self.data = {kind: {name: np.asarray(values, dtype=float) for name, values in data[kind].items()}
                      for kind in KINDS}
+        # grids as arrays, and the extensive quantities per unit width, made
+        # once here rather than at every look-up
+        self.grids = {kind: {name: np.asarray(values, dtype=float) if isinstance(values, list) else values
+                             for name, values in sweep[kind].items()} for kind in ("nmos", "pmos", "npn")}
+        self.per_width = {}
+        for kind in ("nmos", "pmos"):
+            widths = np.asarray(sweep[kind]["w"], dtype=float).reshape(-1, 1, 1, 1)
+            self.per_width[kind] = {name: array / widths if name in EXTENSIVE else array
+                                    for name, array in self.data[kind].items()}
 
     def npn(self, ic, vce, nx):
         grid = self.sweep["npn"]
@@ -720,9 +733,11 @@ class Table:
             raise TablesError(f"npn Nx = {nx} is not in the table, {grid['nx']}")
         if not ic > 0:
             raise TablesError(f"npn Ic = {ic:g} must be positive")
-        brackets = [_bracket(grid["ic"], ic, "npn Ic", math.log), _bracket(grid["vce"], vce, "npn Vce"),
+        arrays = self.grids["npn"]
+        brackets = [_bracket(arrays["ic"], ic, "npn Ic", math.log), _bracket(arrays["vce"], vce, "npn Vce"),
                     [(grid["nx"].index(nx), 1.0)]]
-        return {name: _blend(array, brackets, name in GROWING) for name, array in self.data["npn"].items()}
+        cells = _cells(brackets)
+        return {name: _blend(array, cells, name in GROWING) for name, array in self.data["npn"].items()}
 
     def mos(self, kind, w, l, vgs, vds):
         if kind not in ("nmos", "pmos"):
@@ -730,15 +745,16 @@ class Table:
         grid = self.sweep[kind]
         if not (w > 0 and l > 0):
             raise TablesError(f"{kind} W = {w:g}, L = {l:g} must be positive")
-        brackets = [_bracket(grid["w"], w, f"{kind} W", math.log), _bracket(grid["l"], l, f"{kind} L", math.log),
-                    _bracket(grid["vgs"], vgs, f"{kind} Vgs"), _bracket(grid["vds"], vds, f"{kind} Vds")]
-        widths = np.asarray(grid["w"], dtype=float).reshape(-1, 1, 1, 1)
+        arrays = self.grids[kind]
+        brackets = [_bracket(arrays["w"], w, f"{kind} W", math.log), _bracket(arrays["l"], l, f"{kind} L", math.log),
+                    _bracket(arrays["vgs"], vgs, f"{kind} Vgs"), _bracket(arrays["vds"], vds, f"{kind} Vds")]
+        cells = _cells(brackets)
         values = {}
-        for name, array in self.data[kind].items():
+        for name, array in self.per_width[kind].items():
             if name in EXTENSIVE:
-                values[name] = _blend(array / widths, brackets, name in GROWING) * w
+                values[name] = _blend(array, cells, name in GROWING) * w
             else:
-                values[name] = _blend(array, brackets, name in GROWING)
+                values[name] = _blend(array, cells, name in GROWING)
         return values
 
 

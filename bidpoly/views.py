@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import benches, cs1, lf4, xschem
+from . import benches, cs1, lf4, record, xschem
 
 GENERATOR = "bidpoly.views"
 
@@ -73,12 +73,20 @@ def write_block(out_dir, block):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bidpoly.views",
-                                     description="write the cs1 schematic, netlist and testbenches")
+                                     description="write the cs1 schematic, netlist and testbenches, or a "
+                                                 "sized block's from its sizes record")
     parser.add_argument("out_dir")
+    parser.add_argument("--block", metavar="SIZES", help="sizes record of a block, whose views and benches "
+                                                         "(into OUT_DIR/benches) are written without sizing")
     arguments = parser.parse_args(argv)
     try:
-        write_cs1(arguments.out_dir)
-    except (RuntimeError, OSError) as error:
+        if arguments.block:
+            block = record.read(arguments.block)[0]
+            write_block(arguments.out_dir, block)
+            benches.render_lf4(Path(arguments.out_dir) / "benches", block)
+        else:
+            write_cs1(arguments.out_dir)
+    except (RuntimeError, OSError, record.RecordError) as error:
         print(f"views: {error}", file=sys.stderr)
         return 1
     return 0

@@ -43,7 +43,11 @@ The table below gives each finding, its failing case, its fix and its cover.
        (ac50.leak_db at least 40 dB at every corner) fails on it with 27.4
        to 28.6 dB (sign-off run at commit 4e3a425). The clean cs1 meets
        leak_floor and leak_floor_mc (the same bound over 40 mismatch
-       samples).
+       samples). For lf4 the [[fault]] q_kb_strong of signoff/lf4.toml
+       gives section 1's Q-path Kb tails gates 1.2 times shorter, in the
+       circuit and in a Q half of its own in the layout, and must fail
+       irr50 on the extracted block, which it does with 27.2 to 28.2 dB
+       (signoff run of 2026-12-24 on the working tree after commit 5987a72).
    * - R2
      - high
      - With RE I = 2 VT no current reaches 70 MHz at the slow corner, since
@@ -88,13 +92,19 @@ The table below gives each finding, its failing case, its fix and its cover.
        of the IBA master 1.3 times wide (5.2 um instead of 4 um) in the
        circuit and the layout, so every IBA tail carries 0.77 times its
        design current. It fails the row bw_tune_high with 34.99 MHz at the
-       slow corner against at least 36 MHz.
+       slow corner against at least 36 MHz. For lf4 the [[fault]]
+       iba_master_wide of signoff/lf4.toml draws the IBA master 1.25 times
+       wide; fc follows the Kb pairs on IBB, so after the fc search the
+       bandwidth falls to about 22.05 / 1.25 = 17.6 MHz, and the fault must
+       fail bw50 on the extracted block, which it does with 18.1 to 18.7 MHz
+       against at least 20 MHz (the same run).
    * - R5
      - medium
      - With Kb inverted there are no passband edges, the search measures
        fail and the run is void instead of failing irr50.
-     - The tuning search in the testbenches ends after a fixed 9 bisection
-       steps and always writes its runs. bidpoly.measure falls back to the
+     - The tuning search in the testbenches ends after a fixed number of
+       steps (9 bisection steps in cs1's decks, at most 6 secant steps in
+       lf4's) and always writes its runs. bidpoly.measure falls back to the
        requested fc +/- bw / 2 when no -3 dB edges are found, prints every
        figure with edges_found = 0, and the decks write their
        single-frequency runs only when both edges were found.
@@ -110,7 +120,10 @@ The table below gives each finding, its failing case, its fix and its cover.
        ac50 prints fc_mhz = 1 and irr_min_db = -10.0 dB at typ, and the row
        fc50_centre fails by its figure at every corner. The row
        irr_closed_form has no value on that circuit, because the bandwidth
-       has no edges, so it is not the row that the fault names.
+       has no edges, so it is not the row that the fault names. For lf4 the
+       same patch, with the netlist, benches and layout rebuilt from the
+       committed sizes record, must fail irr50 by its figure on the
+       extracted block, which it does with -39.1 to -23.1 dB (the same run).
    * - R6
      - medium
      - The tune command accepted requests with no tuning solution.
@@ -254,8 +267,11 @@ The table below gives each with its present cover.
        C0 = 0.7 pF (13,168 and 12,594 um2) to DRC, LVS, the loop margins,
        the symmetry check, the parasitic balance and the area model, which
        agrees with the drawn box within 0.36 % (tests/test_area.py). The
-       lever of one array per path across the sections waits for the lf4
-       block.
+       lf4 block is drawn by bidpoly/layout/block.py in 77,710 um2 against
+       the core_area row of 100,000 um2, and its area model agrees with the
+       drawn box within 0.12 % (tests/test_block.py, doc/layout.rst,
+       section 8). The stretch row of 60,000 um2 is missed. The lever of
+       one array per path across the sections is not taken.
    * - R11
      - low
      - cs1's IBA to IBB ratio leaves lf4's bandwidth under 20 MHz after
@@ -268,9 +284,11 @@ The table below gives each with its present cover.
        cases at typ (doc/tune.rst), and the wide_if and low_if benches
        hold the result on the schematic, with the start point's fc and
        bandwidth as rows of their own. The cases are solved on the
-       schematic view. The extracted Z-node wiring waits for section cells
-       drawn from the sized block, and lf4 bw50 after extraction for the
-       lf4 layout.
+       schematic view. On the extracted lf4, bw50 reads 21.12 to 22.40 MHz
+       (doc/lf4_results.rst). The cases' currents alone land 22 % low in fc
+       on the extracted block, because the tune command reads the wiring of
+       the variant cells and not of the block, and the search closes the
+       rest (signoff/pending, bidpoly:tune).
 
 4. Findings of the review of the step to lf4
 --------------------------------------------
@@ -331,7 +349,11 @@ doc/sections_results.rst.
      - The lf4 tran bench on the schematic took 64 to 69 s per corner, and
        the spec check of the whole lf4 run on the schematic, with 40
        samples, 286 s on 8 cores and 382 s in CI at commit fade8a2, where
-       all of .ci/run took 19.2 minutes. The extracted lf4 does not exist yet. The whole cs1 sign-off with its nine faults
+       all of .ci/run took 19.2 minutes. On the extracted lf4 of
+       2026-12-24 the spec check took 1,332 s on 8 cores (119 CPU-minutes,
+       the three loop-gain runs up to 698 s each), before the fc searches
+       became secant steps on a coarse sweep and the decks took the KLU
+       solver. The whole cs1 sign-off with its nine faults (eight since ka_kb_swapped moved to lf4)
        took 3 min 20 s on 8 cores (about 18 core-minutes, the spec check
        124 s and the faults 83 s of it) at commits 2579147 and 4e3a425, and
        make sections-check about 1 minute.
@@ -345,8 +367,15 @@ doc/sections_results.rst.
        and the npn offsets puts 99.8 % of the IRR variance of the sized lf4
        in section 1. At 3 sigma the image stays 40.6 dB down with the
        smallest tails, so the sizing chose no extra matching area; the
-       schematic's worst of 40 samples is 45.5 dB. The layout that gives
-       sections 1 and 2 its best matching is not drawn yet.
+       schematic's worst of 40 samples is 45.5 dB. In the lf4 block,
+       sections 1 and 2 sit next to the bias cell, where their tails are
+       nearest the masters, and every section's I and Q halves are mirror
+       images at one height, so a vertical gradient moves I and Q alike. A
+       gradient across the block axis is not cancelled, because the
+       floorplan keeps each path in its own half. The extracted block's
+       worst of 40 samples is 46.0 dB (the same run), and the capacitance balance of
+       section 1 is z_side_pct 0.258 %, z_path_pct 0.017 % and kb_feed_pct
+       0.013 %.
    * - R16
      - medium
      - The lf4 operating point failed to converge in one mismatch sample.
@@ -355,7 +384,9 @@ doc/sections_results.rst.
        sizing predicts (tests/test_lf4_benches.py). Every operating point of
        the lf4 schematic runs still takes gmin stepping, and none of them,
        the 40 samples included, failed to converge. The cs1 and variant
-       benches converge without nodesets.
+       benches converge without nodesets. The extracted lf4's runs of
+       2026-12-24, the 40 samples included, all converged with the same
+       nodesets.
 
 
 5. Findings of the review of the hand-over views and the sizing

@@ -382,3 +382,70 @@ every one passed the symmetry check, the model was within -0.35 % of every
 drawn box, and the worst balance figures were z_side_pct 0.351 %,
 z_path_pct 0.033 % and kb_feed_pct 0.037 %. Six of them needed a half wider
 than its array and one of them two npn rows.
+
+8. Block
+--------
+
+``bidpoly/layout/block.py`` draws lf4 from the size command's record
+(``bidpoly layout build/lf4``, which writes build/lf4/lf4.gds and then runs
+the symmetry check on the flattened block). The section generator is split
+by concern: ``floorplan.py`` stacks the rows and bands of a half,
+``routing.py`` places its Metal3 columns and chooses the plan of least area
+that routes, and ``section.py`` draws the halves, the crossover and the
+bias cell.
+
+The four sections are stacked on the block axis in ladder order, section 1
+at the bottom over the bias cell, each with its I half left of the axis and
+its Q half right. Every section is planned at one half width, so that the
+path axes of all sections line up and the side check runs on the flat
+block. The block takes the natural width of one of its sections and plans
+the others at it; of the two natural widths of the sized lf4 (97.52 and
+122.36 um per half) the narrower gives the least area, with the inner
+sections' arrays drawn as 4 x 4 units in place of 2 x 8. A half wider than
+its array by 5 um or more carries the Metal5 ring and the TopMetal1 plane
+past the array only as a 10 um bar, because a solid plane that wide would
+need slits (Slt.c.M5, Slt.c.TM1).
+
+The couplings between sections run in the halves. Each plan of a ladder
+section reserves Metal3 lines for them after its own routing, mirrored
+about the path axis: a landing from the top edge down to the Z tracks
+(first and inner sections), a landing from the bottom edge up to the Z
+tracks (inner and last sections), and a line through the whole section
+that carries its prev pair's collectors down to the section below (inner
+and last sections). The reservation is the same in the variant cells of
+``make sections-check``, which do not draw the lines. A channel between
+two sections joins the lines on Metal2 tracks: the prev coupling straight,
+the next coupling crossed (P to N) on two tracks of its own, which is the
+declared crossover region of each half, and the prev pair's collectors
+back into its own through line. Stubs of different nets in a channel must
+stand a column pitch apart, which the planner checks. The bias cell sits
+under section 1 with its risers to that section's tracks, and strips of
+Metal3 lines along both outer edges join the GA, GB, GR, VREF and VDD
+tracks of every section, beside a TopMetal1 VSS strap that meets each
+section's plane. Every port is labelled on metal in the top cell: the
+inputs on the Z columns of section 1, the outputs on the collector columns
+of section 4, and IBA, IBB, IREF, VDD and VSS on the block axis of
+section 1.
+
+The area model of the block is the drawn box of the plan, the two strips
+beside the common width times the stacked sections, channels and bias
+cell. It gives 77,804 um2 against the drawn 77,710 um2 (+0.12 %,
+tests/test_block.py holds it within 5 %). The size command's own estimate
+of 78,687 um2 takes every section at its natural width with a 6 um routing
+band between sections and is within 1.3 % of the drawn box. The core_area
+row (at most 100,000 um2) is met and the stretch row of 60,000 um2 is not.
+The table below splits the drawn box by function, generated from the GDS
+by ``python3 -m bidpoly.layout.block area``.
+
+.. include:: lf4_area.rst
+
+Devices cover about 40 % of the box. What holds the block above
+60,000 um2 is the routing between and around the devices: the bands of
+horizontal tracks in every section (four bands a section, each up to
+7 um tall and as wide as the block), the space that the planner leaves
+between rows for the Metal3 columns, and the inner sections, whose 4 x 4
+arrays fill 66 of the 97.5 um of each half, so that their NMOS rows beside
+the arrays leave part of the 106 um tall sections empty. The channels and
+strips add 10 %. Sharing one array per path across sections and packing
+the npn rows, the levers of section 3 not yet taken, act on the first and
+last of these.

@@ -89,7 +89,7 @@ With the Kb of one path of section 1 10 % high, the IRR at fc fell to
 IRR to 31.18 dB. The same error in section 2 left 49.06 dB at fc, because
 the later sections filter the image before their own error can move it
 into the band, so the estimate 4 / d holds for the input section. The
-[[fault]] ka_kb_swapped of signoff/cs1.toml swaps Ka and Kb in the mapping,
+[[fault]] ka_kb_swapped of signoff/lf4.toml swaps Ka and Kb in the mapping,
 and the closed-form tests must fail on it. These fixtures share the model's
 assumptions, so the mapping is also to be held against the transistor-level
 cs1, which is not done yet.

@@ -176,6 +176,8 @@ def test_calls_of_the_request(block):
                           ("--out", str(sampled.out)), ("-j", "4")):
         assert command[command.index(option) + 1] == value
 
+    assert "--schematic" in command and not any(item.startswith("layout=") for item in command)
+
     # the typical corner of fc50 runs in the sampled call alone
     assert calls[("fc50", 0)].corners == ("fast", "slow")
     for (name, samples), call in calls.items():
@@ -183,6 +185,14 @@ def test_calls_of_the_request(block):
             assert samples == 0 and call.corners == ("typ", "fast", "slow")
             assert call.command[call.command.index("--samples") + 1] == "0"
     assert len({call.out for call in request.calls}) == len(request.calls)
+
+
+def test_calls_run_on_the_extracted_netlist_once_the_folder_holds_the_layout(block):
+    (block / "lf4.gds").write_bytes(b"")
+    request = bench.bench_request([str(block), "--corners", "typ", "--benches", "fc50"])
+    for call in request.calls:
+        assert "--schematic" not in call.command
+        assert f"layout={block}" in call.command
 
 
 def test_benches_in_folder(configuration, tmp_path):

@@ -9,7 +9,7 @@ import pytest
 from bidpoly import compare, lf4, record
 
 PREDICTED = {"fc_low_mhz": 20.0, "fc_high_mhz": 150.0, "bw_mhz": 22.0, "irr_min_db": 69.0,
-             "idd_ma": 1.3, "pm_deg": 55.0, "gm_db": 12.0}
+             "idd_ma": 1.3, "pm_deg": 55.0, "gm_db": 12.0, "pm_drawn_deg": 48.0, "gm_drawn_db": 10.5}
 MEASURED = {"fc_tune_low": 20.0, "fc_tune_high": 150.0, "bw50": 22.0, "irr50": 69.0, "idd50": 1.3,
             "cm_phase_margin": 50.0, "cm_gain_margin": 11.0}
 
@@ -113,6 +113,23 @@ def test_worst_of_repeated_values_in_both_orders(tmp_path):
         values = compare.datasheet.read_values(run)
         assert compare.nominal(values, {"name": "cm_phase_margin", "min": 45}, "typ") == 40.0
         assert compare.nominal(values, {"name": "cm_phase_margin", "max": 60}, "typ") == 50.0
+
+
+def test_loop_margins_with_the_drawn_wiring_against_the_extracted_run(files, tmp_path):
+    sizes, run, pending = files
+    extracted = write_run(tmp_path / "extracted", dict(MEASURED, cm_phase_margin=47.0, cm_gain_margin=10.0),
+                          verdict="SIGNOFF FAIL")
+    (run / "report.json").unlink()
+    assert run_main(files, tmp_path, "--loops", str(extracted)) == 0
+    items = {(item.figure.name, item.corner): item
+             for item in compare.comparisons(sizes, run, compare.CONFIG, extracted)}
+    assert items[("cm_phase_margin", "typ")].predicted == 48.0
+    assert items[("cm_phase_margin", "typ")].measured == 47.0
+    assert items[("cm_gain_margin", "slow")].difference == pytest.approx(0.5)
+    # the other figures stay on the schematic run
+    assert items[("bw50", "fast")].measured == 22.0
+    text = (tmp_path / "out.rst").read_text()
+    assert "SIGNOFF FAIL" in text and "extracted block" in text
 
 
 def test_samples_are_left_out(tmp_path):

@@ -85,7 +85,7 @@ def test_cell_is_placed_with_its_port_order(decks, name):
 
 
 def search_ratios(deck):
-    return [float(value) for value in re.findall(r"let (?:mid_a = mid|iba_found = ibb_found) \* (\S+)", deck)]
+    return [float(value) for value in re.findall(r"let (?:cur_a = x_new|iba_found = ibb_found) \* (\S+)", deck)]
 
 
 @pytest.mark.parametrize("iba", [8e-6, 12e-6])
@@ -127,7 +127,8 @@ def test_op_reads_every_device_of_every_section(block, decks):
     assert decks["op"].count("let vce = ") == npns * 14
     replicas = re.findall(r"(?m)^E(RS\d\w+) \S+ 0 (\S+) 0 1$", decks["op"])
     assert len(replicas) == npns
-    assert all(drain.startswith(f"xdut.x{name[1:3].lower()}.e") for name, drain in replicas)
+    # inner nets as the extracted netlist names them, x1/n as x1_n
+    assert all(drain.startswith(f"xdut.x{name[1:3].lower()}_e") for name, drain in replicas)
     for k in range(1, 5):
         assert f"print z_cm_error_s{k}_mv" in decks["op"]
 
@@ -188,27 +189,35 @@ def test_probe_cuts_the_error_pair_of_each_section(block):
             for words in ([f"VLOOP{tag.upper()}", f"{net}_G", net], [f"ILOOP{tag.upper()}", "0", net])]
 
 
-def test_deck_reads_the_cut_nets_where_the_probe_puts_them(block, decks):
+def test_schematic_deck_reads_the_cut_nets_where_the_probe_puts_them(block, tmp_path):
     probed = cm_loop.probe_cells(netlist(block), CUTS)
     cells = subcircuits(probed)
     instances = {line.split()[-1]: line.split()[0] for line in cells["lf4"]}
+    deck = benches.render_lf4(tmp_path, block, flat=False)[4].read_text()
     for cell, nets in CUTS.items():
         where = f"xdut.{instances[cell]}"
         for tag, net in nets.items():
-            assert f"let va = v({where}.{net.lower()})" in decks["cm_loop"]
-            assert f"let vb = v({where}.{net.lower()}_g)" in decks["cm_loop"]
-            assert f"i(v.{where}.vloop{tag})" in decks["cm_loop"]
-            assert f"vx{tag}=0 ix{tag}=0" in decks["cm_loop"]
+            assert f"let va = v({where}.{net.lower()})" in deck
+            assert f"let vb = v({where}.{net.lower()}_g)" in deck
+            assert f"i(v.{where}.vloop{tag})" in deck
+            assert f"vx{tag}=0 ix{tag}=0" in deck
 
 
-def test_configured_cuts_match_the_deck(block):
+def test_configured_senses_match_the_deck(block, decks):
     words = bench("cm_loop")["command"].split()
-    given = [words[index + 1] for index, word in enumerate(words) if word == "--cut"]
+    assert words[words.index("--cell") + 1] == "lf4"
+    given = [words[index + 1] for index, word in enumerate(words) if word == "--sense"]
     context = benches.lf4_context(block)
-    wanted = [f"{section['cell']}:{probe['tag']}:{probe['net']}"
-              for section in context["sections"] for probe in section["probes"]]
+    wanted = [f"{probe['tag']}:{probe['flat_net']}" for section in context["sections"] for probe in section["probes"]]
     assert given == wanted
-    assert cm_loop._cuts(given) == CUTS
+    # the extracted netlist names a net x1/n of the schematic x1_n
+    for cell, nets in CUTS.items():
+        instance = f"xs{cell[-1]}"
+        for tag, net in nets.items():
+            assert f"{tag}:{instance}_{net.lower()}" in given
+            assert f"let va = v(xdut.{instance}_{net.lower()})" in decks["cm_loop"]
+            assert f"let vb = v(xdut.{instance}_{net.lower()}_g)" in decks["cm_loop"]
+            assert f"i(v.xdut.vloop{tag})" in decks["cm_loop"]
 
 
 @pytest.mark.parametrize("cuts, match", [
@@ -342,7 +351,7 @@ def test_op_worst_of_the_sections(tmp_path):
     from kit import HEADER
 
     block = lf4.draft()
-    deck = benches.render_lf4(tmp_path / "benches", block)[2].read_text().splitlines()
+    deck = benches.render_lf4(tmp_path / "benches", block, flat=False)[2].read_text().splitlines()
     figures = ngspice_figures(tmp_path, "op.sp", "\n".join([deck[0], *HEADER, netlist(block), *deck[1:]]) + "\n")
     sections = [figures[f"z_cm_error_s{k}_mv"] for k in range(1, 5)]
     assert figures["z_cm_error_mv"] == max(sections)
@@ -356,3 +365,34 @@ def test_op_worst_of_the_sections(tmp_path):
     direct = ngspice_figures(tmp_path, "plain.sp", "\n".join(plain) + "\n")
     assert figures["z_cm_error_s2_mv"] >= max(direct["e2"], direct["e2q"]) - 1e-6
     assert 0 < max(direct["e2"], direct["e2q"])
+
+
+# ----------------------------------------------------------------------------
+# The loop-gain deck split by section, to run side by side
+# ----------------------------------------------------------------------------
+
+def test_cm_loop_deck_splits_into_one_deck_per_section(decks):
+    parts = cm_loop.split_deck(decks["cm_loop"])
+    assert [name for name, _ in parts] == ["cm_loop_s1", "cm_loop_s2", "cm_loop_s3", "cm_loop_s4"]
+    whole = cm_loop.stems(decks["cm_loop"])
+    found = [stem for _, text in parts for stem in cm_loop.stems(text)]
+    assert sorted(found) == sorted(whole) and len(found) == len(set(found))
+    for name, text in parts:
+        tag = name.rsplit("_", 1)[-1]
+        assert text.count(".control") == 1 and text.rstrip().endswith(".end")
+        assert ".include probed.spice" in text
+        assert all(point.startswith(f"{tag}_") for point, _ in cm_loop.stems(text))
+
+
+def test_unmarked_deck_runs_whole():
+    text = "* deck\n.control\n  ac dec 10 1 1e9\n.endc\n.end\n"
+    assert cm_loop.split_deck(text) == [("cm_loop", text)]
+
+
+@pytest.mark.parametrize("text, match", [
+    ("* deck\n.control\n  * section s1\n  op\n  * section s1\n  op\n.endc\n.end\n", "marked twice"),
+    ("* deck\n.control\n  op\n.endc\n  * section s1\n.end\n", "one .endc after"),
+], ids=["twice", "after_endc"])
+def test_garbled_marks_are_refused(text, match):
+    with pytest.raises(LoopError, match=match):
+        cm_loop.split_deck(text)

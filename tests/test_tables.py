@@ -504,3 +504,29 @@ def test_failed_or_unreadable_run_is_an_error(tmp_path, monkeypatch, script, mes
     with pytest.raises(TablesError, match=message):
         tables.build(["typ"], out=tmp_path / "out", sweep=SWEEP, jobs=1, progress=None)
     assert not (tmp_path / "out" / "typ.json").exists()
+
+
+# ----------------------------------------------------------------------------
+# Look-up against a blend worked in the test
+# ----------------------------------------------------------------------------
+
+def test_mos_lookup_against_the_grid_and_a_hand_blend(built):
+    """At a grid point the look-up is the table's own value, per width times
+    W for an extensive quantity; half way along Vds a linear quantity is the
+    mean of its two neighbours and a growing one their geometric mean."""
+    _, found = built
+    table = found["typ"]
+    grid = table.sweep["nmos"]
+    w, l = grid["w"][-1], grid["l"][0]
+    at = table.mos("nmos", w, l, grid["vgs"][1], grid["vds"][0])
+    data = table.data["nmos"]
+    index = (len(grid["w"]) - 1, 0, 1, 0)
+    assert at["gm"] == pytest.approx(data["gm"][index], rel=1e-12)
+    assert at["cgg"] == pytest.approx(data["cgg"][index], rel=1e-12)
+
+    vds = (grid["vds"][0] + grid["vds"][1]) / 2
+    middle = table.mos("nmos", w, l, grid["vgs"][1], vds)
+    near, far = data["vth"][index], data["vth"][index[:3] + (1,)]
+    assert middle["vth"] == pytest.approx((near + far) / 2, rel=1e-12)
+    near, far = data["gm"][index], data["gm"][index[:3] + (1,)]
+    assert middle["gm"] == pytest.approx((near * far) ** 0.5, rel=1e-12)

@@ -717,8 +717,10 @@ def test_case_bench_holds_the_case_currents(wide_deck):
 
 def test_case_bench_searches_the_case_fc(wide_deck):
     case, path = wide_deck
-    targets = re.findall(r"^\s*if fcs > (\S+)$", path.read_text(), re.MULTILINE)
-    assert targets
+    text = path.read_text()
+    targets = re.findall(r"^\s*if abs\(f_new / (\S+) - 1\) <", text, re.MULTILINE)
+    targets += re.findall(r"ln\((\S+)\) - ln\(f_new\)", text)
+    assert len(targets) == 2
     assert [float(target) for target in targets] == [case.tuned["fc_hz"]] * len(targets)
 
 

@@ -415,6 +415,7 @@ class Plan:
     shield_top: float = 0.0
     outputs:   list = field(default_factory=list)   # (x, net N, net P)
     z_port:    tuple = None
+    block_lines: list = field(default_factory=list)  # (kind, Column) joined by the block
 
     @property
     def half(self):

@@ -7,7 +7,7 @@ from functools import lru_cache
 from .. import section as sec
 from .floorplan import (AXIS_GAP, COLUMN, EDGE_RESERVE, LINE_EDGE, LINE_VIAS, PICKED, SLOT, TAP, TAP_BELOW,
                         UNIT_GAP, Column, Columns, LayoutError, array_shapes, drain_y, gate_ranges, gate_y,
-                        grid, pair_columns, plan_shape)
+                        grid, pair_columns, plan_array, plan_shape)
 
 # ----------------------------------------------------------------------------
 # Routing rules, um
@@ -16,37 +16,52 @@ from .floorplan import (AXIS_GAP, COLUMN, EDGE_RESERVE, LINE_EDGE, LINE_VIAS, PI
 CORE_ZONE    = 1.3       # half width of the riser column on the path axis
 WIDEN        = (0.0, 8.0, 16.0, 24.0)   # half wider than its array, when nothing fits
 
+# lines that the block joins between sections, by the place of the section,
+# each with the u that it is placed nearest
+BLOCK_LINES = {
+    "first": (("from_top", 8.0),),
+    "inner": (("from_bottom", 18.0), ("from_top", 8.0), ("through", 8.0)),
+    "last":  (("from_bottom", 18.0), ("through", 8.0)),
+}
+
 # ----------------------------------------------------------------------------
 # Plan of a half: least area that routes
 # ----------------------------------------------------------------------------
 
-def plan(sizes, bias=None, shape=None):
+def plan(sizes, bias=None, shape=None, width=None):
     """Floorplan of one half, with the array shape and amplifier rows of least area.
 
-    Plans are kept per record and must not be changed by their callers.
+    width, where given, is the half's width exactly, as a block of sections
+    of one width needs. Plans are kept per record and must not be changed
+    by their callers.
     """
     sec.check(sizes)
     try:
-        hash((sizes, bias, shape))
+        hash((sizes, bias, shape, width))
     except TypeError:
         raise ValueError(f"{sizes.name}: the record holds a list or dict where a value "
                          "or tuple belongs") from None
-    return cached_plan(sizes, bias, shape)
+    return cached_plan(sizes, bias, shape, width)
 
 
 @lru_cache(maxsize=64)
-def cached_plan(sizes, bias, shape):
+def cached_plan(sizes, bias, shape, width=None):
     failure = None
     shapes = [shape] if shape is not None else array_shapes(sizes.cap_units)
     # The stack does not depend on the routing, so the candidates are ranked
     # by area first and routed in that order until one routes. A half wider
     # than its array is tried only when no shape fits as it is.
-    for widen in WIDEN:
+    for widen in (WIDEN if width is None else (None,)):
         ranked = []
         for candidate in shapes:
+            extra = widen if width is None else grid(width - plan_array(sizes, candidate).width)
+            if extra < 0:
+                failure = failure or LayoutError(f"{sizes.name}: the {candidate[0]} x {candidate[1]} "
+                                                 f"array is wider than a half of {width:.2f} um")
+                continue
             for core_on_top in (False, True):
                 try:
-                    result = plan_shape(sizes, bias, candidate, core_on_top, widen)
+                    result = plan_shape(sizes, bias, candidate, core_on_top, extra)
                 except LayoutError as error:
                     failure = failure or error
                     continue
@@ -218,6 +233,23 @@ def route(result):
         if column.net in ("ZN",) and column.y0 > bands["npn"].bottom:
             result.z_port = (column.x, grid(bands["z"].top + 1.0))
             break
+
+    # Lines that the block joins in its channels, reserved in every plan so
+    # that a section routes alike in the block and as a variant cell. They
+    # are drawn only in the block.
+    z = bands["z"].tracks
+    for kind, prefer in BLOCK_LINES.get(result.sizes.place, ()):
+        if kind == "through":
+            column = Column(0.0, 0.0, result.height, "PN", "PP")
+        elif kind == "from_top":
+            column = Column(0.0, z["ZN"], result.height, "ZN", "ZP", also=z["ZP"])
+        else:
+            column = Column(0.0, 0.0, z["ZN"], "ZN", "ZP", also=z["ZP"])
+        columns.place(column, [(CORE_ZONE + COLUMN, result.half)], prefer=prefer, what=f"block line {kind}")
+        columns.columns.remove(column)
+        result.block_lines.append((kind, column))
+        if kind != "through":
+            pick_box(column.x, "ZN", "ZP", "z")
 
 
 def diode(piece):

@@ -18,6 +18,9 @@ from .floorplan import (BAND_MARGIN, DUMMY, EDGE_RESERVE, GLOBAL, LINE_EDGE, LIN
                         Column, Columns, LayoutError, Piece, Plan, grid, rppd_box, split)
 from .routing import pin_spots, plan
 
+BAR          = 10.0      # planes past a narrow array, for Slt.c.M5 and Slt.c.TM1
+BAR_FROM     = 5.0       # half wider than its array by this much or more
+
 # ----------------------------------------------------------------------------
 # Side symmetry exemptions
 # ----------------------------------------------------------------------------
@@ -102,10 +105,11 @@ def block_exempt(plan_, pins):
 class Half:
     """One path, drawn for the N side and mirrored for the P side."""
 
-    def __init__(self, layout, plan_, name):
+    def __init__(self, layout, plan_, name, through=False):
         self.layout = layout
         self.plan = plan_
         self.canvas = Canvas(layout, name)
+        self.through = through
 
     def put(self, device, sign, x, y, nets, rotate=0):
         return self.canvas.place(device, sign * x, y, mirror=(sign < 0), rotate=rotate, nets=nets)
@@ -115,6 +119,8 @@ class Half:
         self.mos_rows()
         self.pair_rows()
         self.routes()
+        if self.through:
+            self.block_lines()
         return self.canvas
 
     # ------------------------------------------------------------------------
@@ -146,13 +152,23 @@ class Half:
         hole_x = span / 2 + 1.2
         hole_low = array.bottom - 1.2
         hole_high = array.height - array.bottom + 1.2
-        ring = db.Region(db.Box(*[round(v * 1000) for v in (-half, 0, half, array.height)]))
-        ring -= db.Region(db.Box(*[round(v * 1000) for v in (-hole_x, hole_low, hole_x, hole_high)]))
+        # A half wider than its array carries both planes past the array only
+        # as a bar, because a solid plane that wide would need slits.
+        extent = half if half - array.width / 2 < BAR_FROM else array.width / 2
+        plane = db.Region(db.Box(*[round(v * 1000) for v in (-extent, 0, extent, array.height)]))
+        if half > extent + 1e-6:
+            middle = grid(array.height / 2)
+            plane += db.Region(db.Box(*[round(v * 1000) for v in
+                                        (-half, middle - BAR / 2, half, middle + BAR / 2)]))
+        ring = plane - db.Region(db.Box(*[round(v * 1000) for v in (-hole_x, hole_low, hole_x, hole_high)]))
         metal5 = prim.layer_index(self.layout, "Metal5")
-        for polygon in ring.each():
+        for polygon in ring.merged().each():
             canvas.cell.shapes(metal5).insert(polygon)
             canvas.tagged.append(("Metal5", polygon, "VSS"))
-        canvas.box("TopMetal1", -half, 0, half, array.height, "VSS")
+        top_metal = prim.layer_index(self.layout, "TopMetal1")
+        for polygon in plane.merged().each():
+            canvas.cell.shapes(top_metal).insert(polygon)
+            canvas.tagged.append(("TopMetal1", polygon, "VSS"))
         via_x = inner_x + DUMMY + TOPVIA_IN
         steps = int((array.height - 2.0) / 2.0)
         for sign in (-1, 1):
@@ -342,6 +358,19 @@ class Half:
                     elif each in ("PG", "CS", "NE", "ND", "PD") or each.startswith("M"):
                         low, high = min(low, -high), max(high, -low)
                     canvas.hwire("Metal2", y, low, high, each)
+
+    def block_lines(self):
+        """Landings on the Z tracks and pass-through lines that the block joins."""
+        canvas, plan_ = self.canvas, self.plan
+        tracks = plan_.bands["z"].tracks
+        for kind, column in plan_.block_lines:
+            for x, net in ((column.x, column.net), (-column.x, column.net_p)):
+                if kind == "through":
+                    canvas.vwire("Metal3", x, 0.0, plan_.height, net)
+                    continue
+                edge = plan_.height if kind == "from_top" else 0.0
+                canvas.vwire("Metal3", x, tracks[net], edge, net)
+                canvas.via(x, tracks[net], "Metal2", "Metal3", net)
 
     def picked(self, column, y1):
         """End of a mirrored column on the other side's track of a picked pair."""

@@ -44,30 +44,68 @@ XDUT {{ nodes | join(" ") }} {{ cell }}
 * Z nodes of every section at their predicted common mode; the operating
 * point needs gmin stepping without it and has failed outright once
 .nodeset{% for item in nodesets %} v({{ item.node }})={{ item.v }}{% endfor %}
+
+* the sparse KLU solver takes about a fifth off each run of the extracted block
+.options klu
 {%- endmacro %}
 
-{#- bisection of IBB on a log scale with IBA at the block's ratio, until fc = target; ends after its steps -#}
-{% macro search(target) -%}
-  let lo = {{ bias.ibb_search_lo }}
-  let hi = {{ bias.ibb_search_hi }}
+{#- secant steps on the log of a common scale of IBA and IBB, from a start
+    scale, until fc = target; each step reads fc from a coarse sweep around
+    the band, and the search ends after its steps or once fc is within its
+    tolerance. The search's vectors are made in the const plot, because a
+    vector made in an analysis plot is lost at the next analysis. -#}
+{% macro secant(target, base_iba, base_ibb, start, low, high) -%}
+  setplot const
+  let x_new = {{ start }}
+  let x_old = {{ start }}
+  let f_new = 0
+  let f_old = 0
+  let slope = 1
   let step = 0
-  while step < {{ bias.search_steps }}
-    let mid = sqrt(lo * hi)
-    let mid_a = mid * {{ ratio }}
-    alterparam ibb = $&mid
-    alterparam iba = $&mid_a
+  while step < {{ steps.steps }}
+    let cur_a = x_new * {{ base_iba }}
+    let cur_b = x_new * {{ base_ibb }}
+    alterparam iba = $&cur_a
+    alterparam ibb = $&cur_b
     alterparam qph = -90
     reset
-    ac lin {{ sweep.points }} {{ sweep.start }} {{ sweep.stop }}
+    ac lin {{ steps.points }} {{ [1e6, target|float - steps.half_span]|max }} {{ target|float + steps.half_span }}
   {{ centre() }}
-    if fcs > {{ target }}
-      let hi = mid
-    else
-      let lo = mid
+    let f_new = fcs
+    if abs(f_new / {{ target }} - 1) < {{ steps.tolerance }}
+      break
+    end
+    let slope = 1
+    if step > 0
+      let run = ln(x_new) - ln(x_old)
+      if abs(run) > 1e-6
+        let slope = (ln(f_new) - ln(f_old)) / run
+      end
+    end
+    * fc follows the currents about linearly; a wild slope falls back to that
+    if slope < 0.3
+      let slope = 1
+    end
+    if slope > 3
+      let slope = 1
+    end
+    let x_old = x_new
+    let f_old = f_new
+    let x_new = x_new * exp((ln({{ target }}) - ln(f_new)) / slope)
+    if x_new < {{ low }}
+      let x_new = {{ low }}
+    end
+    if x_new > {{ high }}
+      let x_new = {{ high }}
     end
     let step = step + 1
   end
-  let ibb_found = sqrt(lo * hi)
+{%- endmacro %}
+
+{#- IBB from the block's nominal current with IBA at the block's ratio, until fc = target -#}
+{% macro search(target) -%}
+  {{ secant(target, ratio, 1, nominal.ibb, bias.ibb_search_lo, bias.ibb_search_hi) }}
+  let ibb_found = x_new
   let iba_found = ibb_found * {{ ratio }}
   set ibb_text = "$&ibb_found"
   set iba_text = "$&iba_found"
@@ -75,33 +113,11 @@ XDUT {{ nodes | join(" ") }} {{ cell }}
   alterparam iba = $iba_text
 {%- endmacro %}
 
-{#- bisection of a common scale of IBA and IBB on a log scale, from the
-    nominal currents, until fc = target; the first step is the nominal point.
-    The search's vectors are made in the const plot, because a vector made
-    in an analysis plot is lost at the next analysis. -#}
+{#- a common scale of IBA and IBB from the nominal currents until fc = target;
+    the first step is the nominal point -#}
 {% macro scale_search(target) -%}
-  setplot const
-  let lo = {{ scale.lo }}
-  let hi = {{ scale.hi }}
-  let step = 0
-  while step < {{ scale.steps }}
-    let mid = sqrt(lo * hi)
-    let mid_a = mid * {{ nominal.iba }}
-    let mid_b = mid * {{ nominal.ibb }}
-    alterparam iba = $&mid_a
-    alterparam ibb = $&mid_b
-    alterparam qph = -90
-    reset
-    ac lin {{ sweep.points }} {{ sweep.start }} {{ sweep.stop }}
-  {{ centre() }}
-    if fcs > {{ target }}
-      let hi = mid
-    else
-      let lo = mid
-    end
-    let step = step + 1
-  end
-  let scale_found = sqrt(lo * hi)
+  {{ secant(target, nominal.iba, nominal.ibb, 1, scale.lo, scale.hi) }}
+  let scale_found = x_new
   let iba_found = scale_found * {{ nominal.iba }}
   let ibb_found = scale_found * {{ nominal.ibb }}
   set ibb_text = "$&ibb_found"

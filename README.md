@@ -12,11 +12,12 @@ that passes the kit's DRC and LVS and is simulated after extraction.
 
 The two commands below are run from the repository root. The first installs
 the package with its `bidpoly` command, sizes lf4 for least area (writing
-build/lf4) and signs off the committed lf4 views, which signoff holds equal
-to what the size command wrote. The second installs what the package and its
-tests import and runs the tests.
+build/lf4), draws its layout and signs it off on the extraction, with the
+committed lf4 views, which signoff holds equal to what the size command
+wrote. Only a last line of SIGNOFF PASS is signed off. The second installs
+what the package and its tests import and runs the tests.
 
-    python3 -m pip install -e . && bidpoly size --order 4 --proto butterworth --fc 50MHz --bw 22MHz --irr 35dB --minimise area && make lf4
+    python3 -m pip install -e . && bidpoly size --order 4 --proto butterworth --fc 50MHz --bw 22MHz --irr 35dB --minimise area && bidpoly layout build/lf4 && bidpoly signoff build/lf4
     python3 -m pip install numpy sympy jinja2 matplotlib klayout pytest && python3 -m pip install -e . && make test
 
 The editable install builds the package with setuptools, the build backend
@@ -34,13 +35,18 @@ datasheet plots into build/lf4/bench (doc/bench.rst).
     bidpoly tune cases/low_if.toml --fc 35.4MHz --bw 26.1MHz
     bidpoly bench build/lf4 --corners typ,fast,slow --mc 40 --seed 7
 
+`bidpoly layout build/lf4` draws the block from the size command's record
+into build/lf4/lf4.gds and runs the I/Q symmetry check on it, and `bidpoly
+signoff build/lf4` runs `signoff run signoff/lf4.toml` on that layout and
+ends with signoff's last line (doc/layout.rst, doc/lf4.rst).
+
 CI runs `bash .ci/run`, which installs what it uses, runs the tests, builds
-every view and layout from source (the size command among them), checks the
-primitive and section variant cells (DRC, LVS, common-mode loop margins
-after extraction, symmetry, area model, parasitic balance), runs the whole
-sign-off of cs1 with its planted faults and of lf4 on its schematic, prints
-the sizing report's predictions beside the lf4 figures, and prints
-signoff/pending.
+every view and layout from source (the size command and the lf4 block among
+them), checks the primitive and section variant cells (DRC, LVS,
+common-mode loop margins after extraction, symmetry, area model, parasitic
+balance), runs the whole sign-off of cs1 and of the extracted lf4 with their
+planted faults, prints the sizing report's predictions beside the lf4
+figures, the time of each group and signoff/pending.
 
 ## 2. Tools
 
@@ -67,7 +73,7 @@ The folders below hold the project.
 | Folder | Contents |
 |---|---|
 | bidpoly/ | the Python package: leapfrog synthesis and mapping, device tables (`make tables`) and the non-ideal model, least-area sizing (`bidpoly size`), tuning (`bidpoly tune`) and testbench runs with their plots (`bidpoly bench`), mismatch and loop models, sizes record and circuit with its loop compensation, schematic, bench and datasheet writers, IRR, balance, loop-gain and settling measurement |
-| bidpoly/layout/ | layout primitives, the section generator, its area model and the symmetry check |
+| bidpoly/layout/ | layout primitives, the section generator (floorplan, routing, drawing), the lf4 block generator, the area model and the symmetry check |
 | bidpoly/templates/ | Jinja2 testbench templates |
 | views/cs1/, views/lf4/ | committed schematics and netlists of cs1 and lf4, lf4's sizes record and sizing report (generated) |
 | views/prims/, views/sections/ | netlists of the primitive and section variant test cells (generated) |
