@@ -352,8 +352,10 @@ doc/sections_results.rst.
        all of .ci/run took 19.2 minutes. On the extracted lf4 of
        2026-12-24 the spec check took 1,332 s on 8 cores (119 CPU-minutes,
        the three loop-gain runs up to 698 s each), before the fc searches
-       became secant steps on a coarse sweep and the decks took the KLU
-       solver. The whole cs1 sign-off with its nine faults (eight since ka_kb_swapped moved to lf4)
+       became secant steps on a coarse sweep and the loop-gain deck ran its
+       sections side by side. The KLU solver took about a fifth off each run
+       but lost the operating point of one mismatch sample in CI, so the
+       decks keep ngspice's default solver. The whole cs1 sign-off with its nine faults (eight since ka_kb_swapped moved to lf4)
        took 3 min 20 s on 8 cores (about 18 core-minutes, the spec check
        124 s and the faults 83 s of it) at commits 2579147 and 4e3a425, and
        make sections-check about 1 minute.

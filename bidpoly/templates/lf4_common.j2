@@ -44,9 +44,6 @@ XDUT {{ nodes | join(" ") }} {{ cell }}
 * Z nodes of every section at their predicted common mode; the operating
 * point needs gmin stepping without it and has failed outright once
 .nodeset{% for item in nodesets %} v({{ item.node }})={{ item.v }}{% endfor %}
-
-* the sparse KLU solver takes about a fifth off each run of the extracted block
-.options klu
 {%- endmacro %}
 
 {#- secant steps on the log of a common scale of IBA and IBB, from a start
