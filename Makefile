@@ -76,8 +76,6 @@ datasheet:
 	  $(if $(COMMIT),--commit "$(COMMIT)")
 	$(PYTHON) -m bidpoly.datasheet signoff/sections.toml $(BUILD)/signoff/sections doc/sections_results.rst \
 	  $(if $(COMMIT),--commit "$(COMMIT)")
-	$(PYTHON) -m bidpoly.datasheet signoff/lf4.toml $(BUILD)/signoff/lf4 doc/tune_results.rst \
-	  --rows 'wide_if_*,low_if_*' $(if $(COMMIT),--commit "$(COMMIT)")
 	$(PYTHON) -m bidpoly.datasheet signoff/lf4.toml $(BUILD)/signoff/lf4 doc/lf4_results.rst \
 	  --rows 'fc_*,fc50_*,irr*,bw50,idd50,wide_if_*,low_if_*,hbt_*,core_area*,z_*,tail_margin,cm_*,kb_feed_balance,start_*,dm_*' \
 	  $(if $(COMMIT),--commit "$(COMMIT)")

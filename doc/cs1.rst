@@ -56,8 +56,10 @@ The block has the pins below.
      - 3.3 V +/- 10 %
    * - IIP, IIN, IQP, IQN
      - current input
-     - differential I and Q signal currents into the Z nodes; each pin may
-       sink 0 to 10 uA DC, which the section's loads supply
+     - differential I and Q signal currents into the Z nodes. Each pin may
+       sink 0 to 10 uA DC, the same on both pins of a pair, which the
+       section's loads supply. A difference between them is a DC input
+       signal and spoils the image rejection.
    * - OIP, OIN, OQP, OQN
      - current output
      - output pair collectors, held at 1.5 to 2.0 V by the load
@@ -149,7 +151,8 @@ of doc/balance.rst.
 The testbenches in benches/cs1 are rendered from bidpoly/templates. Each
 searches IBB by nine bisection steps on a log scale where it needs fc =
 50 MHz, always ends after its steps, and writes runs A and B for
-bidpoly.measure (doc/measure.rst).
+bidpoly.measure (doc/measure.rst). Every bench sinks the same DC from all
+four inputs.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +168,9 @@ bidpoly.measure (doc/measure.rst).
    * - op
      - largest and smallest npn13G2 Vce, largest Vbc, least tail Vds - Vdsat,
        common-mode loop error and Z shift, at the nominal point and both ends
-       of both ranges, with and without the DC input current
+       of both ranges, with and without the DC input current, with the
+       outputs held at 1.6 V. The output pair's Vce follows the output
+       voltage, so it is 0.4 V higher at the 2.0 V top of the output range.
    * - balance
      - Z-node capacitance balance read from the extracted netlist
        (doc/balance.rst)

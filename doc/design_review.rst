@@ -195,8 +195,10 @@ and each held for the plan as written.
      - Each input pin of cs1 sinks 0 to 10 uA DC, which the section's own
        PMOS loads supply. The common-mode amplifier's tail carries a fixed
        part from IREF for that range. The op bench runs both ends, and own
-       rows hold fc = 50 MHz and the IRR closed form at 10 uA. For lf4 the
-       rule is on the pending list.
+       rows hold fc = 50 MHz and the IRR closed form at 10 uA. lf4's op and
+       cm_loop benches run both ends. Both pins of a pair must sink the same
+       DC, because a difference is a DC input signal that spoils the image
+       rejection.
    * - 3
      - A layout whose I half is the exact mirror of its Q half gives both
        cross-couplings the same sign, so the correct circuit can never pass

@@ -9,22 +9,32 @@ lf4 fourth-order complex IF filter
 ---------
 
 lf4 is a fourth-order Butterworth polyphase IF filter on IHP SG13G2, a
-leapfrog ladder of four complex sections centred at 50 MHz with a 22 MHz
-bandwidth. Each section is a pair of cdta paths, I and Q, with Z+ and Z-
-integrating nodes loaded by cap_cmim units and sg13_hv_pmos current sources,
-as in cs1 (doc/cs1.rst). Coupling pairs carry each section's Z voltages to
-its neighbours' Z nodes, a next pair crossed (+gm) and a prev pair straight
-(-gm), and a Kb cross-coupling pair in every section shifts the lowpass
-prototype to +fc. The input currents land on section 1's Z nodes and
-section 4's output pair drives the output pins.
+leapfrog ladder of four complex sections sized for a 50 MHz centre and a
+22 MHz bandwidth. Each section is a pair of cdta paths, I and Q, with Z+
+and Z- integrating nodes loaded by cap_cmim units and sg13_hv_pmos current
+sources, as in cs1 (doc/cs1.rst). Coupling pairs carry each section's Z
+voltages to its neighbours' Z nodes, a next pair crossed (+gm) and a prev
+pair straight (-gm), and a Kb cross-coupling pair in every section shifts
+the lowpass prototype to +fc. The input currents land on section 1's Z
+nodes and section 4's output pair drives the output pins.
 
 The size command chose the sections from the request (order 4, Butterworth,
 fc 50 MHz, bandwidth 22 MHz, least area). Its record views/lf4/sizes.toml
 gives C0 = 1.0 pF, a Kb degeneration of RE I / VT = 0.35 and IBB = 18 uA at
 the nominal point, with 746 fF of MIM on each Z node of the end sections and
-1,822 fF on the inner ones (views/lf4/report.md). IBA sets the loss and
-coupling pairs and so the bandwidth, IBB sets the Kb pairs and so fc, and a
-common scale of both tunes fc at a fixed bandwidth to fc ratio.
+1,822 fF on the inner ones (views/lf4/report.md).
+
+IBA sets the loss and coupling pairs and so the bandwidth, and IBB sets the
+Kb pairs and so fc. The nominal currents of section 2 are the 50 MHz point
+of the sized schematic, not of the drawn block, whose wiring adds to the
+Z-node capacitance. fc is set by scaling IBA and IBB together, as the fc50
+bench does (section 4), which holds the ratio of bandwidth to fc nearly
+fixed, and the bw50 row of section 5 holds only for currents set that way.
+Raising IBB alone moves fc and leaves the bandwidth where IBA holds it, so
+the band narrows against fc. With IBA near its nominal value the extracted
+block's bandwidth is below the 20 MHz of bw50 at typ and slow, as the row
+wide_if_start_bw of section 5 shows at the wide-IF case's currents (IBA
+12.25 uA).
 
 2. Pins
 -------
@@ -39,17 +49,23 @@ The block has the pins below, in the order of the lf4 subcircuit.
      - Description
    * - IIP, IIN, IQP, IQN
      - current input
-     - differential I and Q signal currents into section 1's Z nodes; each
-       pin may sink 0 to 10 uA DC
+     - differential I and Q signal currents into section 1's Z nodes. Each
+       pin may sink 0 to 10 uA DC, the same on both pins of a pair. A
+       difference between them is a DC input signal and fails the image
+       rejection.
    * - OIP, OIN, OQP, OQN
      - current output
      - section 4's output pair collectors, held at 1.5 to 2.0 V by the load
    * - IBA
      - current input
-     - bandwidth tuning current, 3 to 60 uA, 12.0 uA nominal
+     - tuning current of the loss and coupling pairs, 3 to 60 uA, 12.0 uA
+       at the sized schematic's 50 MHz point. fc is set by scaling IBA and
+       IBB together (section 1).
    * - IBB
      - current input
-     - centre-frequency tuning current, 5 to 80 uA, 17.9 uA nominal
+     - tuning current of the Kb pairs, 5 to 80 uA, 17.9 uA at the sized
+       schematic's 50 MHz point. Raising IBB alone narrows the band against
+       fc.
    * - IREF
      - current input
      - 10 uA reference of the common-mode loops
@@ -75,8 +91,9 @@ bias lines, VDD and VSS. The table below splits the drawn box by function.
 
 The benches run on the extracted netlist of the drawn block, at typ, slow
 and fast, and set a nodeset of the sixteen Z nodes at the common mode that
-the sizing predicts. Nets inside a section are read as the extraction names
-them (x1/n of the schematic as x1_n).
+the sizing predicts. Every bench sinks the same DC from all four inputs.
+Nets inside a section are read as the extraction names them (x1/n of the
+schematic as x1_n).
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +111,9 @@ them (x1/n of the schematic as x1_n).
        case's fc (57.3 and 35.4 MHz)
    * - op
      - Vce, Vbc, tail margin and Z common-mode error of every section at both
-       ends of both ranges and of the input DC range
+       ends of both ranges and of the input DC range, with the outputs held
+       at 1.6 V. The output pair's Vce follows the output voltage, so it is
+       0.4 V higher at the 2.0 V top of the output range.
    * - tran
      - start-up of the four loops from zero supply and the common-mode and
        differential steps
