@@ -151,9 +151,9 @@ The cases hold the solutions below, as the commands of section 1 wrote them
      - 11.9701
 
 The rows of both cases from the lf4 sign-off run are given in doc/lf4.rst,
-section 5 (doc/lf4_results.rst, which names its run). Both cases are solved
-on the schematic view, which has no Z-node wiring, so on the extracted block
-their currents alone land well below the request. At typ they give fc of
+section 5 (doc/lf4_results.rst, which names its run). The cases are solved
+on the schematic view (section 1), so on the extracted block their currents
+alone land well below the request. At typ they give fc of
 44.93 MHz for the wide-IF request of 57.3 MHz and 27.96 MHz for the low-IF
 request of 35.4 MHz, 22 % and 21 % low, and bandwidths of 17.88 and
 20.87 MHz, 20 % below the requested 22.4 and 26.1 MHz. The search then needs
